@@ -1,6 +1,3 @@
-"""Equations (1)-(6) of the micropower multivibrator frequency reference paper,
-plus a parser for its Tables 1 and 2 (plain-text extraction). SI units throughout.
-"""
 import math
 import re
 from pathlib import Path
@@ -116,8 +113,8 @@ def dominant_device(values):
     return ranked[0][0]
 
 
-# ---------------------------------------------------------------- paper parser
-# The text extraction writes U+FFFD for a multiplication or minus sign, and "l" for micro.
+# PAPER TABLES
+# The text extraction writes U+FFFD for a multiplication or a minus sign, and "l" for micro.
 _MINUS = "[-\u2212\ufffd]"
 _DEC = rf"{_MINUS}?\d+(?:\.\d+)?"
 _SCI = rf"{_MINUS}?\d+(?:\.\d+)?\s*[\ufffd\u00d7x*]\s*10{_MINUS}?\d+"
