@@ -220,8 +220,8 @@ that exists must be timed in the same way before the CI table is planned.
      - 1
      - 6 s (the fault is open, see the pending list)
    * - make test
-     - 140 tests
-     - about 40 s
+     - 144 tests
+     - about 35 s
 
 Rules for parts not built yet
 -----------------------------

@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -39,9 +38,10 @@ def run(deck, folder, timeout=600):
     """Run one ngspice deck in batch mode, single-threaded, in its own folder, and return its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit(), folder / ".spiceinit")
+    # ngspice shares device evaluation among threads unless told otherwise, so each run is held to one
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + spiceinit().read_text())
     (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK="ihp-sg13g2")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
                                 capture_output=True, text=True, timeout=timeout)

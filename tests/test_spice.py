@@ -44,3 +44,9 @@ def test_deck_with_error_fails(tmp_path):
 def test_deck_runs(tmp_path):
     deck = "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n"
     assert spice.values(spice.run(deck, tmp_path), ["vb"])["vb"] == pytest.approx(0.75, rel=1e-6)
+
+
+def test_run_holds_ngspice_to_one_thread(tmp_path):
+    deck = "divider\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet va = v(a)\nprint va\n.endc\n.end\n"
+    spice.run(deck, tmp_path)
+    assert (tmp_path / ".spiceinit").read_text().startswith("set num_threads=1\n")
