@@ -239,5 +239,18 @@ not built yet. The method must follow these rules when it is built.
 - For M10, M11, the bias mirror and R, the phase shift is weighted by the
   device's phase response at 1 MHz, taken from the edge shifts during the
   settling after the injection, and not by the settled shift alone. The
-  settled shift does not see the filter capacitor on the NMOS gate line.
-  The trnoise reference is compared with the ISF result at 1 MHz offset.
+  settled shift does not see the filter capacitor on the NMOS gate line. A
+  0.5 fC pulse into a replica of M9 that feeds the core through 400 kOhm
+  (doc/runs/bias_filter_shift.sp, tt, 27 C) shifts the clock, 15 us later,
+  by 0.39 ns with 4 pF on the gate line and by 0.44 ns with 1 fF, while the
+  4 pF pole near 100 kHz takes the noise power at 1 MHz down by about
+  20 dB. The trnoise reference is compared with the ISF result at 1 MHz
+  offset.
+
+Recorded runs
+-------------
+
+The decks in doc/runs are run with ``ngspice -b`` from that folder, with the
+kit's .spiceinit copied beside them and PDK=ihp-sg13g2 set. The core results
+in doc/runs/core_held_bias.txt are the printed lines of the ``signoff sim``
+commands written at the top of each block.

@@ -117,8 +117,11 @@ multivibrator core.
      - medium
      - Not built yet. The rule (weight by the phase response at 1 MHz from
        the edge shifts during settling) is written in the same
-       section.
-     - Listed as sentick:miss:isf_bias_filter.
+       section. A 0.5 fC pulse on the bias line of the core shifts the
+       settled clock by 0.39 ns with a 4 pF filter capacitor and by 0.44 ns
+       without it, so the case holds.
+     - doc/runs/bias_filter_shift.sp. Listed as
+       sentick:miss:isf_bias_filter.
    * - E1
      - Equation (3) with the simulated VC predicts 0.855 of the simulated
        frequency at tt (0.876 after extraction), outside the 15 % check.
