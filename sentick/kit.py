@@ -13,7 +13,6 @@ CMIM_MIN_SIDE_UM = 1.14
 CMIM_MAX_SIDE_UM = 75.0
 
 MOS_MIN_W_UM = 0.15
-MOS_MIN_L_UM = 0.13
 GRID_UM = 0.005
 
 MOS_CORNERS = ("tt", "ss", "ff", "sf", "fs")

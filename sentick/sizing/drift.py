@@ -4,7 +4,6 @@ import re
 TEMPERATURE_BUDGET = 0.09
 SUPPLY_BUDGET = 0.015
 REFERENCE_TEMP = 27.0
-REFERENCE_VDD = 1.2
 
 LINE = re.compile(r"^core (\w+) ((?:\w+=[-\d.e+]+ ?)+): (.*)$")
 FIGURE = re.compile(r"(\w+)=([-+]?\d[\d.]*(?:e[-+]?\d+)?)$")
