@@ -29,6 +29,11 @@ update-views: views
 size: venv
 	$(PY) -m sentick size $(SPEC) --out $(DESIGN)
 
+# GM/ID TABLES
+.PHONY: gmid
+gmid: venv
+	$(PY) -m sentick.gmid --out sentick/gmid
+
 test: venv
 	$(PY) -m pytest -q tests
 
