@@ -19,7 +19,33 @@ MVB_TOPOLOGY = (
     ("C", "cmim", ("s1", "s2")),
 )
 
-MODEL = {"nmos": kit.NMOS, "pmos": kit.PMOS, "cmim": kit.CMIM}
+PTAT_PORTS = ("vdd", "vss", "en", "nbias", "lbias")
+
+# PTAT TOPOLOGY
+# name, type, terminals (d g s b for MOS, 1 2 bn for rppd)
+# A count in the record repeats the device, and rppd segments then run in series from 1 to 2.
+PTAT_TOPOLOGY = (
+    ("M10", "nmos", ("nbias", "nbias", "vss", "vss")),
+    ("M11", "nmos", ("pbias", "nbias", "rs", "vss")),
+    ("MP1", "pmos", ("nbias", "pbias", "vdd", "vdd")),
+    ("MP2", "pmos", ("pbias", "pbias", "vdd", "vdd")),
+    ("R", "rppd", ("rs", "vss", "vss")),
+    ("MF", "nmos", ("lbias", "nbias", "vss", "vss")),
+    ("MR", "pmos", ("lbias", "lbias", "vdd", "vdd")),
+    ("MCF", "nmos", ("vss", "nbias", "vss", "vss")),
+    ("MS1", "nmos", ("vss", "xs", "vss", "vss")),
+    ("MS2", "pmos", ("xs", "pbias", "vdd", "vdd")),
+    ("MU", "pmos", ("su", "enb", "vdd", "vdd")),
+    ("MS3", "pmos", ("nbias", "xs", "su", "vdd")),
+    ("MD1", "nmos", ("xs", "enb", "vss", "vss")),
+    ("MD2", "nmos", ("nbias", "enb", "vss", "vss")),
+    ("MD3", "pmos", ("pbias", "en", "vdd", "vdd")),
+    ("MD4", "pmos", ("lbias", "en", "vdd", "vdd")),
+    ("MIN", "nmos", ("enb", "en", "vss", "vss")),
+    ("MIP", "pmos", ("enb", "en", "vdd", "vdd")),
+)
+
+MODEL = {"nmos": kit.NMOS, "pmos": kit.PMOS, "cmim": kit.CMIM, "rppd": "rppd"}
 
 
 @dataclass
@@ -35,6 +61,44 @@ class Device:
     @property
     def model(self):
         return MODEL[self.type]
+
+
+def _positive_int(name, key, value):
+    if isinstance(value, bool) or int(value) != value or value < 1:
+        raise ValueError(f"{name}: bad {key} {value!r}")
+    return int(value)
+
+
+def _segment_nets(nets, i, count):
+    """Nets of segment i of count resistor segments in series from nets[0] to nets[1]."""
+    first = nets[0] if i == 1 else f"r{i - 1}"
+    second = nets[1] if i == count else f"r{i}"
+    return (first, second) + tuple(nets[2:])
+
+
+def ptat_devices(design):
+    """The devices of the ptat cell, counts expanded into repeated instances."""
+    sizes = design["ptat"]["devices"]
+    devices = []
+    for name, dtype, nets in PTAT_TOPOLOGY:
+        if name not in sizes:
+            raise KeyError(f"design record has no size for {name}")
+        size = sizes[name]
+        w = float(size["w_um"])
+        l = float(size["l_um"])
+        if not (w > 0 and l > 0):
+            raise ValueError(f"{name}: bad size w={w} l={l}")
+        ng = _positive_int(name, "ng", size.get("ng", 1))
+        if "count" not in size:
+            devices.append(Device(name, dtype, nets, w, l, ng))
+            continue
+        count = _positive_int(name, "count", size["count"])
+        for i in range(1, count + 1):
+            if dtype == "rppd":
+                devices.append(Device(f"{name}_{i}", dtype, _segment_nets(nets, i, count), w, l, ng))
+            else:
+                devices.append(Device(f"{name}_{i}", dtype, nets, w, l, ng))
+    return devices
 
 
 def mvb_devices(design):

@@ -31,10 +31,18 @@ def netlist_text(design, writer):
 
 def cmd_netlist(args):
     design = records.read(args.design)
+    texts = {"mvb": netlist_text(design, args.writer)}
+    if "ptat" in design:
+        if args.writer == "hdl21":
+            from .netlist.hdl21_gen import ptat_netlist
+        else:
+            from .netlist.plain import ptat_netlist
+        texts["ptat"] = ptat_netlist(design)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    (out / "mvb.spice").write_text(netlist_text(design, args.writer))
-    print(f"wrote {out / 'mvb.spice'} ({args.writer})")
+    for cell, text in texts.items():
+        (out / f"{cell}.spice").write_text(text)
+        print(f"wrote {out / cell}.spice ({args.writer})")
 
 
 def cmd_bench(args):

@@ -19,11 +19,15 @@ def _join_lines(text):
 
 
 def _number(value):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "µ": 1e-6, "m": 1e-3, "k": 1e3}
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "µ": 1e-6, "m": 1e-3, "k": 1e3,
+             "g": 1e9, "t": 1e12}
     match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([a-zµ]*)", value.lower())
     if not match:
         raise ValueError(f"not a number: {value!r}")
     suffix = match.group(2)
+    # ngspice reads meg as mega, so it must be caught before the m of milli
+    if suffix.startswith("meg"):
+        return float(match.group(1)) * 1e6
     if suffix and suffix[0] not in scale:
         raise ValueError(f"unknown scale in {value!r}")
     return float(match.group(1)) * (scale[suffix[0]] if suffix else 1.0)

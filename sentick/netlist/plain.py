@@ -1,4 +1,4 @@
-from ..cells import MVB_PORTS, mvb_devices
+from ..cells import MVB_PORTS, PTAT_PORTS, mvb_devices, ptat_devices
 
 
 def _um(value):
@@ -6,7 +6,7 @@ def _um(value):
 
 
 def device_line(device):
-    if device.type == "cmim":
+    if device.type in ("cmim", "rppd"):
         params = f"w='{_um(device.w_um)}' l='{_um(device.l_um)}' m='1'"
     else:
         params = f"w='{_um(device.w_um)}' l='{_um(device.l_um)}' ng='{device.ng}' m='1'"
@@ -23,3 +23,7 @@ def subckt(name, ports, devices, header):
 
 def mvb_netlist(design, header=("mvb, written by sentick.netlist.plain from the design record",)):
     return subckt("mvb", MVB_PORTS, mvb_devices(design), header)
+
+
+def ptat_netlist(design, header=("ptat, written by sentick.netlist.plain from the design record",)):
+    return subckt("ptat", PTAT_PORTS, ptat_devices(design), header)
