@@ -23,8 +23,8 @@ views: venv
 
 # The committed views are copies of the built ones, held equal by signoff's rebuilt check.
 update-views: views
-	cp build/cells/mvb.spice cells/mvb.spice
-	cp build/benches/core.sp benches/core.sp
+	cp build/cells/mvb.spice build/cells/ptat.spice cells/
+	cp build/benches/core.sp build/benches/held.sp benches/
 
 size: venv
 	$(PY) -m sentick size $(SPEC) --out $(DESIGN)

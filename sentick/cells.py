@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from . import kit
 
-MVB_PORTS = ("vdd", "vss", "nbias", "lbias", "d1", "d2")
+MVB_PORTS = ("vdd", "vss", "nbias", "vcas", "lbias", "d1", "d2")
 
 # MVB TOPOLOGY
 # name, type, terminals (d g s b for MOS, plus minus for cmim)
@@ -15,32 +15,39 @@ MVB_TOPOLOGY = (
     ("M6", "pmos", ("d2", "lbias", "vdd", "vdd")),
     ("M7", "pmos", ("d1", "d1", "vdd", "vdd")),
     ("M8", "pmos", ("d2", "d2", "vdd", "vdd")),
-    ("M9", "nmos", ("tail", "nbias", "vss", "vss")),
+    ("M9", "nmos", ("t9", "nbias", "vss", "vss")),
+    ("M9C", "nmos", ("tail", "vcas", "t9", "vss")),
     ("C", "cmim", ("s1", "s2")),
 )
 
-PTAT_PORTS = ("vdd", "vss", "en", "nbias", "lbias")
+PTAT_PORTS = ("vdd", "vss", "en", "nbias", "vcas", "lbias")
 
 # PTAT TOPOLOGY
 # name, type, terminals (d g s b for MOS, 1 2 bn for rppd)
 # A count in the record repeats the device, and rppd segments then run in series from 1 to 2.
 PTAT_TOPOLOGY = (
     ("M10", "nmos", ("nbias", "nbias", "vss", "vss")),
-    ("M11", "nmos", ("pbias", "nbias", "rs", "vss")),
+    ("M11", "nmos", ("c11", "nbias", "rs", "vss")),
+    ("MC11", "nmos", ("pbias", "vcas", "c11", "vss")),
     ("MP1", "pmos", ("nbias", "pbias", "vdd", "vdd")),
     ("MP2", "pmos", ("pbias", "pbias", "vdd", "vdd")),
     ("R", "rppd", ("rs", "vss", "vss")),
-    ("MF", "nmos", ("lbias", "nbias", "vss", "vss")),
+    ("MF", "nmos", ("cf", "nbias", "vss", "vss")),
+    ("MFC", "nmos", ("lbias", "vcas", "cf", "vss")),
+    ("MP3", "pmos", ("vcas", "pbias", "vdd", "vdd")),
+    ("MCB", "nmos", ("vcas", "vcas", "vss", "vss")),
     ("MR", "pmos", ("lbias", "lbias", "vdd", "vdd")),
     ("MCF", "nmos", ("vss", "nbias", "vss", "vss")),
     ("MS1", "nmos", ("vss", "xs", "vss", "vss")),
     ("MS2", "pmos", ("xs", "pbias", "vdd", "vdd")),
     ("MU", "pmos", ("su", "enb", "vdd", "vdd")),
     ("MS3", "pmos", ("nbias", "xs", "su", "vdd")),
+    ("MS4", "pmos", ("vcas", "xs", "su", "vdd")),
     ("MD1", "nmos", ("xs", "enb", "vss", "vss")),
     ("MD2", "nmos", ("nbias", "enb", "vss", "vss")),
     ("MD3", "pmos", ("pbias", "en", "vdd", "vdd")),
     ("MD4", "pmos", ("lbias", "en", "vdd", "vdd")),
+    ("MD5", "nmos", ("vcas", "enb", "vss", "vss")),
     ("MIN", "nmos", ("enb", "en", "vss", "vss")),
     ("MIP", "pmos", ("enb", "en", "vdd", "vdd")),
 )

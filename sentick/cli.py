@@ -6,16 +6,16 @@ import tempfile
 from pathlib import Path
 
 from . import design as records
-from .benches import core_bench
+from .benches import core_bench, held_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def cmd_size(args):
-    from .sizing import mvb
+    from .sizing import block
     spec = records.read_spec(args.spec)
     with tempfile.TemporaryDirectory(prefix="sentick-size-") as work:
-        design = mvb.size(spec, args.work or work)
+        design = block.size(spec, args.work or work, count=args.count or block.COUNT, workers=args.workers)
     design = {"note": records.NOTE.format(spec=args.spec), **design}
     records.write(design, args.out)
     print(f"wrote {args.out}")
@@ -49,8 +49,9 @@ def cmd_bench(args):
     design = records.read(args.design)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    (out / "core.sp").write_text(core_bench(design, source=args.design))
-    print(f"wrote {out / 'core.sp'}")
+    for name, text in (("core.sp", core_bench(design, source=args.design)), ("held.sp", held_bench(design, source=args.design))):
+        (out / name).write_text(text)
+        print(f"wrote {out / name}")
 
 
 def cmd_layout(args):
@@ -77,20 +78,42 @@ def locked_corners(path=ROOT / "signoff" / "fref2m.limits.toml"):
 
 
 def cmd_sim(args):
-    from .sizing.mvb import simulate_core
+    from .sizing import block
     design = records.read(args.design)
     corners = locked_corners()
     if args.corner not in corners:
         raise ValueError(f"unknown corner {args.corner!r}, one of {', '.join(corners)}")
     corner = corners[args.corner]
-    temp = corner["temp"] if args.temp is None else args.temp
-    vdd = corner["vdd"] if args.vdd is None else args.vdd
     with tempfile.TemporaryDirectory(prefix="sentick-sim-") as work:
-        figures = simulate_core(design, Path(args.work or work), process=corner["process"], vdd=vdd,
-                                temp=temp, res=corner.get("res", "typ"), cap=corner.get("cap", "typ"))
-    print(f"core bench, schematic netlist, corner {args.corner}, {temp} C, {vdd} V")
-    for name, value in figures.items():
+        drift = block.corner_drifts(design, Path(args.work or work) / "drifts", corner)
+        margins = block.corner_margins(design, Path(args.work or work) / "margins", corner)
+    print(f"held-code points, schematic netlists, corner {args.corner}")
+    for name, value in drift["f_mhz"].items():
+        print(f"f_{name}_mhz = {value:.6g}")
+    for key in ("temperature", "supply"):
+        low, high = drift[key]
+        print(f"{key}_drift_pct = {100 * low:.4g} {100 * high:+.4g}")
+    for name, value in margins.items():
         print(f"{name} = {value:.6g}")
+
+
+def cmd_faults(args):
+    from .sizing.figures import fault_table
+    design = records.read(args.design)
+    with tempfile.TemporaryDirectory(prefix="sentick-faults-") as work:
+        table = fault_table(design, Path(args.work or work), workers=args.workers)
+    print("half-width tail fault at a held code, schematic netlists")
+    print(f"{'corner':14s}{'f healthy':>11s}{'f faulted':>11s}{'swing':>8s}{'faulted':>9s}{'loop gain':>11s}{'faulted':>9s}")
+    for corner, row in table.items():
+        healthy, faulted = row["healthy"], row["faulted"]
+
+        def show(value, form):
+            return format(value, form) if value is not None else "none"
+
+        print(f"{corner:14s}{show(healthy['f_mhz'], '11.3f')}{show(faulted['f_mhz'], '11.3f')}"
+              f"{show(healthy['swing_v'], '8.3f')}{show(faulted['swing_v'], '9.3f')}"
+              f"{show(healthy['loop_gain'], '11.2f')}{show(faulted['loop_gain'], '9.2f')}"
+              + (f"  faulted: {faulted['error']}" if "error" in faulted else ""))
 
 
 def main(argv=None):
@@ -101,6 +124,8 @@ def main(argv=None):
     size.add_argument("spec")
     size.add_argument("--out", default="designs/fref2m.json")
     size.add_argument("--work", help="keep the sizing runs in this folder")
+    size.add_argument("--count", type=int, help="candidates of the search (default: the sizing code's own)")
+    size.add_argument("--workers", type=int, default=os.cpu_count() or 2, help="ngspice runs at a time")
     size.set_defaults(func=cmd_size)
 
     netlist = sub.add_parser("netlist", help="write the cell netlists of a design")
@@ -119,13 +144,17 @@ def main(argv=None):
     layout.add_argument("--out", default="build/gds")
     layout.set_defaults(func=cmd_layout)
 
-    sim = sub.add_parser("sim", help="run the core bench on the schematic netlist at one corner")
+    sim = sub.add_parser("sim", help="run the held-code points and the margins on the schematics at one corner")
     sim.add_argument("design")
     sim.add_argument("--corner", default="tt")
-    sim.add_argument("--temp", type=float)
-    sim.add_argument("--vdd", type=float)
     sim.add_argument("--work", help="keep the run in this folder")
     sim.set_defaults(func=cmd_sim)
+
+    faults = sub.add_parser("faults", help="the half-width tail fault at a held code at every locked corner")
+    faults.add_argument("design")
+    faults.add_argument("--work", help="keep the runs in this folder")
+    faults.add_argument("--workers", type=int, default=os.cpu_count() or 2)
+    faults.set_defaults(func=cmd_faults)
 
     args = parser.parse_args(argv)
     try:

@@ -21,3 +21,9 @@ def listed_miss(key):
     if key in rows:
         return pytest.mark.xfail(strict=True, reason=f"{key}: {rows[key]}")
     return lambda test: test
+
+
+def miss_marks(key):
+    """Marks for a parametrized case listed as a miss: a strict expected failure, or none."""
+    rows = pending_rows()
+    return [pytest.mark.xfail(strict=True, reason=f"{key}: {rows[key]}")] if key in rows else []

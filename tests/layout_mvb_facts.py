@@ -3,7 +3,7 @@ import os
 
 import pya
 
-PORTS = ("vdd", "vss", "nbias", "lbias", "d1", "d2")
+PORTS = ("vdd", "vss", "nbias", "vcas", "lbias", "d1", "d2")
 METALS = (8, 10, 30, 50, 67, 126, 134)  # Metal1 to Metal5, TopMetal1 and TopMetal2
 ACTIV, GATPOLY, PSD, NWELL = (1, 0), (5, 0), (14, 0), (31, 0)
 REACH_UM = 20.0  # LU.b

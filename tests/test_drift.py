@@ -1,90 +1,71 @@
 import pytest
 
-from conftest import ROOT, listed_miss
+from conftest import ROOT
 from sentick.sizing import drift
 
-REPORT = ROOT / "doc" / "runs" / "core_held_bias.txt"
-PTAT_STRONG = {-40.0: 0.70, 27.0: 1.0, 85.0: 1.28}
+REPORT = ROOT / "doc" / "runs" / "held_code.txt"
+CORNERS = ("tt", "ss_cold", "ff_hot", "ff_hot_low", "ss_cold_high", "sf_hot", "fs_cold")
+
+
+def recorded():
+    return drift.read_held_lines(REPORT.read_text())
 
 
 def test_reads_the_committed_report():
-    points = drift.read_sim_lines(REPORT.read_text())
-    assert len(points) == 11
-    assert drift.pick(points, temp=27.0, vdd=1.2)["f_mhz"] == pytest.approx(1.9365)
+    corners = recorded()
+    assert sorted(corners) == sorted(CORNERS)
+    assert corners["tt"]["f_t_room"] == pytest.approx((1.9245, 1.9245))
+    assert corners["tt"]["temp_drift_pct"] == pytest.approx((-6.85, 6.5387))
+
+
+def test_drift_hand_value_from_the_frequencies():
+    # the bench's own drift against its own printed frequencies
+    tt = recorded()["tt"]
+    cold, room, hot = (tt[name][0] for name in ("f_t_cold", "f_t_room", "f_t_hot"))
+    # the printed frequencies keep five digits, so the two agree to about 0.005 %
+    assert tt["temp_drift_pct"] == pytest.approx((100 * (cold / room - 1), 100 * (hot / room - 1)), abs=0.01)
 
 
 def test_garbled_report_fails():
     with pytest.raises(ValueError, match="unreadable figure"):
-        drift.read_sim_lines((ROOT / "tests" / "cases" / "core_sim_garbled.txt").read_text())
+        drift.read_held_lines((ROOT / "tests" / "cases" / "held_sim_garbled.txt").read_text())
 
 
-@pytest.mark.parametrize("text", ["", "# only a comment\n", "core tt: f_mhz=1.9\n"])
-def test_empty_or_foreign_report_fails(text):
+@pytest.mark.parametrize("text", ["", "# only a comment\n", "core tt: f_mhz=1.9\n",
+                                  "held tt: f_mhz=1.9\nheld tt: f_mhz=2.0\n"])
+def test_empty_foreign_or_doubled_report_fails(text):
     with pytest.raises(ValueError):
-        drift.read_sim_lines(text)
+        drift.read_held_lines(text)
 
 
-def test_missing_point_fails():
-    points = drift.read_sim_lines(REPORT.read_text())
+def test_missing_corner_or_figure_fails():
+    corners = recorded()
     with pytest.raises(ValueError):
-        drift.pick(points, temp=0.0, vdd=1.2)
-
-
-def test_slope_hand_value():
-    # f doubles while I quadruples: s = 0.5
-    assert drift.slope({"f_mhz": 1.0, "i_ua": 1.0}, {"f_mhz": 2.0, "i_ua": 4.0}) == pytest.approx(0.5)
-    assert drift.slope({"f_mhz": 2.0, "i_ua": 4.0}, {"f_mhz": 1.0, "i_ua": 1.0}) == pytest.approx(0.5)
+        drift.drift(corners, "nokit_corner", "temp_drift_pct")
     with pytest.raises(ValueError):
-        drift.slope({"f_mhz": 1.0, "i_ua": 1.0}, {"f_mhz": 2.0, "i_ua": 1.0})
+        drift.drift(corners, "tt", "no_such_figure")
 
 
-@pytest.mark.parametrize("ratios", [[0.95, 1.0, 1.08], [1.08, 1.0, 0.95]])
-def test_excursion_in_both_orders(ratios):
-    assert drift.excursion(ratios) == pytest.approx((-0.05, 0.08))
+@pytest.mark.parametrize("order", [("a", "b", "c"), ("c", "b", "a")])
+def test_worst_corner_in_both_orders(order):
+    values = {"a": (-2.0, 1.0), "b": (-0.5, 7.5), "c": (-6.0, 3.0)}
+    corners = {name: {"temp_drift_pct": values[name]} for name in order}
+    assert drift.worst_corner(corners, "temp_drift_pct") == ("b", (-0.5, 7.5))
 
 
-@pytest.mark.parametrize("high, inside", [(1.0899, True), (1.0901, False)])
-def test_temperature_budget_edge(high, inside):
-    assert drift.within(drift.excursion([0.95, 1.0, high]), drift.TEMPERATURE_BUDGET) is inside
+@pytest.mark.parametrize("low, high, inside", [(-8.99, 8.99, True), (-9.01, 5.0, False), (-5.0, 9.01, False)])
+def test_temperature_budget_edges(low, high, inside):
+    assert drift.within((low, high), drift.TEMPERATURE_BUDGET_PCT) is inside
 
 
-@pytest.mark.parametrize("low, inside", [(0.9101, True), (0.9099, False)])
-def test_temperature_budget_low_edge(low, inside):
-    assert drift.within(drift.excursion([low, 1.0, 1.05]), drift.TEMPERATURE_BUDGET) is inside
+@pytest.mark.parametrize("low, high, inside", [(-1.49, 1.49, True), (-1.51, 0.0, False), (0.0, 1.51, False)])
+def test_supply_budget_edges(low, high, inside):
+    assert drift.within((low, high), drift.SUPPLY_BUDGET_PCT) is inside
 
 
-def test_held_code_hand_value():
-    # the core alone +10 % at 85 C, the tail +21 % at s = 0.5 (1.1 x 1.1)
-    ratios = drift.held_code_ratios({27.0: 2.0, 85.0: 2.2}, {27.0: 1.0, 85.0: 1.21}, 0.5)
-    assert ratios[85.0] == pytest.approx(1.21)
+def test_held_code_temperature_drift_at_tt_within_budget():
+    assert drift.within(drift.drift(recorded(), "tt", "temp_drift_pct"), drift.TEMPERATURE_BUDGET_PCT)
 
 
-def test_held_code_needs_matching_temperatures():
-    with pytest.raises(ValueError):
-        drift.held_code_ratios({27.0: 2.0, 85.0: 2.2}, {27.0: 1.0, -40.0: 0.7}, 0.5)
-
-
-def measured():
-    points = drift.read_sim_lines(REPORT.read_text())
-    s = drift.slope(drift.pick(points, ib=8e-07), drift.pick(points, ib=1.25e-06))
-    return points, s
-
-
-def test_measured_slope():
-    _, s = measured()
-    assert 0.7 < s < 0.9
-
-
-@listed_miss("sentick:miss:held_code_drift")
-def test_held_code_temperature_drift_within_budget():
-    points, s = measured()
-    f = {t: drift.pick(points, temp=t, vdd=1.2)["f_mhz"] for t in PTAT_STRONG}
-    ratios = drift.held_code_ratios(f, PTAT_STRONG, s)
-    assert drift.within(drift.excursion(ratios.values()), drift.TEMPERATURE_BUDGET)
-
-
-@listed_miss("sentick:miss:held_bias_supply_drift")
-def test_supply_drift_within_budget():
-    points, _ = measured()
-    f = [drift.pick(points, temp=27.0, vdd=v)["f_mhz"] for v in (1.08, 1.2, 1.32)]
-    assert drift.within(drift.excursion([x / f[1] for x in f]), drift.SUPPLY_BUDGET)
+def test_held_code_supply_drift_at_tt_within_budget():
+    assert drift.within(drift.drift(recorded(), "tt", "supply_drift_pct"), drift.SUPPLY_BUDGET_PCT)

@@ -7,7 +7,9 @@ from pathlib import Path
 import pytest
 
 from sentick.cells import MVB_PORTS, Device
-from sentick.layout.floorplan import finger_size, mvb_area_um2, mvb_plan, pair_order
+from sentick.layout.floorplan import (CAP_MARGIN, TAP_PSD, finger_shape, finger_size, mvb_area_um2, mvb_plan, nm,
+                                      pair_order)
+from sentick.sizing.block import SPACE, core_part
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "sentick" / "layout" / "mvb.py"
@@ -38,6 +40,29 @@ def record():
     return json.loads(RECORD.read_text())
 
 
+def with_cap(design, side_um):
+    design = copy.deepcopy(design)
+    design["mvb"]["devices"]["C"] = {"w_um": side_um, "l_um": side_um}
+    return design
+
+
+def corner(ng, pair_end, load_end, side_um):
+    """A design at one corner of the sizing space, with the sizing tool's own fixed devices."""
+    pick = {key: span[load_end] for key, span in SPACE.items()}
+    pair = (ng * SPACE["pair_finger_w"][pair_end], SPACE["pair_l"][pair_end], ng)
+    choice = {"pair": pair, "load": (pick["load_w"], pick["load_l"]), "clamp": (pick["clamp_w"], pick["clamp_l"])}
+    return {**record(), "mvb": core_part(choice, side_um)}
+
+
+def placed(plan, tag):
+    return [p for p in plan.placed if p.tag == tag]
+
+
+def activ_top(device):
+    _, _, band, _ = finger_shape(nm(float(device.params["w"][:-1])), nm(float(device.params["l"][:-1])))
+    return device.y + band[1]
+
+
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     gds = tmp_path_factory.mktemp("mvb") / "mvb.gds"
@@ -55,7 +80,7 @@ def test_every_port_is_labelled_on_a_pin_shape(drawn):
 
 def test_every_nmos_gate_lies_within_reach_of_a_ptap(drawn):
     sizes = record()["mvb"]["devices"]
-    fingers = sum(sizes[name].get("ng", 1) for name in ("M1", "M2", "M3", "M4", "M9")) + 4  # two dummies a pair
+    fingers = sum(sizes[name].get("ng", 1) for name in ("M1", "M2", "M3", "M4", "M9", "M9C")) + 4  # two dummies a pair
     assert drawn["nmos_gates"] == fingers
     assert drawn["ptaps"] >= 1
     assert drawn["gates_beyond_reach"] == []
@@ -95,6 +120,18 @@ def test_a_garbled_gds_fails(tmp_path):
     run = klayout(FACTS, gds=gds)
     assert run.returncode != 0
     assert "{" not in run.stdout
+
+
+def test_the_largest_corner_is_drawn_as_planned(tmp_path):
+    design = corner(4, 1, 1, 70.0)
+    path, gds = tmp_path / "design.json", tmp_path / "mvb.gds"
+    path.write_text(json.dumps(design))
+    run = klayout(SCRIPT, design=path, out=gds)
+    assert run.returncode == 0, run.stdout + run.stderr
+    found = facts(gds)
+    assert found["unlabelled_ports"] == []
+    assert found["gates_beyond_reach"] == []
+    assert found["area_um2"] == pytest.approx(mvb_area_um2(design), rel=1e-9)
 
 
 def test_the_script_fails_without_the_kit(tmp_path):
@@ -154,3 +191,41 @@ def test_the_area_follows_the_capacitor():
     design["mvb"]["devices"]["C"]["w_um"] += 5
     design["mvb"]["devices"]["C"]["l_um"] += 5
     assert mvb_area_um2(design) > small
+
+
+# CAPACITOR AND TAIL ROW
+@pytest.mark.parametrize("side_um", [25.0, 70.0])
+def test_the_capacitor_lies_below_the_ring(side_um):
+    plan = mvb_plan(with_cap(record(), side_um))
+    cap = placed(plan, "C")[0]
+    ring = min(p.y for p in placed(plan, "ring"))
+    assert cap.y - CAP_MARGIN == plan.bbox[1]
+    assert cap.y + nm(side_um) + CAP_MARGIN <= ring - TAP_PSD
+
+
+def test_the_cell_is_as_wide_as_the_rows_or_the_capacitor():
+    assert mvb_plan(with_cap(record(), 25.0)).bbox[2] == mvb_plan(with_cap(record(), 40.0)).bbox[2]
+    x1, _, x2, _ = mvb_plan(with_cap(record(), 70.0)).bbox
+    assert x2 - x1 == nm(70.0) + 2 * CAP_MARGIN
+
+
+def test_the_cascode_sits_next_to_the_tail_bus():
+    plan = mvb_plan(record())
+    assert max(p.x for p in placed(plan, "M9C")) < min(p.x for p in placed(plan, "M9"))
+
+
+def test_tail_fingers_line_up_under_their_gate_bars():
+    plan = mvb_plan(record())
+    tops = {activ_top(p) for p in placed(plan, "M9") + placed(plan, "M9C")}
+    assert len(tops) == 1
+
+
+# SIZING SPACE
+@pytest.mark.parametrize("side_um", [25.0, 70.0])
+@pytest.mark.parametrize("load_end", [0, 1])
+@pytest.mark.parametrize("pair_end", [0, 1])
+@pytest.mark.parametrize("ng", SPACE["pair_ng"])
+def test_every_corner_of_the_sizing_space_is_planned(ng, pair_end, load_end, side_um):
+    plan = mvb_plan(corner(ng, pair_end, load_end, side_um))
+    assert sorted(net for net, _, _ in plan.labels) == sorted(MVB_PORTS)
+    assert len(placed(plan, "C")) == 1

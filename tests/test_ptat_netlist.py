@@ -16,7 +16,8 @@ DESIGN = json.loads(CASE.read_text())
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 EXPECTED = {
     "xM10": (NMOS, ("nbias", "nbias", "vss", "vss")),
-    **{f"xM11_{i}": (NMOS, ("pbias", "nbias", "rs", "vss")) for i in range(1, 5)},
+    **{f"xM11_{i}": (NMOS, ("c11", "nbias", "rs", "vss")) for i in range(1, 5)},
+    "xMC11": (NMOS, ("pbias", "vcas", "c11", "vss")),
     "xMP1": (PMOS, ("nbias", "pbias", "vdd", "vdd")),
     "xMP2": (PMOS, ("pbias", "pbias", "vdd", "vdd")),
     "xR_1": ("rppd", ("rs", "r1", "vss")),
@@ -25,8 +26,13 @@ EXPECTED = {
     "xR_4": ("rppd", ("r3", "r4", "vss")),
     "xR_5": ("rppd", ("r4", "r5", "vss")),
     "xR_6": ("rppd", ("r5", "vss", "vss")),
-    "xMF_1": (NMOS, ("lbias", "nbias", "vss", "vss")),
-    "xMF_2": (NMOS, ("lbias", "nbias", "vss", "vss")),
+    "xMF_1": (NMOS, ("cf", "nbias", "vss", "vss")),
+    "xMF_2": (NMOS, ("cf", "nbias", "vss", "vss")),
+    "xMFC": (NMOS, ("lbias", "vcas", "cf", "vss")),
+    "xMP3": (PMOS, ("vcas", "pbias", "vdd", "vdd")),
+    "xMCB": (NMOS, ("vcas", "vcas", "vss", "vss")),
+    "xMS4": (PMOS, ("vcas", "xs", "su", "vdd")),
+    "xMD5": (NMOS, ("vcas", "enb", "vss", "vss")),
     "xMR": (PMOS, ("lbias", "lbias", "vdd", "vdd")),
     "xMCF": (NMOS, ("vss", "nbias", "vss", "vss")),
     "xMS1": (NMOS, ("vss", "xs", "vss", "vss")),
@@ -55,7 +61,7 @@ def test_writers_agree_device_by_device():
 @pytest.mark.parametrize("writer", [hdl21_gen, plain])
 def test_every_instance_is_there_with_its_nets(writer):
     ports, devices = compare.read_subckt(writer.ptat_netlist(DESIGN), "ptat")
-    assert ports == ("vdd", "vss", "en", "nbias", "lbias")
+    assert ports == ("vdd", "vss", "en", "nbias", "vcas", "lbias")
     assert {inst: (model, nets) for inst, (model, nets, _) in devices.items()} == EXPECTED
     assert all(params.get("m", 1) == 1 for _, _, params in devices.values())
 
@@ -127,7 +133,7 @@ def test_cli_writes_nothing_for_a_zero_width(tmp_path):
 # NGSPICE OPERATING POINT
 def supply_current(en_v, folder):
     deck = ("ptat operating point\n" + spice.corner_libs() + plain.ptat_netlist(DESIGN)
-            + f"Vdd vdd 0 1.2\nVen en 0 {en_v}\nXdut vdd 0 en nbias lbias ptat\n.temp 27\n"
+            + f"Vdd vdd 0 1.2\nVen en 0 {en_v}\nXdut vdd 0 en nbias vcas lbias ptat\n.temp 27\n"
             ".control\nop\nlet idd_a = -i(vdd)\nprint idd_a\n.endc\n.end\n")
     return spice.values(spice.run(deck, folder, timeout=60), ["idd_a"])["idd_a"]
 

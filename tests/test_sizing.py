@@ -1,68 +1,131 @@
+import copy
 import json
 
 import pytest
 
-from conftest import ROOT, listed_miss
+from conftest import ROOT, miss_marks
 from sentick import cli, design, kit
-from sentick.sizing import mvb
+from sentick.sizing import block, mvb
+
+CASE = json.loads((ROOT / "tests" / "cases" / "ptat_design.json").read_text())
+SPEC = 'name = "x"\nkit = "ihp-sg13g2"\nf0_hz = {f0}\nvdd = {vdd}\ni_tail_a = {i}\n'
 
 
-def test_sizes_scale_with_current():
-    one = mvb.device_sizes(1e-6)
-    two = mvb.device_sizes(2e-6)
-    assert two["M1"]["w_um"] == pytest.approx(2 * one["M1"]["w_um"])
-    assert two["M9"]["l_um"] == one["M9"]["l_um"]
+def nine(values):
+    """Nine points from {(temp, vdd): f}."""
+    return {name: {"f_mhz": values[(t, v)], "vc_v": 0.05, "i_ua": 2.0} for name, t, v in block.NINE}
 
 
-def test_narrow_device_grows_in_length():
-    half = mvb.device_sizes(0.5e-6)
-    assert half["M5"]["w_um"] == kit.MOS_MIN_W_UM
-    assert half["M5"]["l_um"] == pytest.approx(16.0)
+def grid(cold=1.0, hot=1.0, low=1.0, high=1.0):
+    """f(T, vdd) = 2 MHz times a factor of temperature times a factor of supply."""
+    temperature = {-40: cold, 27: 1.0, 85: hot}
+    supply = {1.08: low, 1.2: 1.0, 1.32: high}
+    return {(t, v): 2.0 * temperature[t] * supply[v] for t in block.TEMPS for v in block.SUPPLIES}
 
 
-def test_zero_current_fails():
+# CANDIDATES
+def test_candidates_repeat_with_their_seed():
+    assert block.candidates(3, 5) == block.candidates(3, 5)
+    assert block.candidates(3, 5) != block.candidates(4, 5)
+
+
+def test_candidates_stay_in_the_space_and_on_the_grid():
+    for choice in block.candidates(1, 40):
+        w, l, ng = choice["pair"]
+        assert ng in block.SPACE["pair_ng"]
+        assert block.SPACE["pair_finger_w"][0] - 0.005 <= w / ng <= block.SPACE["pair_finger_w"][1] + 0.005
+        for key in ("load", "replica", "clamp"):
+            low_w, high_w = block.SPACE[f"{key}_w"]
+            assert low_w - 0.005 <= choice[key][0] <= high_w + 0.005
+            assert round(choice[key][0] * 100) == pytest.approx(choice[key][0] * 100, abs=1e-6)
+
+
+def test_zero_width_is_refused_before_any_deck():
+    broken = copy.deepcopy(CASE)
+    broken["mvb"]["devices"]["M5"]["w_um"] = 0.0
     with pytest.raises(ValueError):
-        mvb.device_sizes(0)
-
-
-def test_eq3_ratio_hand_value():
-    # 0.8 x 1 uA / (4 x 0.4 pF x 0.25 V) = 2.0 MHz
-    assert mvb.eq3_ratio(2.4e6, 1e-6, 0.4e-12, 0.25) == pytest.approx(1.2, rel=1e-9)
-    assert mvb.eq3_ratio(1.0e6, 1e-6, 0.4e-12, 0.25) == pytest.approx(0.5, rel=1e-9)
-
-
-@pytest.mark.parametrize("ratio, holds", [
-    (1.149, True), (1.151, False), (0.851, True), (0.849, False), (1.0, True),
-])
-def test_eq3_limit_both_sides(ratio, holds):
-    assert mvb.eq3_holds(ratio) is holds
-
-
-@pytest.mark.parametrize("ratio", [0.0, -1.0, float("nan")])
-def test_eq3_bad_ratio_fails(ratio):
+        block.tt_deck(broken, block.NINE)
+    broken = copy.deepcopy(CASE)
+    broken["ptat"]["devices"]["MR"]["w_um"] = 0.0
     with pytest.raises(ValueError):
-        mvb.eq3_holds(ratio)
+        block.tt_deck(broken, block.NINE)
+    with pytest.raises(ValueError):
+        mvb.mos(0.0, 1.0)
 
 
-def test_cmim_side_hand_value():
-    # 18 um square: 1.5 fF/um2 x 324 um2 + 40 aF/um x 72 um = 488.88 fF
-    assert kit.cmim_capacitance(18, 18) == pytest.approx(488.88e-15, rel=1e-9)
-    assert kit.cmim_side_for(488.88e-15) == pytest.approx(18.0, abs=0.005)
+# DRIFT LINES
+def test_drift_hand_value():
+    lines = block.drifts(nine(grid(cold=0.9, hot=1.05, low=0.99, high=1.01)))
+    assert lines["temperature"] == pytest.approx((-0.10, 0.05))
+    assert lines["supply"] == pytest.approx((-0.01, 0.01))
+
+
+@pytest.mark.parametrize("cold, hot", [(1.9, 2.2), (2.2, 1.9)])
+def test_drift_picks_the_worst_in_both_orders(cold, hot):
+    lines = block.drifts(nine(grid(cold=cold / 2.0, hot=hot / 2.0)))
+    assert lines["temperature"] == pytest.approx((-0.05, 0.10))
+
+
+@pytest.mark.parametrize("high, inside", [(1.0899, True), (1.0901, False)])
+def test_temperature_budget_edge(high, inside):
+    lines = block.drifts(nine(grid(hot=high)))
+    assert (block.drift_score(lines) <= 1.0) is inside
+
+
+@pytest.mark.parametrize("low, inside", [(0.9851, True), (0.9849, False)])
+def test_supply_budget_edge(low, inside):
+    lines = block.drifts(nine(grid(low=low)))
+    assert (block.drift_score(lines) <= 1.0) is inside
+
+
+def test_missing_point_fails():
+    points = nine(grid())
+    del points["p6"]
+    with pytest.raises(KeyError):
+        block.drifts(points)
+
+
+# RANKING
+def result(index, score, area):
+    return {"index": index, "score": score, "area_um2": area}
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_rank_takes_the_least_area_that_holds(order):
+    found = [result(0, 0.5, 9000), result(1, 0.8, 5000), result(2, 0.9, 3000), result(3, 2.0, 1000)]
+    ranked = block.rank([found[k] for k in order] + [{"index": 4, "reject": "no oscillation"}])
+    assert [r["index"] for r in ranked] == [1, 0, 2, 3, 4]
+
+
+# C
+def test_side_for_hand_value():
+    # twice the frequency wants twice the capacitance
+    side = block.side_for(20.0, 4.0, 2e6)
+    assert kit.cmim_capacitance(side, side) == pytest.approx(2 * kit.cmim_capacitance(20.0, 20.0), rel=2e-3)
+
+
+# THE REQUEST
+def test_frequency_range_hand_value():
+    # highest f0: 0.8 x 1 uA / (4 x 0.2 pF x 0.02 V) = 50 MHz
+    assert block.frequency_range(1e-6)[1] == pytest.approx(50e6)
 
 
 @pytest.mark.parametrize("text, message", [
-    ('name = "x"\nkit = "ihp-sg13g2"\nvdd = 1.2\ni_tail_a = 1e-6\n', "missing key f0_hz"),
-    ('name = "x"\nkit = "ihp-sg13g2"\nf0_hz = 0\nvdd = 1.2\ni_tail_a = 1e-6\n', "f0_hz must be positive"),
-    ('name = "x"\nkit = "ihp-sg13g2"\nf0_hz = 2e6\nvdd = -1.2\ni_tail_a = 1e-6\n', "vdd must be positive"),
-    ('name = "x"\nkit = "nokit"\nf0_hz = 2e6\nvdd = 1.2\ni_tail_a = 1e-6\n', "nokit"),
-    ('name = "x"\nkit = "ihp-sg13g2"\nf0_hz = 2e6\nvdd = 1.2\ni_tail_a = "1u"\n', "i_tail_a must be positive"),
+    (SPEC.format(f0=60e6, vdd=1.2, i=1e-6), "outside the topology's range"),
+    (SPEC.format(f0=1e4, vdd=1.2, i=1e-6), "outside the topology's range"),
+    (SPEC.format(f0=2e6, vdd=1.2, i=0), "i_tail_a must be"),
+    (SPEC.format(f0=0, vdd=1.2, i=1e-6), "f0_hz must be"),
+    (SPEC.format(f0=2e6, vdd=-1.2, i=1e-6), "vdd must be"),
+    (SPEC.format(f0=2e6, vdd=1.2, i=1e-6).replace("ihp-sg13g2", "nokit"), "nokit"),
+    (SPEC.format(f0=2e6, vdd=1.2, i=1e-6).replace("1e-06", '"1u"'), "i_tail_a must be"),
+    (SPEC.format(f0=2e3, vdd=1.2, i=1e-9), "too small: the loop gain"),
 ])
-def test_bad_spec_stops_and_writes_nothing(tmp_path, capsys, text, message):
+def test_impossible_request_stops_and_writes_nothing(tmp_path, capsys, text, message):
     spec = tmp_path / "spec.toml"
     spec.write_text(text)
     out = tmp_path / "design.json"
     assert cli.main(["size", str(spec), "--out", str(out)]) == 1
-    assert message.replace(" must be positive", "") in capsys.readouterr().err
+    assert message.replace(" must be", "") in capsys.readouterr().err
     assert not out.exists()
 
 
@@ -76,10 +139,32 @@ def test_garbled_spec_fails(tmp_path):
 def test_committed_design_names_its_generator():
     record = json.loads((ROOT / "designs" / "fref2m.json").read_text())
     assert "Generated by `sentick size specs/fref2m.toml`" in record["note"]
-    assert record["mvb"]["tt"]["run"].startswith("sentick size")
+    assert record["search"]["count"] == block.COUNT
 
 
-@listed_miss("sentick:miss:eq3_coefficient")
-def test_committed_design_meets_eq3():
-    record = json.loads((ROOT / "designs" / "fref2m.json").read_text())
-    assert mvb.eq3_holds(record["mvb"]["tt"]["eq3_ratio"])
+# THE COMMITTED RECORD'S BUDGET LINES
+RECORD = json.loads((ROOT / "designs" / "fref2m.json").read_text())
+BUDGET_MISSES = {
+    "drift over temperature at a held code, worst corner": "sentick:miss:corner_temperature_drift",
+    "drift over supply at a held code, worst corner": "sentick:miss:corner_supply_drift",
+    "follower VGS less vdsat less the drain swing, worst corner": "sentick:miss:follower_margin",
+    "replica feed saturation margin at sf_hot": "sentick:miss:feed_margin",
+}
+
+
+@pytest.mark.parametrize("name", [pytest.param(name, marks=miss_marks(BUDGET_MISSES.get(name, "")))
+                                  for name in RECORD["figures"]["budget"]])
+def test_committed_budget_line_holds(name):
+    line = RECORD["figures"]["budget"][name]
+    assert line["holds"], f"{name}: {line['value']} {line['unit']}, margin {line['margin']}"
+
+
+def test_committed_record_has_every_budget_line_of_the_sizing():
+    names = set(RECORD["figures"]["budget"])
+    for needed in ("drift over temperature at a held code, tt, low", "drift over supply at a held code, tt, high",
+                   "M9 and M9C headroom at ss_cold", "beta multiplier headroom at ss_cold",
+                   "replica feed saturation margin at ff_hot_low", "loop gain of the pair with its loads at ss_cold",
+                   "error of equation (4) against the gm/ID tables", "slope s = d ln f / d ln I (R trimmed)",
+                   "tail-only sensitivity d ln f / d ln I (M9 width, replica feed held)",
+                   "VC model against the core transients, worst frequency error", *BUDGET_MISSES):
+        assert needed in names

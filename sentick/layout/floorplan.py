@@ -33,6 +33,7 @@ RING_SPACE = 500  # ring Activ to the rows' outermost shapes
 RING_GAP = 400  # between the ring's bars, so that their pSD keeps 0.31 um apart
 RING_RISE = 300  # ring side bars above the top NMOS row, for the dummy ties
 RING_M1 = (140, 90)  # ptap1 Metal1 inset across a vertical and a horizontal bar
+TAP_PSD = 30  # pSD of ptap1 past its Activ
 NWELL_SPACE = 400  # NWell to the ring's ptap
 NWELL_OVER = 400  # NWell past PMOS Activ and ntap1 Activ
 PSD_OVER = (180, 300)  # pSD of the kit's pmos past Activ, across and along the gate
@@ -40,19 +41,20 @@ TAP_SPACE = 1000  # PMOS Activ to ntap1 Activ, for nBuLay
 NTAP = 1000  # ntap1 width (NBL.a)
 BUS_PITCH = 500
 CAP_MARGIN = 600  # Metal5 plate of cmim past MIM
+CAP_TM1_INSET = 560  # TopMetal1 of cmim inside MIM
 TM1_HALF = 820  # TopMetal1 of via_stack Metal4 to TopMetal1
 CAP_FEED = 1310  # s1 stack to the MIM edge, clear of the Metal5 plate
 
 # ROWS BOTTOM UP: name, net routes of sources and drains, sides of the gate bars
 ROWS = (
-    ("tail", {"tail": "up", "vss": "rail down"}, {"nbias": "up"}),
+    ("tail", {"tail": "up", "t9": "up", "vss": "rail down"}, {"nbias": "up", "vcas": "up"}),
     ("switch", {"s1": "up", "s2": "up", "tail": "down"}, {"d1": "up", "d2": "down"}),
     ("pair", {"d1": "up", "d2": "up", "s1": "down", "s2": "down"}, {"d2": "up", "d1": "down"}),
     ("load", {"d1": "down", "d2": "down", "vdd": "rail up"}, {"d1": "down", "lbias": "down", "d2": "down"}),
 )
 CHANNELS = ("tail", "source", "drain")  # between consecutive rows
 LEFT_BUSES = ("d1", "tail")
-RIGHT_BUSES = ("d2", "s1")
+RIGHT_BUSES = ("d2", "s1", "s2")
 
 
 def snap(value):
@@ -82,8 +84,9 @@ class Finger:
     x: int
     width: int
     height: int
-    band: tuple  # Activ under the gate, y from the row's bottom
+    band: tuple  # Activ under the gate, y from the finger's bottom
     gate: tuple  # GatPoly, x from the finger's left
+    lift: int = 0  # finger's bottom above the row's bottom
 
     @property
     def columns(self):
@@ -125,6 +128,9 @@ class Row:
     @property
     def right(self):
         return self.fingers[-1].x + self.fingers[-1].width
+
+    def base(self, finger):
+        return self.y + finger.lift
 
     def gaps(self):
         """x of the middle of each space between fingers, and just outside both ends."""
@@ -228,7 +234,8 @@ def _centred(fingers):
 
 def row_fingers(devices):
     """Fingers of the four rows, bottom up. NMOS rows are centred on x = 0."""
-    tail = _centred(_fingers(["M9"] * devices["M9"].ng, finger_size(devices["M9"])))
+    tail = _fingers(["M9C"] * devices["M9C"].ng, finger_size(devices["M9C"]))
+    tail = _centred(tail + _fingers(["M9"] * devices["M9"].ng, finger_size(devices["M9"]), _after(tail)))
     switch = _centred(_fingers([None, *_matched(devices, "M3", "M4"), None], finger_size(devices["M3"])))
     pair = _centred(_fingers([None, *_matched(devices, "M1", "M2"), None], finger_size(devices["M1"])))
     _matched(devices, "M7", "M8")
@@ -258,10 +265,10 @@ def _pad(plan, row, finger, side):
     gate = (finger.x + finger.gate[0], finger.x + finger.gate[1])
     if side == "up":
         y = row.y + row.height + POLY_END + PAD // 2
-        plan.add("GatPoly", gate[0], row.y + finger.band[1], gate[1], y)
+        plan.add("GatPoly", gate[0], row.base(finger) + finger.band[1], gate[1], y)
     else:
         y = row.y - POLY_END - PAD // 2
-        plan.add("GatPoly", gate[0], row.y + finger.band[0], gate[1], y)
+        plan.add("GatPoly", gate[0], row.base(finger) + finger.band[0], gate[1], y)
     plan.placed.append(Placed("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1},
                               finger.gate_x, y, "gate"))
     return finger.gate_x, y
@@ -279,7 +286,7 @@ def _draw_columns(plan, router, row, channels):
         if finger.device is None:
             continue
         drain, _, source = row.nets[finger.device]
-        mid = row.y + finger.height // 2
+        mid = row.base(finger) + finger.height // 2
         for x, net in zip(finger.columns, (source, drain)):
             route = row.routes[net]
             if route.startswith("rail"):
@@ -327,7 +334,7 @@ def _draw_dummies(plan, row, ring_m1):
         neighbour = row.fingers[1] if index == 0 else row.fingers[-2]
         side = "down" if neighbour.device and row.bars[row.nets[neighbour.device][1]] == "up" else "up"
         _, pad_y = _pad(plan, row, finger, side)
-        mid = row.y + finger.height // 2
+        mid = row.base(finger) + finger.height // 2
         far = pad_y + PAD_M1[1] if side == "up" else pad_y - PAD_M1[1]
         plan.add("Metal1", finger.x + 70, mid, finger.x + finger.width - 70, far)
         outer = finger.columns[0] if index == 0 else finger.columns[1]
@@ -375,7 +382,7 @@ def _channel_height(low_nets, high_nets):
 def mvb_plan(design):
     """Placement and routing of the mvb cell in nm, without KLayout."""
     devices = {d.name: d for d in mvb_devices(design)}
-    for name in ("M1", "M2", "M3", "M4", "M9"):
+    for name in ("M1", "M2", "M3", "M4", "M9", "M9C"):
         if devices[name].type != "nmos":
             raise ValueError(f"{name} should be nmos")
     for name in ("M5", "M6", "M7", "M8"):
@@ -386,6 +393,12 @@ def mvb_plan(design):
              for (name, routes, bars), fingers in zip(ROWS, row_fingers(devices))]
     tail_row, _, pair_row, load_row = stack
     plan, router = Plan(), Router()
+
+    # A finger lower than its row sits at the side of its gate bar, so that no gate poly runs over the field.
+    for row in stack:
+        for finger in row.fingers:
+            if finger.device and row.bars[row.nets[finger.device][1]] == "up":
+                finger.lift = row.height - finger.height
 
     # HEIGHTS
     tail_row.y = RING + RING_SPACE + POLY_END
@@ -413,7 +426,7 @@ def mvb_plan(design):
     for x in (ring_left, ring_right - RING):
         plan.placed.append(Placed("ptap1", {"w": um_text(RING), "l": um_text(ring_top - side_bottom)}, x, side_bottom, "ring"))
         plan.add("Metal1", x + RING_M1[0], RING_M1[1], x + RING - RING_M1[0], side_bottom + 500)
-    plan.extents.append((ring_left - 30, -30, ring_right + 30, ring_top + 30))
+    plan.extents.append((ring_left - TAP_PSD, -TAP_PSD, ring_right + TAP_PSD, ring_top + TAP_PSD))
     ring_m1 = (ring_left + RING // 2, ring_right - RING // 2)
 
     # PMOS ROW IN ITS NWELL, NTAP ABOVE
@@ -426,16 +439,17 @@ def mvb_plan(design):
     nwell_bottom = max(ring_top + NWELL_SPACE, load_row.y - NWELL_OVER)
     plan.add("NWell", load_row.left - NWELL_OVER, nwell_bottom, load_row.right + NWELL_OVER, ntap_y + NTAP + NWELL_OVER)
     # One pSD over the whole row: the fingers' own would be closer than pSD.b allows.
-    low = min(load_row.y + finger.band[0] - PSD_OVER[1] for finger in load_row.fingers)
-    high = max(load_row.y + finger.band[1] + PSD_OVER[1] for finger in load_row.fingers)
+    low = min(load_row.base(finger) + finger.band[0] - PSD_OVER[1] for finger in load_row.fingers)
+    high = max(load_row.base(finger) + finger.band[1] + PSD_OVER[1] for finger in load_row.fingers)
     plan.add("pSD", load_row.left - PSD_OVER[0], low, load_row.right + PSD_OVER[0], high)
 
     # DEVICES
     for row in stack:
         for finger in row.fingers:
             params = {"w": um_text(finger.band[1] - finger.band[0]), "l": um_text(finger.gate[1] - finger.gate[0]), "ng": "1"}
-            plan.placed.append(Placed(row.kind, params, finger.x, row.y, finger.device or "dummy"))
-            plan.extents.append((finger.x, row.y + finger.band[0] - POLY_END, finger.x + finger.width, row.y + finger.band[1] + POLY_END))
+            y = row.base(finger)
+            plan.placed.append(Placed(row.kind, params, finger.x, y, finger.device or "dummy"))
+            plan.extents.append((finger.x, y + finger.band[0] - POLY_END, finger.x + finger.width, y + finger.band[1] + POLY_END))
 
     # ROWS' OWN WIRING
     channels = [(None, CHANNELS[0]), (CHANNELS[0], CHANNELS[1]), (CHANNELS[1], CHANNELS[2]), (CHANNELS[2], None)]
@@ -449,32 +463,36 @@ def mvb_plan(design):
     for x, mid in rails[3]:
         plan.add("Metal1", x - M1_HALF, mid, x + M1_HALF, ntap_y + NTAP // 2)
 
-    # TRACKS, BUSES AND THE CAPACITOR
+    # TRACKS AND BUSES
     buses = {net: ring_m1[0] - k * BUS_PITCH for k, net in enumerate(LEFT_BUSES)}
     buses |= {net: ring_m1[1] + k * BUS_PITCH for k, net in enumerate(RIGHT_BUSES)}
-    label_x = {"nbias": ring_m1[0] - len(LEFT_BUSES) * BUS_PITCH, "lbias": ring_m1[0] - len(LEFT_BUSES) * BUS_PITCH}
+    label_x = {net: ring_m1[0] - len(LEFT_BUSES) * BUS_PITCH for net in ("nbias", "vcas", "lbias")}
+    ys = _draw_wiring(plan, router, buses, label_x)
+
+    # CAPACITOR BELOW THE RING
+    # The cap goes under the rows, which are about as wide as a 70 um cmim and far lower. Its right edge follows the
+    # s1 bus, so that the bus's TopMetal1 drops straight onto the top plate.
     cap = devices["C"]
     cap_w, cap_l = nm(cap.w_um), nm(cap.l_um)
-    cap_x = buses["s1"] + CAP_FEED
-    buses["s2"] = cap_x - CAP_MARGIN // 2  # under the cap's own Metal5 plate
-    source = [y for (channel, _, net), y in router.track_y.items() if channel == "source" and net in ("s1", "s2")]
-    cap_y = min(snap((min(source) + max(source) - cap_l) / 2), pair_top - CAP_MARGIN - cap_l)
+    cap_x = buses["s1"] + TM1_HALF + CAP_TM1_INSET - cap_w
+    cap_y = -TAP_PSD - CAP_MARGIN - cap_l
     plan.placed.append(Placed("cmim", {"w": um_text(cap_w), "l": um_text(cap_l)}, cap_x, cap_y, "C"))
     plan.extents.append((cap_x - CAP_MARGIN, cap_y - CAP_MARGIN, cap_x + cap_w + CAP_MARGIN, cap_y + cap_l + CAP_MARGIN))
-    ys = _draw_wiring(plan, router, buses, label_x)
-    s1_y, s2_y = min(ys["s1"]), min(ys["s2"])
-    if not (cap_y + TM1_HALF <= s1_y <= cap_y + cap_l - TM1_HALF and cap_y <= s2_y <= cap_y + cap_l):
-        raise ValueError(f"a cmim of {cap.l_um} um does not reach the tracks of s1 and s2")
+    feeds = {"s1": cap_y + cap_l + CAP_FEED, "s2": cap_y + cap_l + CAP_MARGIN // 2}
+    for net, y in feeds.items():
+        plan.add("Metal4", buses[net] - WIRE, y, buses[net] + WIRE, min(ys[net]))
     plan.placed.append(Placed("via_stack", {"b_layer": "Metal4", "t_layer": "TopMetal1", "vn_columns": 1, "vn_rows": 1,
-                                            "vt1_columns": 1, "vt1_rows": 1}, buses["s1"], s1_y, "s1"))
-    plan.add("TopMetal1", buses["s1"], s1_y - TM1_HALF, cap_x + 2 * TM1_HALF, s1_y + TM1_HALF)
+                                            "vt1_columns": 1, "vt1_rows": 1}, buses["s1"], feeds["s1"], "s1"))
+    plan.add("TopMetal1", buses["s1"] - TM1_HALF, feeds["s1"] + TM1_HALF, buses["s1"] + TM1_HALF,
+             cap_y + cap_l - CAP_TM1_INSET - 2 * TM1_HALF)
     plan.placed.append(Placed("via_stack", {"b_layer": "Metal4", "t_layer": "Metal5", "vn_columns": 1, "vn_rows": 1},
-                              buses["s2"], s2_y, "s2"))
+                              buses["s2"], feeds["s2"], "s2"))
 
     # PORT LABELS
     plan.label("vss", "Metal1", (ring_left + 300, 150, ring_left + 1300, RING - 150))
     plan.label("vdd", "Metal1", (load_row.left + 300, ntap_y + 200, load_row.left + 1300, ntap_y + NTAP - 200))
-    for net, x, y in (("nbias", label_x["nbias"], ys["nbias"][0]), ("lbias", label_x["lbias"], ys["lbias"][0]),
+    for net, x, y in (("nbias", label_x["nbias"], ys["nbias"][0]), ("vcas", label_x["vcas"], ys["vcas"][0]),
+                      ("lbias", label_x["lbias"], ys["lbias"][0]),
                       ("d1", buses["d1"], router.track_y[("drain", "high", "d1")]),
                       ("d2", buses["d2"], router.track_y[("drain", "high", "d2")])):
         plan.label(net, "Metal3", (x - VIA_LONG, y - WIRE, x + VIA_LONG, y + WIRE))

@@ -1,6 +1,6 @@
 import pya
 
-# A gate of Activ and GatPoly whose far edge lies reach_um from a ptap (Activ and pSD) to its right, and the six
+# A gate of Activ and GatPoly whose far edge lies reach_um from a ptap (Activ and pSD) to its right, and the seven
 # port labels on Metal1, one of them (unpinned) without its pin shape.
 layout = pya.Layout()
 top = layout.create_cell("mvb")
@@ -14,7 +14,7 @@ top.shapes(poly).insert(pya.Box(400, -180, 600, 1180))
 top.shapes(activ).insert(pya.Box(400 + reach, 0, 1400 + reach, 1 * um))
 top.shapes(psd).insert(pya.Box(400 + reach - 30, -30, 1400 + reach + 30, 1030))
 
-for n, port in enumerate(("vdd", "vss", "nbias", "lbias", "d1", "d2")):
+for n, port in enumerate(("vdd", "vss", "nbias", "vcas", "lbias", "d1", "d2")):
     box = pya.Box(n * 2 * um, 3 * um, n * 2 * um + um, 4 * um)
     top.shapes(metal).insert(box)
     if port != unpinned:  # noqa: F821 (-rd unpinned)

@@ -1,0 +1,477 @@
+import json
+import math
+import random
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from .. import kit, spice
+from ..benches import DRIFT_POINTS, HELD_CIRCUIT, held_control, held_timing
+from ..cells import mvb_devices, ptat_devices
+from ..layout.floorplan import mvb_area_um2
+from ..netlist.plain import mvb_netlist, ptat_netlist
+from .mvb import CASCODE, K, MIRROR, TAIL_UNITS, UNIT, VCAS_DIODE, core_part, grid, mos
+
+# SEARCH SPACE
+# W per finger and L in um. Pair fingers stay wide so that the pair steers the tail current with a
+# small VGS difference, and the loads and the replica stay long so that they run in strong inversion.
+# Loads under W/L 0.2 put the pair in triode, and replicas under W/L 0.1 leave the feed no headroom
+# hot at 1.08 V, so the ranges start there.
+SPACE = {
+    "pair_finger_w": (1.0, 4.0),
+    "pair_l": (0.5, 2.0),
+    "pair_ng": (2, 4),
+    "load_w": (0.6, 1.5),
+    "load_l": (2.0, 5.0),
+    "replica_w": (0.6, 1.5),
+    "replica_l": (4.0, 8.0),
+    "feed": (2, 3),
+    "clamp_w": (0.15, 0.6),
+    "clamp_l": (3.5, 10.0),
+}
+C_START_UM = 20.0
+VC_FOLLOWER_MAX = 0.12  # above this the conducting pair device sits in triode and VC follows its VGS
+
+TEMPS = (-40, 27, 85)
+SUPPLIES = (1.08, 1.2, 1.32)
+NINE = tuple((f"p{i}", t, v) for i, (t, v) in enumerate((t, v) for t in TEMPS for v in SUPPLIES))
+REFERENCE = "p4"  # 27 C, 1.2 V
+TEMPERATURE_BUDGET = 0.09
+SUPPLY_BUDGET = 0.015
+DESIGN_MARGIN = 0.85  # share of each drift budget that the schematic may use, the rest is left to extraction
+
+
+def _log_uniform(rng, low, high):
+    return math.exp(rng.uniform(math.log(low), math.log(high)))
+
+
+def candidates(seed, count):
+    """Core and replica choices, drawn log-uniform from SPACE with a fixed seed."""
+    rng = random.Random(seed)
+    found = []
+    for _ in range(count):
+        ng = rng.choice(SPACE["pair_ng"])
+        found.append({
+            "pair": (round(ng * grid(_log_uniform(rng, *SPACE["pair_finger_w"])), 2), grid(_log_uniform(rng, *SPACE["pair_l"])), ng),
+            "load": (grid(_log_uniform(rng, *SPACE["load_w"])), grid(_log_uniform(rng, *SPACE["load_l"]))),
+            "replica": (grid(_log_uniform(rng, *SPACE["replica_w"])), grid(_log_uniform(rng, *SPACE["replica_l"]))),
+            "feed": rng.choice(SPACE["feed"]),
+            "clamp": (grid(_log_uniform(rng, *SPACE["clamp_w"])), grid(_log_uniform(rng, *SPACE["clamp_l"]))),
+        })
+    return found
+
+
+def candidates_near(seed, count, centre, spread=1.3):
+    """Choices around a centre: every width and length moved by a log-uniform factor within 1/spread to spread,
+    kept inside SPACE, with the pair's fingers and the feed count held."""
+    rng = random.Random(seed)
+
+    def near(value, key):
+        low, high = SPACE[key]
+        return grid(min(high, max(low, value * _log_uniform(rng, 1 / spread, spread))))
+
+    found = []
+    for _ in range(count):
+        w, l, ng = centre["pair"]
+        found.append({
+            "pair": (round(ng * near(w / ng, "pair_finger_w"), 2), near(l, "pair_l"), ng),
+            "load": (near(centre["load"][0], "load_w"), near(centre["load"][1], "load_l")),
+            "replica": (near(centre["replica"][0], "replica_w"), near(centre["replica"][1], "replica_l")),
+            "feed": centre["feed"],
+            "clamp": (near(centre["clamp"][0], "clamp_w"), near(centre["clamp"][1], "clamp_l")),
+        })
+    return found
+
+
+def check_sizes(design):
+    """Every device of both cells has a positive size. ngspice crashes on w=0, so this runs before any deck."""
+    for device in mvb_devices(design) + ptat_devices(design):
+        if not (device.w_um > 0 and device.l_um > 0 and device.ng >= 1):
+            raise ValueError(f"{device.name}: zero or negative size w={device.w_um} l={device.l_um} ng={device.ng}")
+    return design
+
+
+# DECKS
+
+def tt_deck(design, points, process="tt", res="typ", cap="typ", temp=27, vdd=1.2):
+    check_sizes(design)
+    header = (f"held-code points of a sized design\n{spice.corner_libs(process, res, cap)}"
+              f".param vdd={vdd:g}\n.temp {temp:g}\n")
+    return header + mvb_netlist(design) + ptat_netlist(design) + HELD_CIRCUIT + held_control(design, points)
+
+
+def run_points(design, folder, points=NINE, **corner):
+    log = spice.run(tt_deck(design, points, **corner), folder)
+    names = [f"{q}_{name}" for name, _, _ in points for q in ("f", "vc", "i")]
+    values = spice.values(log, names)
+    return {name: {"f_mhz": values[f"f_{name}"], "vc_v": values[f"vc_{name}"], "i_ua": values[f"i_{name}"]}
+            for name, _, _ in points}
+
+
+# DRIFT LINES
+
+def drifts(nine):
+    """Temperature drift at 1.2 V and supply drift at each temperature, as (low, high) fractions."""
+    f = {name: nine[name]["f_mhz"] for name, _, _ in NINE}
+    at = {(t, v): f[name] for name, t, v in NINE}
+    reference = at[(27, 1.2)]
+    temperature = [at[(t, 1.2)] / reference - 1 for t in TEMPS]
+    supply = [at[(t, v)] / at[(t, 1.2)] - 1 for t in TEMPS for v in SUPPLIES]
+    return {
+        "temperature": (min(min(temperature), 0.0), max(max(temperature), 0.0)),
+        "supply": (min(min(supply), 0.0), max(max(supply), 0.0)),
+        "nine": (min(f.values()) / reference - 1, max(f.values()) / reference - 1),
+    }
+
+
+def drift_score(lines):
+    """Worst drift line as a share of its budget: at most 1 where both lines hold."""
+    return max(max(-lines["temperature"][0], lines["temperature"][1]) / TEMPERATURE_BUDGET,
+               max(-lines["supply"][0], lines["supply"][1]) / SUPPLY_BUDGET)
+
+
+# AREA
+
+def ptat_area_um2(design):
+    """Device area of ptat with a factor for spacing and wiring, until the cell has a layout."""
+    return 3.0 * sum(d.w_um * d.l_um for d in ptat_devices(design))
+
+
+def area_um2(design):
+    return mvb_area_um2(design) + ptat_area_um2(design)
+
+
+# ONE CANDIDATE
+
+def side_for(side_um, f_mhz, f0_hz):
+    """cap_cmim side that moves f to f0, taking f as inversely proportional to C, on the 10 nm grid."""
+    return grid(kit.cmim_side_for(kit.cmim_capacitance(side_um, side_um) * f_mhz * 1e6 / f0_hz))
+
+
+def ptat_for(base, choice):
+    """The ptat part with the candidate's replica and feed."""
+    devices = {name: dict(size) for name, size in base["devices"].items()}
+    devices["MR"] = mos(*choice["replica"])
+    devices["MF"]["count"] = choice["feed"]
+    return {"devices": devices}
+
+
+def evaluate(args):
+    """Fit C at 27 C and 1.2 V, then run the nine points. Returns the record parts, figures and the reason for a reject.
+    A result kept in the candidate's folder from an earlier run of the same candidate is read instead."""
+    index, choice, ptat, spec, folder = args
+    result = {"index": index, "choice": choice}
+    ptat = ptat_for(ptat, choice)
+    kept = Path(folder) / "result.json"
+    key = json.loads(json.dumps({"choice": choice, "ptat": ptat, "spec": spec}))
+    if kept.is_file():
+        earlier = json.loads(kept.read_text())
+        if earlier.get("key") == key:
+            return earlier["result"]
+    try:
+        side = C_START_UM
+        for attempt in range(2):
+            design = {"spec": spec, "mvb": core_part(choice, side), "ptat": ptat}
+            first = run_points(design, Path(folder) / f"c{attempt}", points=(("p4", 27, 1.2),))
+            if first["p4"]["vc_v"] > VC_FOLLOWER_MAX:
+                raise ValueError(f"VC of {first['p4']['vc_v']:.3f} V: the pair is not in the follower regime")
+            side = side_for(side, first["p4"]["f_mhz"], spec["f0_hz"])
+        design = {"spec": spec, "mvb": core_part(choice, side), "ptat": ptat}
+        nine = run_points(design, Path(folder) / "nine")
+        lines = drifts(nine)
+        result.update(mvb=design["mvb"], ptat=ptat, nine=nine, lines=lines, score=drift_score(lines), area_um2=area_um2(design))
+    except (spice.SpiceError, ValueError) as err:
+        result["reject"] = str(err).splitlines()[0][:160]
+    result = json.loads(json.dumps(result))
+    kept.parent.mkdir(parents=True, exist_ok=True)
+    kept.write_text(json.dumps({"key": key, "result": result}))
+    return result
+
+
+def search(spec, ptat, folder, choices, first=0, workers=7, log=print):
+    """The choices at tt. Returns every result, best first: the least area among the points whose drift
+    lines hold, then the rest by drift score."""
+    jobs = [(k, choice, ptat, spec, str(Path(folder) / f"cand{k:03d}")) for k, choice in enumerate(choices, first)]
+    results = []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for result in pool.map(evaluate, jobs):
+            if "reject" not in result:
+                # the area comes from the present floorplan, also for a result kept from an earlier run
+                result["area_um2"] = area_um2({"mvb": result["mvb"], "ptat": result["ptat"]})
+            results.append(result)
+            if "reject" in result:
+                log(f"candidate {result['index']:3d}: rejected, {result['reject']}")
+            else:
+                t, s = result["lines"]["temperature"], result["lines"]["supply"]
+                log(f"candidate {result['index']:3d}: temperature {t[0]:+.1%}/{t[1]:+.1%}, supply {s[0]:+.1%}/{s[1]:+.1%}, "
+                    f"C {result['mvb']['devices']['C']['w_um']} um, area {result['area_um2']:.0f} um2")
+    return rank(results)
+
+
+def rank(results, margin=DESIGN_MARGIN):
+    """Least area first among the candidates whose drift lines hold within the design margin, then by drift score."""
+    good = [r for r in results if "reject" not in r]
+    passing = sorted((r for r in good if r["score"] <= margin), key=lambda r: r["area_um2"])
+    failing = sorted((r for r in good if r["score"] > margin), key=lambda r: r["score"])
+    return passing + failing + [r for r in results if "reject" in r]
+
+
+# MARGINS AT ONE CORNER
+# One transient at the corner's own temperature and supply, with the devices' operating points saved. VDS less
+# vdsat of each device named below, the pair's only while it carries most of the tail current.
+MARGIN_DEVICES = {
+    "tail": ("xdut.xm9", "xdut.xm9c"),
+    "beta": ("xbias.xm10", "xbias.xm11_1", "xbias.xmc11", "xbias.xmp1", "xbias.xmp2"),
+    "feed": ("xbias.xmf_1", "xbias.xmfc"),
+}
+
+
+def _param(device, name):
+    model = "nsg13_lv_pmos" if device.split(".")[-1].startswith("xmp") or device.endswith(".xmr") else "nsg13_lv_nmos"
+    return f"@n.{device}.{model}[{name}]"
+
+
+def margin_control(design):
+    step, settle, stop = held_timing(design)
+    probes = [_param(d, q) for group in MARGIN_DEVICES.values() for d in group for q in ("vds", "vdss")]
+    probes += [_param(f"xdut.xm{k}", q) for k in (1, 2) for q in ("vds", "vdss", "ids")]
+    text = (".control\nsave v(d1) v(d2) " + " ".join(probes) + "\n"
+            f"tran {step:g}n {stop:g}u\nlet vd = v(d1) - v(d2)\n"
+            f"meas tran ta when vd=0 rise=1 from={settle:g}u\nmeas tran tb when vd=0 rise=6 from={settle:g}u\n"
+            "let f_mhz = 5 / (tb - ta) / 1e6\nprint f_mhz\n"
+            "meas tran vd_top max vd from=ta to=tb\nmeas tran vd_bottom min vd from=ta to=tb\n"
+            "let swing_v = (vd_top - vd_bottom) / 2\nprint swing_v\n")
+    text += "\n* FOLLOWERS, WHILE EACH CARRIES MOST OF THE TAIL CURRENT\n"
+    for k in (1, 2):
+        ids, vds, vdss = (_param(f"xdut.xm{k}", q) for q in ("ids", "vds", "vdss"))
+        text += (f"meas tran ipeak{k} max {ids} from=ta to=tb\n"
+                 f"let follower{k} = {vds} - {vdss} + 10 * ({ids} lt 0.8 * ipeak{k})\n"
+                 f"meas tran follower_m{k} min follower{k} from=ta to=tb\n")
+    text += "let follower_v = min(follower_m1, follower_m2)\nprint follower_v\n"
+    for group, devices in MARGIN_DEVICES.items():
+        text += f"\n* {group.upper()} HEADROOM\n"
+        names = []
+        for device in devices:
+            name = f"m_{device.split('.')[-1]}"
+            text += f"let {name}_t = {_param(device, 'vds')} - {_param(device, 'vdss')}\nmeas tran {name} min {name}_t from=ta to=tb\n"
+            names.append(name)
+        text += f"let {group}_v = " + names[0] + "".join(f"\nlet {group}_v = min({group}_v, {n})" for n in names[1:]) + f"\nprint {group}_v\n"
+    return text + ".endc\n.end\n"
+
+
+def corner_margins(design, folder, corner):
+    check_sizes(design)
+    header = (f"margins at one corner\n{spice.corner_libs(corner['process'], corner.get('res', 'typ'), corner.get('cap', 'typ'))}"
+              f".param vdd={corner['vdd']:g}\n.temp {corner['temp']:g}\n")
+    deck = header + mvb_netlist(design) + ptat_netlist(design) + HELD_CIRCUIT + margin_control(design)
+    return spice.values(spice.run(deck, folder), ["f_mhz", "swing_v", "follower_v", "tail_v", "beta_v", "feed_v"])
+
+
+def corner_drifts(design, folder, corner):
+    """The held bench's six points at one corner: drift over temperature at the corner's supply and over supply at
+    its temperature, as (low, high) fractions, with the frequencies."""
+    points = run_points(design, folder, points=DRIFT_POINTS, process=corner["process"], res=corner.get("res", "typ"),
+                        cap=corner.get("cap", "typ"), temp=corner["temp"], vdd=corner["vdd"])
+    f = {name: points[name]["f_mhz"] for name in points}
+    temperature = [f["t_cold"] / f["t_room"] - 1, f["t_hot"] / f["t_room"] - 1]
+    supply = [f["v_low"] / f["v_mid"] - 1, f["v_high"] / f["v_mid"] - 1]
+    return {"temperature": (min(min(temperature), 0.0), max(max(temperature), 0.0)),
+            "supply": (min(min(supply), 0.0), max(max(supply), 0.0)), "f_mhz": f}
+
+
+# THE REQUEST
+C_MIN_F = 0.2e-12  # C must stay well above the parasitic capacitance of s1 and s2
+VC_RANGE_V = (0.02, 0.06)  # VC of the follower core over the search space
+
+
+def frequency_range(i_tail_a):
+    """Lowest and highest f0 that the topology reaches at this tail current, from equation (3)."""
+    c_max = kit.cmim_capacitance(kit.CMIM_MAX_SIDE_UM, kit.CMIM_MAX_SIDE_UM)
+    return (0.8 * i_tail_a / (4 * c_max * VC_RANGE_V[1]), 0.8 * i_tail_a / (4 * C_MIN_F * VC_RANGE_V[0]))
+
+
+def check_request(spec):
+    """Stop, naming the limit, on a request that the topology cannot meet. Nothing is simulated before this."""
+    kit.check_kit(spec["kit"])
+    for key in ("f0_hz", "vdd", "i_tail_a"):
+        value = spec[key]
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
+            raise ValueError(f"{key} must be a positive number, not {value!r}")
+    low, high = frequency_range(spec["i_tail_a"])
+    if not low <= spec["f0_hz"] <= high:
+        raise ValueError(f"f0 = {spec['f0_hz'] / 1e6:g} MHz is outside the topology's range of {low / 1e6:.3g} to "
+                         f"{high / 1e6:.3g} MHz at a tail current of {spec['i_tail_a'] * 1e6:g} uA "
+                         f"(C of {C_MIN_F * 1e12:g} pF up to a {kit.CMIM_MAX_SIDE_UM:g} um cap_cmim, VC of "
+                         f"{VC_RANGE_V[0]:g} to {VC_RANGE_V[1]:g} V)")
+    loop_gain_check(spec)
+    return spec
+
+
+def favourable_choice():
+    """The sizes of the search space that give the pair the most loop gain: widest pair, weakest loads and clamps,
+    and the replica of the least overdrive."""
+    return {"pair": (round(SPACE["pair_ng"][-1] * SPACE["pair_finger_w"][1], 2), SPACE["pair_l"][0], SPACE["pair_ng"][-1]),
+            "load": (SPACE["load_w"][0], SPACE["load_l"][1]), "replica": (SPACE["replica_w"][1], SPACE["replica_l"][0]),
+            "feed": SPACE["feed"][0], "clamp": (SPACE["clamp_w"][0], SPACE["clamp_l"][1])}
+
+
+def loop_gain_check(spec, temps=TEMPS):
+    """The loop gain from the gm/ID tables at the requested current, with the most favourable sizes of the search,
+    at every table temperature. A current at which the tables place no operating point (below the devices'
+    leakage at VGS = 0) is too small as well."""
+    from .vcmodel import loop_gain_tables
+    choice = favourable_choice()
+    ptat, _ = base_ptat({**spec, "i_tail_a": 1e-6})
+    design = {"spec": spec, "mvb": core_part(choice, 30.0), "ptat": ptat_for(ptat, choice)}
+    i_tail = spec["i_tail_a"]
+    gains = {}
+    for temp in temps:
+        try:
+            gains[temp] = loop_gain_tables(design, i_tail, choice["feed"] * i_tail / TAIL_UNITS, temp, spec["vdd"])["gain"]
+        except ValueError as err:
+            raise ValueError(f"a tail current of {i_tail * 1e6:g} uA is too small for a loop gain above one: at {temp} C "
+                             f"the gm/ID tables place no operating point of the core ({err})") from None
+        if gains[temp] < 1:
+            raise ValueError(f"a tail current of {i_tail * 1e6:g} uA is too small: the loop gain of the pair from the "
+                             f"gm/ID tables is {gains[temp]:.3g} at {temp} C, below one, with the most favourable sizes")
+    return gains
+
+
+# CORNER STAGE
+# The candidates that hold at tt are run at every locked corner: the held points and the margins. Among those
+# whose drift lines hold at every corner, with every follower saturated, the least area wins.
+CORNER_STAGE = 64
+SWING_MIN_V = 0.1  # drain-to-drain amplitude that the core bench's core_oscillates row asks at every corner
+SWING_MARGIN = 1.05  # on the schematic, because extraction took 0.5 mV off a swing of 0.100 V at fs_cold
+LOCAL_SEED = 21
+LOCAL_COUNT = 32
+MARGIN_DECK = 2  # bumped when the margin deck changes, so that results kept from an older deck are not read
+
+
+def corner_job(args):
+    index, design, corner, folder = args
+    kept = Path(folder) / "result.json"
+    key = json.loads(json.dumps({"design": design, "corner": corner, "deck": MARGIN_DECK}))
+    if kept.is_file():
+        earlier = json.loads(kept.read_text())
+        if earlier.get("key") == key:
+            return index, corner["name"], earlier["result"]
+    try:
+        result = {"drift": corner_drifts(design, Path(folder) / "drifts", corner),
+                  "margins": corner_margins(design, Path(folder) / "margins", corner)}
+    except (spice.SpiceError, ValueError) as err:
+        result = {"reject": str(err).splitlines()[0][:160]}
+    result = json.loads(json.dumps(result))
+    kept.parent.mkdir(parents=True, exist_ok=True)
+    kept.write_text(json.dumps({"key": key, "result": result}))
+    return index, corner["name"], result
+
+
+def corner_score(per_corner):
+    """Worst drift line over the corners as a share of its budget, the least follower margin and the least
+    drain swing, both in V."""
+    score, follower, swing = 0.0, math.inf, math.inf
+    for result in per_corner.values():
+        if "reject" in result:
+            return math.inf, -math.inf, 0.0
+        score = max(score, drift_score(result["drift"]))
+        follower = min(follower, result["margins"]["follower_v"])
+        swing = min(swing, result["margins"]["swing_v"])
+    return score, follower, swing
+
+
+def corner_stage(ranked, spec, folder, workers=7, log=print, margin=DESIGN_MARGIN):
+    chosen = [r for r in ranked if "reject" not in r and r["score"] <= margin][:CORNER_STAGE]
+    corners = locked_corners()
+    jobs = [(r["index"], {"spec": spec, "mvb": r["mvb"], "ptat": r["ptat"]}, corner,
+             str(Path(folder) / f"cand{r['index']:03d}" / corner["name"])) for r in chosen for corner in corners.values()]
+    found = {}
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for index, name, result in pool.map(corner_job, jobs):
+            found.setdefault(index, {})[name] = result
+    for r in chosen:
+        r["corners"] = found[r["index"]]
+        r["corner_score"], r["follower_v"], r["swing_v"] = corner_score(r["corners"])
+        log(f"candidate {r['index']:3d} at the corners: worst drift {r['corner_score']:.2f} of its budget, "
+            f"least follower margin {r['follower_v']:+.3f} V, least swing {r['swing_v']:.3f} V")
+    # a swing under the core bench's row is a gate that no pending row can hold, so it comes last whatever else
+    swinging = [r for r in chosen if r["swing_v"] >= SWING_MIN_V * SWING_MARGIN]
+    holding = sorted((r for r in swinging if r["corner_score"] <= 1.0 and r["follower_v"] >= 0), key=lambda r: r["area_um2"])
+    rest = sorted((r for r in swinging if r not in holding), key=lambda r: (r["corner_score"], -r["follower_v"]))
+    small = sorted((r for r in chosen if r not in swinging), key=lambda r: -r["swing_v"])
+    return holding + rest + small + [r for r in ranked if r not in chosen]
+
+
+# SIZING FLOW
+SEED = 12
+COUNT = 96
+FREQUENCY_TOLERANCE = 0.01
+CORNER_FILE = Path(__file__).resolve().parents[2] / "signoff" / "fref2m.limits.toml"
+
+
+def locked_corners(path=CORNER_FILE):
+    import tomllib
+    with open(path, "rb") as handle:
+        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+
+
+def _size_dict(pair):
+    return {"w_um": pair[0], "l_um": pair[1]}
+
+
+def base_ptat(spec):
+    from . import ptat
+    return ptat.ptat_part(spec["i_tail_a"] / TAIL_UNITS, K, _size_dict(UNIT), _size_dict(MIRROR), 2, _size_dict((0.5, 8.0)),
+                          _size_dict(CASCODE), _size_dict(VCAS_DIODE), _size_dict(MIRROR))
+
+
+def fit_c(design, folder, log=print):
+    """Correct C at tt, 27 C and 1.2 V until f is within 1 % of f0."""
+    f0 = design["spec"]["f0_hz"]
+    for attempt in range(1, 6):
+        point = run_points(design, Path(folder) / f"fit{attempt}", points=(("p4", 27, 1.2),))["p4"]
+        side = design["mvb"]["devices"]["C"]["w_um"]
+        log(f"C run {attempt}: {side} um, f {point['f_mhz']:.4f} MHz, VC {point['vc_v']:.4f} V")
+        if abs(point["f_mhz"] * 1e6 / f0 - 1) <= FREQUENCY_TOLERANCE:
+            return point
+        new = side_for(side, point["f_mhz"], f0)
+        design["mvb"]["devices"]["C"] = {"w_um": new, "l_um": new}
+    raise RuntimeError(f"C did not bring f within {FREQUENCY_TOLERANCE:.0%} of {f0 / 1e6:g} MHz in five runs")
+
+
+def size(spec, work, seed=SEED, count=COUNT, workers=7, log=print):
+    check_request(spec)
+    work = Path(work)
+    ptat, ptat_report = base_ptat(spec)
+    log(f"ptat: R {ptat_report['r_ohm'] / 1e3:.1f} kOhm from {ptat_report['used']} ({ptat_report['reason']}), "
+        f"{ptat_report['r_segments'][0]} rppd segments of {ptat_report['r_segments'][1]} um, "
+        f"filter pole {ptat_report['filter_pole_hz'] / 1e3:.0f} kHz")
+
+    core_spec = {key: spec[key] for key in ("f0_hz", "vdd", "i_tail_a")}
+    results = search(core_spec, ptat, work / "search", candidates(seed, count), workers=workers, log=log)
+    results = corner_stage(results, core_spec, work / "corners", workers=workers, log=log)
+    centre = results[0]
+    if "reject" in centre:
+        raise RuntimeError(f"no candidate of the {count} oscillates at all nine points")
+
+    log(f"local search around candidate {centre['index']}")
+    local = search(core_spec, ptat, work / "search", candidates_near(LOCAL_SEED, LOCAL_COUNT, centre["choice"]),
+                   first=1000, workers=workers, log=log)
+    results = corner_stage(rank(results + local), core_spec, work / "corners", workers=workers, log=log)
+    best = results[0]
+    if "reject" in best:
+        raise RuntimeError(f"no candidate of the {count} oscillates at all nine points")
+    log(f"chosen: candidate {best['index']}, drift score {best['score']:.2f} at tt and "
+        f"{best.get('corner_score', math.inf):.2f} over the corners, area {best['area_um2']:.0f} um2")
+
+    design = {"block": spec["name"], "kit": spec["kit"], "spec": core_spec, "mvb": best["mvb"], "ptat": best["ptat"]}
+    fit_c(design, work / "fit", log)
+    from .figures import characterise
+    design["figures"] = characterise(design, work / "figures", ptat_report, best, workers=workers, log=log)
+    design["search"] = {"seed": seed, "count": count, "local_seed": LOCAL_SEED, "local_count": LOCAL_COUNT,
+                        "centre": centre["index"], "chosen": best["index"], "choice": best["choice"],
+                        "passing": sum(1 for r in results if r.get("score", 9) <= DESIGN_MARGIN),
+                        "holding_at_corners": sum(1 for r in results if r.get("corner_score", 9) <= 1.0
+                                                  and r.get("follower_v", -1) >= 0
+                                                  and r.get("swing_v", 0) >= SWING_MIN_V * SWING_MARGIN),
+                        "oscillating": sum(1 for r in results if "reject" not in r)}
+    return design
