@@ -27,7 +27,7 @@ update-views: views
 	cp build/benches/core.sp build/benches/held.sp benches/
 
 size: venv
-	$(PY) -m sentick size $(SPEC) --out $(DESIGN)
+	$(PY) -m sentick size $(SPEC) --out $(DESIGN) --work build/size
 
 # GM/ID TABLES
 .PHONY: gmid
@@ -41,7 +41,7 @@ signoff: views
 	signoff run signoff/fref2m.toml
 
 demo: venv
-	$(PY) -m sentick size $(SPEC) --out build/demo/fref2m.json
+	$(PY) -m sentick size $(SPEC) --out build/demo/fref2m.json --work build/demo/work
 	$(PY) -m sentick netlist build/demo/fref2m.json --out build/demo/cells
 	$(PY) -m sentick layout build/demo/fref2m.json --out build/demo/gds
 	$(PY) -m sentick sim build/demo/fref2m.json --corner tt

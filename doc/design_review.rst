@@ -1,12 +1,17 @@
 Design review
 =============
 
-The design of fref2m was read against its requirements in two reviews. The
-first gave findings R1 to R9, the second the cases S1 to S3. Each finding is
-kept below with its failing case, its severity, the fix or the reason for
-none, and the test or run that covers it. Where that test is not built yet,
-the table says so. Figures are from the runs named in the design notes of the
-multivibrator core.
+The design of fref2m was read against its requirements in four reviews. The
+first gave findings R1 to R9, the second the cases S1 to S3, the third, of the
+plan's move to the follower regime, R10 to R13. The fourth read the change that
+added the cascodes and the searched core (design notes of the multivibrator
+core, section Changes to the plan) with only the requirements and the plan,
+by reading and hand calculation, and gave V1 to V8. It read the figures of an
+earlier candidate of the search (s = 0.19, least swing 0.100 V), and the
+table gives the chosen design's figures beside them. Each finding is kept
+below with its failing case, its severity, the fix or the reason for none, and
+the test or run that covers it. Where that test is not built yet, the table
+says so. Figures are from the runs named in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -22,23 +27,23 @@ multivibrator core.
        current and with VC over temperature and supply. The drift was
        assumed, not computed.
      - high
-     - Measured on the extracted core at a held bias current: -8.8 % and
-       +14.6 % over -40 C to 85 C, -2.9 % and +3.0 % over 1.08 V to 1.32 V
-       at tt. VC follows the turn-on VGS of M1 and M2 and falls as T rises,
-       so the PTAT tail makes it worse (about -32 % and +40 % at s = 0.79).
-       The VC model, the load bias and the drift budget lines are part of the
-       bias and trim sizing, which is not built yet.
-     - tests/test_drift.py on doc/runs/core_held_bias.txt (two listed
-       misses, sentick:miss:held_code_drift and
-       sentick:miss:held_bias_supply_drift). The check at a held code in the
-       sizing tool is not built yet.
+     - The core now runs as followers with cascoded bias and tail, sized by
+       a search that holds both drift lines. After extraction at a held code
+       it moves by -6.9 %/+6.5 % over temperature and -0.17 %/+0.14 % over
+       supply at tt, and holds at five of seven corners. At ff_hot and
+       ff_hot_low it does not (see V1).
+     - Rows design_held_code_temp and design_held_code_supply of the held-
+       code bench at every corner, tests/test_drift.py on
+       doc/runs/held_code.txt, and the budget lines of sentick size. The ff
+       corners are listed misses.
    * - R2
      - The trim reach assumed f proportional to I, while the matrix moves f
        by its current range to the power s.
      - high
-     - The slope is now measured: s = 0.79 at tt and 27 C on the extracted
-       core. The trim matrix and its range are not built yet.
-     - Not built yet (f against every code at tt, sf_hot and fs_cold).
+     - Measured for the chosen core: s = 0.24 (R at 0.95 and 1.05 of its
+       value), so f moves as R to the power -0.48. The trim matrices are not
+       built yet and must be sized with this s (see V4).
+     - The slope line of sentick size. The code sweep is not built yet.
    * - R3
      - The locked corners missed the highest and lowest untrimmed frequency.
      - high
@@ -54,13 +59,15 @@ multivibrator core.
        bracketing codes).
      - Not built yet (unit test of the search, code sweep at ss_cold).
    * - R5
-     - The half-width tail fault is trimmed out at tt and voids the slow runs.
+     - The half-width tail fault is trimmed out at tt and voids the slow
+       runs.
      - high
-     - The fault is in place (tests/faults/half_width_tail.patch halves M9 in
-       the cell generator) and runs in every CI run. It cannot catch
-       anything until the clock bench exists, so it stays on the pending
-       list. The per-corner miss of the faulted block is not measured yet.
-     - signoff faults check, open with fref2m:faults:half_width_tail.
+     - The patch halves M9 alone in the cell generator. At a held code the
+       faulted block runs 1.6 to 1.9 times faster at five corners and stops
+       at ss_cold and ss_cold_high (R10). It cannot catch anything until the
+       clock bench exists, so it stays on the pending list.
+     - signoff faults check, open with fref2m:faults:half_width_tail, and
+       doc/runs/half_width_tail.txt.
    * - R6
      - The start-up window was shorter than the 50 us limit.
      - high
@@ -83,10 +90,48 @@ multivibrator core.
    * - R9
      - The CI time budget rested on unmeasured figures.
      - medium
-     - Measured: 0.13 s of CPU per simulated microsecond for the extracted
-       core, and 12 s to 13 s for a whole sign-off run on eight cores, 19 s
-       to 24 s on two. The clock and pnoise runs are not built yet, so their
-       cost is still an estimate.
+     - Measured: 0.26 s to 0.30 s of CPU per simulated microsecond for the
+       extracted core with the ptat schematic (0.13 s for the first core
+       alone), and 31 s for a whole sign-off run on eight cores. The clock
+       and pnoise runs are not built yet.
+     - The CI log prints the time of its sign-off run.
+   * - R10
+     - The half-width tail fault can raise f in the follower regime: the
+       loads keep their overdrive, so the swing and VC fall by more than the
+       current.
+     - high
+     - Confirmed. The tail-only sensitivity is -1.50, and the faulted block
+       (M9 at half width, schematic, held code) runs at 3.58 MHz against
+       2.02 MHz at tt, 1.6 to 1.9 times faster at five corners, and stops at
+       ss_cold and ss_cold_high (loop gain 0.80 and 0.93, against 1.91 and
+       2.18 healthy). The trim range and the loop-gain margin are not
+       narrowed. Whether the clock bench catches a stopped core as a failing
+       freq_error and not a void run is open until that bench exists.
+     - sentick faults designs/fref2m.json (doc/runs/half_width_tail.txt) and
+       the tail-only line of sentick size. The signoff fault run stays open
+       until the clock bench exists.
+   * - R11
+     - The replica feed runs out of headroom hot at low supply, and the
+       supply line is already spent.
+     - medium
+     - The feed is cascoded (MFC) and the feed margin is a budget line. It
+       holds at ff_hot_low (+16 mV) and fails at sf_hot (-0.124 V), where
+       vcas has risen against the cascode's VGS (see V2). The supply line
+       holds at tt and at five corners.
+     - The feed margin lines of sentick size, listed as
+       sentick:miss:feed_margin, and row design_held_code_supply.
+   * - R12
+     - The ISF's settled shift cannot see the bias filter.
+     - medium
+     - Not built yet. The rule is in the design notes (section Rules for
+       parts not built yet).
+     - Listed as sentick:miss:isf_bias_filter.
+   * - R13
+     - The CI estimate is low by a third.
+     - medium
+     - Measured for the parts that exist (R9). The clock, startup, supply
+       and pnoise benches are not built yet, so their cost is still the
+       plan's estimate.
      - The CI log prints the time of its sign-off run.
    * - S1
      - The temperature budget rules out an R-only trim, and the capacitor
@@ -94,12 +139,13 @@ multivibrator core.
        needs far more current, which breaks VC, the headroom and the supply
        current.
      - high
-     - Still open. The measured held-code drift (R1) confirms that the
-       budget is out of reach with the present core, whatever the trim. The
-       capacitor matrix and the trim search belong to the bias and trim
-       sizing, together with a VC that rises with temperature.
-     - Listed as sentick:miss:held_code_drift. The check of I, VC and
-       headroom at the trimmed code is not built yet.
+     - Partly answered. At a held code the follower core holds the
+       temperature budget at tt and at five corners after extraction, so a
+       trim at 27 C can hold. The slope is low (s = 0.24), which makes the
+       case's second half worse: the capacitor matrix must carry most of the
+       trim. The C matrix and the search are the next step.
+     - Rows design_held_code_temp and design_held_code_supply. The check of
+       I, VC and headroom at the trimmed code is not built yet.
    * - S2
      - The ISF alpha taken from the drain current drops the noise of the
        linear-region loads and of weak-inversion devices, and the modulated
@@ -123,11 +169,97 @@ multivibrator core.
      - doc/runs/bias_filter_shift.sp. Listed as
        sentick:miss:isf_bias_filter.
    * - E1
-     - Equation (3) with the simulated VC predicts 0.855 of the simulated
-       frequency at tt (0.876 after extraction), outside the 15 % check.
+     - Equation (3) with the simulated VC predicted 0.855 of the simulated
+       frequency for the first core, outside the 15 % check.
      - low
-     - The switches of this design lose less current than the paper's.
-       Smaller switches meet the check but take 0.12 V of M9 headroom. The
-       sizing corrects C by simulation, so the frequency does not depend on
-       the factor. No fix.
-     - tests/test_sizing.py, listed as sentick:miss:eq3_coefficient.
+     - For the follower core the ratio of f to equation (3) with the
+       simulated VC and tail current is 1.130 at tt, within the check, so
+       the listed miss is dropped.
+     - The equation (3) line of sentick size, held by tests/test_sizing.py.
+   * - V1
+     - At ff_hot and ff_hot_low the change's own figures give +10 % to +11 %
+       over temperature and +6 % to +8 % over supply with the follower 0.08
+       V out of saturation, so freq_error would reach about +16 % to +19 %
+       at 85 C and 1.32 V. For the chosen design the figures are +17.2 % and
+       +10.2 % after extraction, with the follower 0.106 V out.
+     - high
+     - Not fixed. Three recorded attempts and the analysis are in the design
+       notes (section Attempts at the ff corners). The search keeps the
+       least bad candidate only because the rows at those corners stand as
+       listed misses and pending rows with their figures.
+     - Rows design_held_code_temp and design_held_code_supply at ff_hot and
+       ff_hot_low, listed misses sentick:miss:corner_temperature_drift,
+       corner_supply_drift and follower_margin. The clock bench is not built
+       yet.
+   * - V2
+     - One vcas from the strongly inverted diode MCB rises about 0.1 V
+       against the cascodes' VGS from 27 C to 85 C, so MFC is 0.13 V into
+       triode at sf_hot and M9C is near its edge there.
+     - high
+     - Not fixed. The chosen design keeps MFC 0.124 V into triode at sf_hot.
+       The tail stack's margin is at least 6 mV at every corner after
+       extraction (0.006 V at fs_cold), and the beta multiplier is 2.7 mV
+       out at fs_cold on the schematic. A weakly inverted MCB, or a separate
+       bias per stack, is for the sizing of the next step.
+     - The margin lines of sentick size at every corner and the core bench's
+       tail headroom row. Listed as sentick:miss:feed_margin.
+   * - V3
+     - Core and bias draw 2.5 uA at tt and 27 C, the plan's worst-case line,
+       so at 85 C and 1.32 V the whole block would reach about 8 uA with the
+       plan's comparator and buffer, against the 8 uA idd row.
+     - high
+     - Confirmed by the core bench after extraction: core and bias draw 5.3
+       uA at ff_hot. Not fixed here. The comparator and buffer are not built
+       yet, so the idd row is not measured. A third feed unit and the vcas
+       branch are the candidates to cut.
+     - The core bench's supply current (doc/runs/core_corners.txt). The idd
+       rows wait for the clock bench.
+   * - V4
+     - With s = 0.19 the R code moves f as R to the power -0.38, so the
+       spread that two C bits cannot reach needs 3.8 times the current, and
+       a part trimmed up 1.36 times draws about 9.3 uA at 85 C.
+     - high
+     - Confirmed in kind: s = 0.24 for the chosen design. The trim belongs
+       mostly on C. The C and R matrices are the next step and must be sized
+       with the simulated s.
+     - Not built yet (the reach of both codes and the current at the trimmed
+       code).
+   * - V5
+     - The least swing of 0.100 V leaves no margin on core_oscillates, and a
+       trim that lowers the current takes it lower.
+     - medium
+     - The search now requires 0.105 V at every corner on the schematic. The
+       chosen design has 0.106 V on the schematic and 0.105 V after
+       extraction at ss_cold and fs_cold. The swing at the lowest trimmed
+       current is not checked yet.
+     - Row core_oscillates at every corner after extraction and the swing
+       line of sentick size. The trimmed case waits for the trim.
+   * - V6
+     - The half-width tail fault may stop the core instead of missing the
+       row, and would escape if the patch halved the unit shared with M10,
+       M11 and MF.
+     - medium
+     - The patch halves M9's width in mvb_devices alone (checked with patch
+       --dry-run and by the faulted netlist). The faulted core stops at
+       ss_cold and ss_cold_high and runs fast elsewhere (R10).
+     - doc/runs/half_width_tail.txt and the signoff fault run, open until
+       the clock bench exists.
+   * - V7
+     - The tail and feed weights (-1.6 and +1.8) bring back the M9 and MF
+       mismatch over temperature, about 1.35 % at one sigma at -40 C, and
+       MF's noise reaches lbias unfiltered while MF and the replica are not
+       in the ISF device list.
+     - medium
+     - Not fixed. The mismatch runs and the ISF method are later steps. MF,
+       MR, MP3 and MCB must join the ISF device list.
+     - Not built yet (freq_error_mc at -40 C and 85 C, the ISF run with MF
+       and the replica).
+   * - V8
+     - The cascodes add a zero-current state, and start-up rests on MS3 and
+       MS4 alone. On a 100 us ramp the kick may not reach the PMOS
+       threshold, and a supply dip with en high can leave the bias at zero.
+     - medium
+     - MS3 and MS4 both sit behind the power-up switch MU. The start-up from
+       a ramp and from en, and the release on branch current, belong to the
+       start-up bench of the next step.
+     - Not built yet (the start-up bench at every corner, both ramps).

@@ -9,6 +9,7 @@ from . import design as records
 from .benches import core_bench, held_bench
 
 ROOT = Path(__file__).resolve().parent.parent
+STOPPED_SWING_V = 0.005
 
 
 def cmd_size(args):
@@ -110,7 +111,13 @@ def cmd_faults(args):
         def show(value, form):
             return format(value, form) if value is not None else "none"
 
-        print(f"{corner:14s}{show(healthy['f_mhz'], '11.3f')}{show(faulted['f_mhz'], '11.3f')}"
+        def frequency(found):
+            # a core that has stopped still crosses zero on its noise, so its f is not shown
+            if found["swing_v"] is not None and found["swing_v"] < STOPPED_SWING_V:
+                return f"{'stopped':>11s}"
+            return show(found["f_mhz"], "11.3f")
+
+        print(f"{corner:14s}{frequency(healthy)}{frequency(faulted)}"
               f"{show(healthy['swing_v'], '8.3f')}{show(faulted['swing_v'], '9.3f')}"
               f"{show(healthy['loop_gain'], '11.2f')}{show(faulted['loop_gain'], '9.2f')}"
               + (f"  faulted: {faulted['error']}" if "error" in faulted else ""))

@@ -9,7 +9,8 @@ import pytest
 from sentick.cells import MVB_PORTS, Device
 from sentick.layout.floorplan import (CAP_MARGIN, TAP_PSD, finger_shape, finger_size, mvb_area_um2, mvb_plan, nm,
                                       pair_order)
-from sentick.sizing.block import SPACE, core_part
+from sentick.sizing.block import SPACE
+from sentick.sizing.mvb import core_part
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "sentick" / "layout" / "mvb.py"
