@@ -109,8 +109,9 @@ vcas comes from MP3, a copy of the mirror device, into the diode MCB (0.15/10).
 The cascoded beta multiplier has a second zero-current state (vcas low, MC11
 off, pbias at vdd, MP3 off), so the start-up has a fourth device MS4 that pulls
 vcas up together with nbias through the power-up switch MU. MD5 holds vcas at
-vss while en is low. These changes were reviewed by one fresh reviewer with
-the requirements and the plan only (doc/design_review.rst, cases V1 to V8).
+vss while en is low. The change was read against the requirements and the
+plan alone, by reading and hand calculation, and its cases are V1 to V8 of the
+design review.
 
 Sizing
 ------

@@ -29,6 +29,7 @@ SPACE = {
     "clamp_l": (3.5, 10.0),
 }
 C_START_UM = 20.0
+TT_DECK = 1  # bumped when the held deck changes, so that results kept from an older deck are not read
 VC_FOLLOWER_MAX = 0.12  # above this the conducting pair device sits in triode and VC follows its VGS
 
 TEMPS = (-40, 27, 85)
@@ -162,7 +163,7 @@ def evaluate(args):
     result = {"index": index, "choice": choice}
     ptat = ptat_for(ptat, choice)
     kept = Path(folder) / "result.json"
-    key = json.loads(json.dumps({"choice": choice, "ptat": ptat, "spec": spec}))
+    key = json.loads(json.dumps({"choice": choice, "ptat": ptat, "spec": spec, "deck": TT_DECK}))
     if kept.is_file():
         earlier = json.loads(kept.read_text())
         if earlier.get("key") == key:

@@ -9,8 +9,8 @@ from ..netlist.plain import mvb_netlist, ptat_netlist
 from . import block
 from .budget import Line, table, worst
 
-TEMPERATURE_BUDGET = 0.09
-SUPPLY_BUDGET = 0.015
+TEMPERATURE_BUDGET = block.TEMPERATURE_BUDGET
+SUPPLY_BUDGET = block.SUPPLY_BUDGET
 EQ3_LIMIT = 0.15
 EQ4_LIMIT = 0.10
 VC_MODEL_LIMIT = 0.03

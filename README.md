@@ -12,8 +12,8 @@ design record, writes the cell netlists through Hdl21 generators and the
 layouts through KLayout, and runs ngspice benches on them. The core (cell mvb)
 runs as a source-coupled pair of followers whose loads are biased from a
 replica in the bias cell (ptat, a cascoded beta multiplier). The design notes
-are doc/core.rst, and the design review table doc/design_review.rst. Sign-off
-is the installed `signoff` command.
+and the design review table are in doc/. Sign-off is the installed `signoff`
+command.
 
 ## Set-up and use
 
