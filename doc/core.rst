@@ -125,8 +125,8 @@ value, a kit other than ihp-sg13g2) and writes nothing then.
 
 Fixed parts:
 
-- The unit of M10, M11, MF and M9 is 0.5/10 um, K = 4, N = 4, so IREF is
-  0.25 uA for a tail of 1 uA.
+- The unit of M10, M11, MF and M9 is 0.5/10 um and K = 4. N is searched
+  (below), and the chosen N = 4 gives IREF = 0.25 uA for a tail of 1 uA.
 - R follows from equation (4) with un Cox taken from the gm/ID tables
   (3.20e-4 A/V2 at L = 10 um). The tables place IREF within 0.9 % of the
   equation at that R, so the equation's R is kept: 353 kOhm, drawn as 14 rppd
@@ -148,12 +148,17 @@ held points and the device margins). A swing under 0.105 V at any corner puts
 a candidate last, because the core bench's row asks 0.1 V after extraction and
 extraction took 0.5 mV off such a swing. Among the rest the least area wins
 where every line holds at every corner, and the least worst-corner drift wins
-otherwise. A local search of 32 candidates around the winner follows.
+otherwise. The global candidates all have N = 4. A local search of 48
+candidates around the winner follows, which also draws N from 4, 5 and 6 (R is
+sized by equation (4) for each N: 353, 395 and 433 kOhm).
 
-Of 96 candidates (seed 12) and 32 local ones (seed 21), 72 oscillate in the
-follower regime, 33 hold at tt within the design margin, and none holds at all
-corners with every follower saturated. The global winner, candidate 51, stayed
-ahead of the local search.
+Of 96 candidates (seed 12) and 48 local ones (seed 21), 71 oscillate in the
+follower regime, 31 hold at tt within the design margin, and none holds at all
+corners with every follower saturated. The global winner, candidate 51 with
+N = 4, stayed ahead of the local search, whose best at N = 5 reached a worst
+corner drift of 5.2 to 5.9 times the budget with less swing. A run of
+``sentick size`` from an empty work folder took 15 minutes on eight cores and
+gave the committed record.
 
 .. list-table:: Chosen sizes (``sentick size specs/fref2m.toml``)
    :header-rows: 1
@@ -380,7 +385,7 @@ as in the first core.
      - 0.86 (every corner within budget)
      - drain swing 0.051 V at fs_cold fails core_oscillates after extraction
    * - 3
-     - swing of 0.105 V required, local search: candidate 51 (VC 55 mV)
+     - swing of 0.105 V required, local search with N of 4 to 6: candidate 51 (VC 55 mV)
      - 6.2 (ff_hot +16.7 %)
      - chosen
    * - side run

@@ -40,6 +40,23 @@ def test_candidates_stay_in_the_space_and_on_the_grid():
             assert round(choice[key][0] * 100) == pytest.approx(choice[key][0] * 100, abs=1e-6)
 
 
+def test_local_candidates_hold_fingers_and_feed_and_stay_in_the_space():
+    centre = block.candidates(3, 1)[0]
+    for choice in block.candidates_near(5, 30, centre):
+        assert choice["pair"][2] == centre["pair"][2]
+        assert choice["feed"] == centre["feed"]
+        assert choice["tail_units"] in block.SPACE["tail_units"]
+        for key in ("load", "replica", "clamp"):
+            low, high = block.SPACE[f"{key}_w"]
+            assert low <= choice[key][0] <= high
+    assert block.candidates_near(5, 3, centre) == block.candidates_near(5, 3, centre)
+
+
+def test_tail_units_set_the_tail_and_the_reference_current():
+    choice = dict(block.candidates(3, 1)[0], tail_units=6)
+    assert mvb.core_part(choice, 30.0)["devices"]["M9"] == {"w_um": 3.0, "l_um": 10.0, "ng": 6}
+
+
 def test_zero_width_is_refused_before_any_deck():
     broken = copy.deepcopy(CASE)
     broken["mvb"]["devices"]["M5"]["w_um"] = 0.0

@@ -27,6 +27,7 @@ SPACE = {
     "feed": (2, 3),
     "clamp_w": (0.15, 0.6),
     "clamp_l": (3.5, 10.0),
+    "tail_units": (4, 5, 6),
 }
 C_START_UM = 20.0
 TT_DECK = 1  # bumped when the held deck changes, so that results kept from an older deck are not read
@@ -46,7 +47,8 @@ def _log_uniform(rng, low, high):
 
 
 def candidates(seed, count):
-    """Core and replica choices, drawn log-uniform from SPACE with a fixed seed."""
+    """Core and replica choices, drawn log-uniform from SPACE with a fixed seed, at N = 4. N is searched around
+    the winner only, because a change of N moves the whole bias."""
     rng = random.Random(seed)
     found = []
     for _ in range(count):
@@ -57,13 +59,14 @@ def candidates(seed, count):
             "replica": (grid(_log_uniform(rng, *SPACE["replica_w"])), grid(_log_uniform(rng, *SPACE["replica_l"]))),
             "feed": rng.choice(SPACE["feed"]),
             "clamp": (grid(_log_uniform(rng, *SPACE["clamp_w"])), grid(_log_uniform(rng, *SPACE["clamp_l"]))),
+            "tail_units": TAIL_UNITS,
         })
     return found
 
 
 def candidates_near(seed, count, centre, spread=1.3):
     """Choices around a centre: every width and length moved by a log-uniform factor within 1/spread to spread,
-    kept inside SPACE, with the pair's fingers and the feed count held."""
+    kept inside SPACE, with the pair's fingers and the feed count held and N drawn anew."""
     rng = random.Random(seed)
 
     def near(value, key):
@@ -79,6 +82,7 @@ def candidates_near(seed, count, centre, spread=1.3):
             "replica": (near(centre["replica"][0], "replica_w"), near(centre["replica"][1], "replica_l")),
             "feed": centre["feed"],
             "clamp": (near(centre["clamp"][0], "clamp_w"), near(centre["clamp"][1], "clamp_l")),
+            "tail_units": rng.choice(SPACE["tail_units"]),
         })
     return found
 
@@ -159,9 +163,9 @@ def ptat_for(base, choice):
 def evaluate(args):
     """Fit C at 27 C and 1.2 V, then run the nine points. Returns the record parts, figures and the reason for a reject.
     A result kept in the candidate's folder from an earlier run of the same candidate is read instead."""
-    index, choice, ptat, spec, folder = args
+    index, choice, ptats, spec, folder = args
     result = {"index": index, "choice": choice}
-    ptat = ptat_for(ptat, choice)
+    ptat = ptat_for(ptats[str(choice["tail_units"])], choice)
     kept = Path(folder) / "result.json"
     key = json.loads(json.dumps({"choice": choice, "ptat": ptat, "spec": spec, "deck": TT_DECK}))
     if kept.is_file():
@@ -188,10 +192,10 @@ def evaluate(args):
     return result
 
 
-def search(spec, ptat, folder, choices, first=0, workers=7, log=print):
-    """The choices at tt. Returns every result, best first: the least area among the points whose drift
-    lines hold, then the rest by drift score."""
-    jobs = [(k, choice, ptat, spec, str(Path(folder) / f"cand{k:03d}")) for k, choice in enumerate(choices, first)]
+def search(spec, ptats, folder, choices, first=0, workers=7, log=print):
+    """The choices at tt, each with the ptat part of its N from ptats. Returns every result, best first: the least
+    area among the points whose drift lines hold, then the rest by drift score."""
+    jobs = [(k, choice, ptats, spec, str(Path(folder) / f"cand{k:03d}")) for k, choice in enumerate(choices, first)]
     results = []
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for result in pool.map(evaluate, jobs):
@@ -204,7 +208,8 @@ def search(spec, ptat, folder, choices, first=0, workers=7, log=print):
             else:
                 t, s = result["lines"]["temperature"], result["lines"]["supply"]
                 log(f"candidate {result['index']:3d}: temperature {t[0]:+.1%}/{t[1]:+.1%}, supply {s[0]:+.1%}/{s[1]:+.1%}, "
-                    f"C {result['mvb']['devices']['C']['w_um']} um, area {result['area_um2']:.0f} um2")
+                    f"N {result['choice']['tail_units']}, C {result['mvb']['devices']['C']['w_um']} um, "
+                    f"area {result['area_um2']:.0f} um2")
     return rank(results)
 
 
@@ -312,7 +317,8 @@ def favourable_choice():
     and the replica of the least overdrive."""
     return {"pair": (round(SPACE["pair_ng"][-1] * SPACE["pair_finger_w"][1], 2), SPACE["pair_l"][0], SPACE["pair_ng"][-1]),
             "load": (SPACE["load_w"][0], SPACE["load_l"][1]), "replica": (SPACE["replica_w"][1], SPACE["replica_l"][0]),
-            "feed": SPACE["feed"][0], "clamp": (SPACE["clamp_w"][0], SPACE["clamp_l"][1])}
+            "feed": SPACE["feed"][0], "clamp": (SPACE["clamp_w"][0], SPACE["clamp_l"][1]),
+            "tail_units": SPACE["tail_units"][-1]}
 
 
 def loop_gain_check(spec, temps=TEMPS):
@@ -321,13 +327,14 @@ def loop_gain_check(spec, temps=TEMPS):
     leakage at VGS = 0) is too small as well."""
     from .vcmodel import loop_gain_tables
     choice = favourable_choice()
-    ptat, _ = base_ptat({**spec, "i_tail_a": 1e-6})
+    ptat, _ = base_ptat({**spec, "i_tail_a": 1e-6}, choice["tail_units"])
     design = {"spec": spec, "mvb": core_part(choice, 30.0), "ptat": ptat_for(ptat, choice)}
     i_tail = spec["i_tail_a"]
     gains = {}
     for temp in temps:
         try:
-            gains[temp] = loop_gain_tables(design, i_tail, choice["feed"] * i_tail / TAIL_UNITS, temp, spec["vdd"])["gain"]
+            i_replica = choice["feed"] * i_tail / choice["tail_units"]
+            gains[temp] = loop_gain_tables(design, i_tail, i_replica, temp, spec["vdd"])["gain"]
         except ValueError as err:
             raise ValueError(f"a tail current of {i_tail * 1e6:g} uA is too small for a loop gain above one: at {temp} C "
                              f"the gm/ID tables place no operating point of the core ({err})") from None
@@ -344,7 +351,7 @@ CORNER_STAGE = 64
 SWING_MIN_V = 0.1  # drain-to-drain amplitude that the core bench's core_oscillates row asks at every corner
 SWING_MARGIN = 1.05  # on the schematic, because extraction took 0.5 mV off a swing of 0.100 V at fs_cold
 LOCAL_SEED = 21
-LOCAL_COUNT = 32
+LOCAL_COUNT = 48
 MARGIN_DECK = 2  # bumped when the margin deck changes, so that results kept from an older deck are not read
 
 
@@ -419,9 +426,9 @@ def _size_dict(pair):
     return {"w_um": pair[0], "l_um": pair[1]}
 
 
-def base_ptat(spec):
+def base_ptat(spec, tail_units):
     from . import ptat
-    return ptat.ptat_part(spec["i_tail_a"] / TAIL_UNITS, K, _size_dict(UNIT), _size_dict(MIRROR), 2, _size_dict((0.5, 8.0)),
+    return ptat.ptat_part(spec["i_tail_a"] / tail_units, K, _size_dict(UNIT), _size_dict(MIRROR), 2, _size_dict((0.5, 8.0)),
                           _size_dict(CASCODE), _size_dict(VCAS_DIODE), _size_dict(MIRROR))
 
 
@@ -442,20 +449,23 @@ def fit_c(design, folder, log=print):
 def size(spec, work, seed=SEED, count=COUNT, workers=7, log=print):
     check_request(spec)
     work = Path(work)
-    ptat, ptat_report = base_ptat(spec)
-    log(f"ptat: R {ptat_report['r_ohm'] / 1e3:.1f} kOhm from {ptat_report['used']} ({ptat_report['reason']}), "
-        f"{ptat_report['r_segments'][0]} rppd segments of {ptat_report['r_segments'][1]} um, "
-        f"filter pole {ptat_report['filter_pole_hz'] / 1e3:.0f} kHz")
+    ptats, reports = {}, {}
+    for tail_units in SPACE["tail_units"]:
+        part, report = base_ptat(spec, tail_units)
+        ptats[str(tail_units)], reports[str(tail_units)] = part, report
+        log(f"ptat for N = {tail_units}: R {report['r_ohm'] / 1e3:.1f} kOhm from {report['used']} ({report['reason']}), "
+            f"{report['r_segments'][0]} rppd segments of {report['r_segments'][1]} um, "
+            f"filter pole {report['filter_pole_hz'] / 1e3:.0f} kHz")
 
     core_spec = {key: spec[key] for key in ("f0_hz", "vdd", "i_tail_a")}
-    results = search(core_spec, ptat, work / "search", candidates(seed, count), workers=workers, log=log)
+    results = search(core_spec, ptats, work / "search", candidates(seed, count), workers=workers, log=log)
     results = corner_stage(results, core_spec, work / "corners", workers=workers, log=log)
     centre = results[0]
     if "reject" in centre:
         raise RuntimeError(f"no candidate of the {count} oscillates at all nine points")
 
     log(f"local search around candidate {centre['index']}")
-    local = search(core_spec, ptat, work / "search", candidates_near(LOCAL_SEED, LOCAL_COUNT, centre["choice"]),
+    local = search(core_spec, ptats, work / "search", candidates_near(LOCAL_SEED, LOCAL_COUNT, centre["choice"]),
                    first=1000, workers=workers, log=log)
     results = corner_stage(rank(results + local), core_spec, work / "corners", workers=workers, log=log)
     best = results[0]
@@ -467,6 +477,7 @@ def size(spec, work, seed=SEED, count=COUNT, workers=7, log=print):
     design = {"block": spec["name"], "kit": spec["kit"], "spec": core_spec, "mvb": best["mvb"], "ptat": best["ptat"]}
     fit_c(design, work / "fit", log)
     from .figures import characterise
+    ptat_report = reports[str(best["choice"]["tail_units"])]
     design["figures"] = characterise(design, work / "figures", ptat_report, best, workers=workers, log=log)
     design["search"] = {"seed": seed, "count": count, "local_seed": LOCAL_SEED, "local_count": LOCAL_COUNT,
                         "centre": centre["index"], "chosen": best["index"], "choice": best["choice"],

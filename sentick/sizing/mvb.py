@@ -1,7 +1,7 @@
 # FIXED PARTS OF THE CORE AND ITS BIAS
 SWITCH = {"w_um": 2.0, "l_um": 0.5, "ng": 2}  # M3, M4
 UNIT = (0.5, 10.0)  # M10 unit, repeated in M11, MF and (as fingers) in M9
-TAIL_UNITS = 4  # N
+TAIL_UNITS = 4  # N where a choice names none
 K = 4
 MIRROR = (2.33, 7.8)  # MP1, MP2, MP3
 CASCODE = (2.0, 1.0)  # MC11, MFC
@@ -21,13 +21,14 @@ def mos(w, l, ng=1):
 
 
 def core_part(choice, side_um):
+    tail_units = choice.get("tail_units", TAIL_UNITS)
     pair = mos(*choice["pair"])
     load = mos(*choice["load"])
     clamp = mos(*choice["clamp"])
     return {"devices": {
         "M1": pair, "M2": dict(pair), "M3": dict(SWITCH), "M4": dict(SWITCH),
         "M5": load, "M6": dict(load), "M7": clamp, "M8": dict(clamp),
-        "M9": mos(grid(UNIT[0] * TAIL_UNITS), UNIT[1], TAIL_UNITS),
+        "M9": mos(grid(UNIT[0] * tail_units), UNIT[1], tail_units),
         "M9C": mos(*TAIL_CASCODE),
         "C": {"w_um": side_um, "l_um": side_um},
     }}

@@ -618,10 +618,10 @@ def check(design, folder, extend=False, log=print):
     own = own_tables(design, folder / "own_tt")
     shared = Devices(design, extend=extend)
     kind = "extended" if extend else "held"
-    results = {"brief": fit(design, points, shared), "dynamic": fit_dynamic(design, points, shared),
+    results = {"turn_on": fit(design, points, shared), "dynamic": fit_dynamic(design, points, shared),
                "dynamic_own": fit_dynamic(design, points, Devices(design, own=own))}
-    _print_fit(f"swing less VGS step, turn-on fraction {results['brief']['turn_on']:.4f}, "
-               f"k {results['brief']['k']:.4f}, shared tables", results["brief"], points, log)
+    _print_fit(f"swing less VGS step, turn-on fraction {results['turn_on']['turn_on']:.4f}, "
+               f"k {results['turn_on']['k']:.4f}, shared tables", results["turn_on"], points, log)
     for key, tables_name in (("dynamic", f"shared tables, VSB past 0.4 V {kind}"), ("dynamic_own", "own-size tables")):
         found = results[key]
         _print_fit(f"branch and two-node dynamics, node {found['node_f'] * 1e15:.1f} fF, k {found['k']:.4f}, "

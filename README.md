@@ -24,9 +24,9 @@ make demo    # virtual environment, core and bias sizing, netlists, layout, held
 make test    # the project's tests
 ```
 
-The sizing runs a search of about 130 candidates, each simulated at nine points
-of temperature and supply, and then the best at every locked corner. On eight
-cores it takes about 40 minutes the first time. Its runs are kept in the work
+The sizing runs a search of 144 candidates, each simulated at nine points of
+temperature and supply, and then the best at every locked corner. On eight
+cores it takes about 15 minutes the first time. Its runs are kept in the work
 folder (`build/demo/work` for `make demo`), and a second run reads them back.
 
 Other targets:
