@@ -71,17 +71,10 @@ def cmd_layout(args):
     print(f"wrote {out / 'mvb.gds'}")
 
 
-def locked_corners(path=ROOT / "signoff" / "fref2m.limits.toml"):
-    import tomllib
-    with open(path, "rb") as handle:
-        corners = tomllib.load(handle)["corner"]
-    return {c["name"]: c for c in corners}
-
-
 def cmd_sim(args):
     from .sizing import block
     design = records.read(args.design)
-    corners = locked_corners()
+    corners = block.locked_corners()
     if args.corner not in corners:
         raise ValueError(f"unknown corner {args.corner!r}, one of {', '.join(corners)}")
     corner = corners[args.corner]

@@ -1,7 +1,9 @@
 import re
 
-TEMPERATURE_BUDGET_PCT = 9.0
-SUPPLY_BUDGET_PCT = 1.5
+from .block import SUPPLY_BUDGET, TEMPERATURE_BUDGET
+
+TEMPERATURE_BUDGET_PCT = 100 * TEMPERATURE_BUDGET
+SUPPLY_BUDGET_PCT = 100 * SUPPLY_BUDGET
 
 LINE = re.compile(r"^held (\w+): (.*)$")
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:e[-+]?\d+)?"

@@ -12,7 +12,7 @@ from .. import gmid, kit, spice
 from ..benches import HELD_CIRCUIT, HELD_POINT, held_timing
 from ..cells import MVB_PORTS, PTAT_PORTS, mvb_devices, ptat_devices
 from ..netlist.plain import subckt
-from .block import NINE, REFERENCE, TEMPS, check_sizes
+from .block import NINE, REFERENCE, TEMPS, check_sizes, locked_corners
 
 LIMIT = 0.03
 VSB_TOP_V = 0.4  # last point of the shared NMOS table's VSB axis
@@ -607,13 +607,17 @@ def _print_gain(title, found, log):
         f"clamp {found['g_clamp'] * 1e6:.3f} uS, gds {found['gds'] * 1e6:.3f} uS)")
 
 
-SS_COLD = {"process": "ss", "res": "wcs", "cap": "wcs", "temp": -40, "vdd": 1.08}
-TT_REFERENCE = {"process": "tt", "res": "typ", "cap": "typ", "temp": 27, "vdd": 1.2}
+def _locked(name):
+    """A locked corner as the keywords of loop_gain_op."""
+    corner = locked_corners()[name]
+    return {"process": corner["process"], "res": corner.get("res", "typ"), "cap": corner.get("cap", "typ"),
+            "temp": corner["temp"], "vdd": corner["vdd"]}
 
 
 def check(design, folder, extend=False, log=print):
     """The models against the nine transients at tt, and the loop gain at tt and ss_cold."""
     folder = Path(folder)
+    cold_corner, tt_corner = _locked("ss_cold"), _locked("tt")
     points = run_currents(design, folder / "nine")
     own = own_tables(design, folder / "own_tt")
     shared = Devices(design, extend=extend)
@@ -627,10 +631,10 @@ def check(design, folder, extend=False, log=print):
         _print_fit(f"branch and two-node dynamics, node {found['node_f'] * 1e15:.1f} fF, k {found['k']:.4f}, "
                    f"{tables_name}", found, points, log)
 
-    ss_cold = run_currents(design, folder / "ss_cold", points=(("ss_cold", SS_COLD["temp"], SS_COLD["vdd"]),),
-                           **{key: SS_COLD[key] for key in ("process", "res", "cap")})["ss_cold"]
-    own_ss = own_tables(design, folder / "own_ss_cold", temps=(SS_COLD["temp"],),
-                        **{key: SS_COLD[key] for key in ("process", "res", "cap")})
+    ss_cold = run_currents(design, folder / "ss_cold", points=(("ss_cold", cold_corner["temp"], cold_corner["vdd"]),),
+                           **{key: cold_corner[key] for key in ("process", "res", "cap")})["ss_cold"]
+    own_ss = own_tables(design, folder / "own_ss_cold", temps=(cold_corner["temp"],),
+                        **{key: cold_corner[key] for key in ("process", "res", "cap")})
     fitted = results["dynamic_own"]
     at_ss = predict(design, ss_cold, fitted["node_f"], fitted["k"], Devices(design, own=own_ss))
     results["ss_cold"] = dict(at_ss, simulated=ss_cold)
@@ -640,7 +644,7 @@ def check(design, folder, extend=False, log=print):
         f"model {at_ss['vc_v'] * 1e3:.2f} mV")
 
     log("loop gain at the balanced point")
-    for name, corner in (("tt", TT_REFERENCE), ("ss_cold", SS_COLD)):
+    for name, corner in (("tt", tt_corner), ("ss_cold", cold_corner)):
         op = loop_gain_op(design, folder / f"op_{name}", **corner)
         own_corner = own if name == "tt" else own_ss
         args = (design, op["i_tail_a"], op["i_replica_a"], corner["temp"], corner["vdd"])
