@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from . import kit
 
-MVB_PORTS = ("vdd", "vss", "nbias", "vcas", "lbias", "d1", "d2")
+MVB_PORTS = ("vdd", "vss", "nbias", "vcas", "lbias", "ctrim0", "ctrim1", "d1", "d2")
 
 # MVB TOPOLOGY
 # name, type, terminals (d g s b for MOS, plus minus for cmim)
@@ -20,7 +20,35 @@ MVB_TOPOLOGY = (
     ("C", "cmim", ("s1", "s2")),
 )
 
-PTAT_PORTS = ("vdd", "vss", "en", "nbias", "vcas", "lbias")
+# C MATRIX
+# Each switched cap_cmim has a switch in series with both plates, so that C stays floating. The record's
+# "switch" names the type: nmos switches take ctrim directly, pmos ones its inverse from an inverter of
+# their own, and a transmission gate both.
+C_BITS = 2
+SWITCH_TYPES = ("nmos", "pmos", "tg")
+
+
+def c_matrix_topology(switch):
+    if switch not in SWITCH_TYPES:
+        raise ValueError(f"unknown C switch type {switch!r}, not one of {', '.join(SWITCH_TYPES)}")
+    rows = []
+    for k in range(C_BITS):
+        a, b = f"c{k}a", f"c{k}b"
+        rows.append((f"CT{k}", "cmim", (a, b)))
+        if switch in ("nmos", "tg"):
+            rows += [(f"MT{k}A", "nmos", (a, f"ctrim{k}", "s1", "vss")), (f"MT{k}B", "nmos", (b, f"ctrim{k}", "s2", "vss"))]
+        if switch in ("pmos", "tg"):
+            prefix = "MT" if switch == "pmos" else "MQ"
+            rows += [(f"{prefix}{k}A", "pmos", (a, f"ctb{k}", "s1", "vdd")), (f"{prefix}{k}B", "pmos", (b, f"ctb{k}", "s2", "vdd")),
+                     (f"MI{k}N", "nmos", (f"ctb{k}", f"ctrim{k}", "vss", "vss")),
+                     (f"MI{k}P", "pmos", (f"ctb{k}", f"ctrim{k}", "vdd", "vdd"))]
+    return tuple(rows)
+
+
+def mvb_topology(design):
+    return MVB_TOPOLOGY + c_matrix_topology(design["mvb"].get("switch", ""))
+
+PTAT_PORTS = ("vdd", "vss", "en", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "nbias", "vcas", "lbias")
 
 # PTAT TOPOLOGY
 # name, type, terminals (d g s b for MOS, 1 2 bn for rppd)
@@ -31,7 +59,7 @@ PTAT_TOPOLOGY = (
     ("MC11", "nmos", ("pbias", "vcas", "c11", "vss")),
     ("MP1", "pmos", ("nbias", "pbias", "vdd", "vdd")),
     ("MP2", "pmos", ("pbias", "pbias", "vdd", "vdd")),
-    ("R", "rppd", ("rs", "vss", "vss")),
+    ("R", "rppd", ("rs", "rt6", "vss")),
     ("MF", "nmos", ("cf", "nbias", "vss", "vss")),
     ("MFC", "nmos", ("lbias", "vcas", "cf", "vss")),
     ("MP3", "pmos", ("vcas", "pbias", "vdd", "vdd")),
@@ -51,6 +79,20 @@ PTAT_TOPOLOGY = (
     ("MIN", "nmos", ("enb", "en", "vss", "vss")),
     ("MIP", "pmos", ("enb", "en", "vdd", "vdd")),
 )
+
+# R MATRIX
+# Six binary segments under the fixed part R, from rt6 down to vss, bit k between rt(k+1) and rtk and made of
+# 2^k repeated RT units. A high trim bit turns its bypass switch MBk on, which lowers R and raises f.
+R_BITS = 6
+
+
+def r_matrix_topology():
+    rows = []
+    for k in range(R_BITS):
+        top, bottom = f"rt{k + 1}", ("vss" if k == 0 else f"rt{k}")
+        rows.append((f"RT{k}", "rppd", (top, bottom, "vss"), 2 ** k))
+        rows.append((f"MB{k}", "nmos", (top, f"trim{k}", bottom, "vss"), None))
+    return tuple(rows)
 
 MODEL = {"nmos": kit.NMOS, "pmos": kit.PMOS, "cmim": kit.CMIM, "rppd": "rppd"}
 
@@ -76,11 +118,22 @@ def _positive_int(name, key, value):
     return int(value)
 
 
-def _segment_nets(nets, i, count):
+def _segment_nets(nets, i, count, prefix="r"):
     """Nets of segment i of count resistor segments in series from nets[0] to nets[1]."""
-    first = nets[0] if i == 1 else f"r{i - 1}"
-    second = nets[1] if i == count else f"r{i}"
+    first = nets[0] if i == 1 else f"{prefix}{i - 1}"
+    second = nets[1] if i == count else f"{prefix}{i}"
     return (first, second) + tuple(nets[2:])
+
+
+def _size(sizes, name):
+    if name not in sizes:
+        raise KeyError(f"design record has no size for {name}")
+    size = sizes[name]
+    w = float(size["w_um"])
+    l = float(size["l_um"])
+    if not (w > 0 and l > 0):
+        raise ValueError(f"{name}: bad size w={w} l={l}")
+    return size, w, l, _positive_int(name, "ng", size.get("ng", 1))
 
 
 def ptat_devices(design):
@@ -88,14 +141,7 @@ def ptat_devices(design):
     sizes = design["ptat"]["devices"]
     devices = []
     for name, dtype, nets in PTAT_TOPOLOGY:
-        if name not in sizes:
-            raise KeyError(f"design record has no size for {name}")
-        size = sizes[name]
-        w = float(size["w_um"])
-        l = float(size["l_um"])
-        if not (w > 0 and l > 0):
-            raise ValueError(f"{name}: bad size w={w} l={l}")
-        ng = _positive_int(name, "ng", size.get("ng", 1))
+        size, w, l, ng = _size(sizes, name)
         if "count" not in size:
             devices.append(Device(name, dtype, nets, w, l, ng))
             continue
@@ -105,6 +151,14 @@ def ptat_devices(design):
                 devices.append(Device(f"{name}_{i}", dtype, _segment_nets(nets, i, count), w, l, ng))
             else:
                 devices.append(Device(f"{name}_{i}", dtype, nets, w, l, ng))
+    for name, dtype, nets, count in r_matrix_topology():
+        if dtype == "rppd":
+            _, w, l, ng = _size(sizes, "RT")
+            devices += [Device(f"{name}_{i}", dtype, _segment_nets(nets, i, count, f"{name.lower()}_"), w, l, ng)
+                        for i in range(1, count + 1)]
+        else:
+            _, w, l, ng = _size(sizes, "MB")
+            devices.append(Device(name, dtype, nets, w, l, ng))
     return devices
 
 
@@ -112,14 +166,7 @@ def mvb_devices(design):
     """The devices of the mvb cell, in the paper's order, sized from the design record."""
     sizes = design["mvb"]["devices"]
     devices = []
-    for name, dtype, nets in MVB_TOPOLOGY:
-        if name not in sizes:
-            raise KeyError(f"design record has no size for {name}")
-        size = sizes[name]
-        w = float(size["w_um"])
-        l = float(size["l_um"])
-        ng = int(size.get("ng", 1))
-        if w <= 0 or l <= 0 or ng < 1:
-            raise ValueError(f"{name}: bad size w={w} l={l} ng={ng}")
+    for name, dtype, nets in mvb_topology(design):
+        size, w, l, ng = _size(sizes, name)
         devices.append(Device(name, dtype, nets, w, l, ng))
     return devices

@@ -5,7 +5,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .. import kit, spice
-from ..benches import DRIFT_POINTS, HELD_CIRCUIT, held_control, held_timing
+from ..benches import DRIFT_POINTS, held_circuit, held_control, held_timing
 from ..cells import mvb_devices, ptat_devices
 from ..layout.floorplan import mvb_area_um2
 from ..netlist.plain import mvb_netlist, ptat_netlist
@@ -101,7 +101,7 @@ def tt_deck(design, points, process="tt", res="typ", cap="typ", temp=27, vdd=1.2
     check_sizes(design)
     header = (f"held-code points of a sized design\n{spice.corner_libs(process, res, cap)}"
               f".param vdd={vdd:g}\n.temp {temp:g}\n")
-    return header + mvb_netlist(design) + ptat_netlist(design) + HELD_CIRCUIT + held_control(design, points)
+    return header + mvb_netlist(design) + ptat_netlist(design) + held_circuit(design) + held_control(design, points)
 
 
 def run_points(design, folder, points=NINE, **corner):
@@ -268,7 +268,7 @@ def corner_margins(design, folder, corner):
     check_sizes(design)
     header = (f"margins at one corner\n{spice.corner_libs(corner['process'], corner.get('res', 'typ'), corner.get('cap', 'typ'))}"
               f".param vdd={corner['vdd']:g}\n.temp {corner['temp']:g}\n")
-    deck = header + mvb_netlist(design) + ptat_netlist(design) + HELD_CIRCUIT + margin_control(design)
+    deck = header + mvb_netlist(design) + ptat_netlist(design) + held_circuit(design) + margin_control(design)
     return spice.values(spice.run(deck, folder), ["f_mhz", "swing_v", "follower_v", "tail_v", "beta_v", "feed_v"])
 
 

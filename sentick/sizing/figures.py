@@ -4,7 +4,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .. import kit, spice, theory
-from ..benches import HELD_CIRCUIT, held_timing
+from ..benches import held_circuit, held_timing
 from ..netlist.plain import mvb_netlist, ptat_netlist
 from . import block
 from .budget import Line, table, worst
@@ -30,7 +30,7 @@ def tail_point(design, folder):
                f"meas tran itail avg {ids} from=ta to=tb\nlet i_ua = itail * 1e6\nprint f_mhz vc_v i_ua\n.endc\n.end\n")
     block.check_sizes(design)
     deck = (f"tail point\n{spice.corner_libs()}.param vdd=1.2\n.temp 27\n" + mvb_netlist(design)
-            + ptat_netlist(design) + HELD_CIRCUIT + control)
+            + ptat_netlist(design) + held_circuit(design) + control)
     return spice.values(spice.run(deck, folder), ["f_mhz", "vc_v", "i_ua"])
 
 

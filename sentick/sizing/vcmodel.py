@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import gmid, kit, spice
-from ..benches import HELD_CIRCUIT, HELD_POINT, held_timing
+from ..benches import HELD_CIRCUIT, HELD_POINT, code_sources, held_circuit, held_timing
 from ..cells import MVB_PORTS, PTAT_PORTS, mvb_devices, ptat_devices
 from ..netlist.plain import subckt
 from .block import NINE, REFERENCE, TEMPS, check_sizes, locked_corners
@@ -447,7 +447,7 @@ def op_deck(design, process="tt", res="typ", cap="typ", temp=27, vdd=1.2):
     lets = "".join(f"let {name} = {probe}\n" for name, probe in probes.items())
     return (f"balanced point of the core\n{spice.corner_libs(process, res, cap)}.temp {temp:g}\n"
             + _sensed(design, "with tail and replica senses")
-            + f"Vdd vdd 0 {vdd:g}\nXbias vdd 0 vdd nbias vcas lbias ptat\nXdut vdd 0 nbias vcas lbias d1 d2 mvb\n"
+            + f"Vdd vdd 0 {vdd:g}\n" + code_sources(design, f"{vdd:g}") + HELD_CIRCUIT.split(".nodeset")[0]
             + ".nodeset v(nbias)=0.4 v(vcas)=0.5 v(lbias)=0.5 v(xbias.pbias)=0.65\n"
             + ".control\nop\n" + lets
             + "let d1 = v(d1)\nlet d2 = v(d2)\nlet i_tail = i(v.xdut.vtail)\nlet i_replica = i(v.xbias.vreplica)\n"
@@ -480,7 +480,7 @@ def current_deck(design, points, process="tt", res="typ", cap="typ", temp=27, vd
         control += ("meas tran itail avg i(v.xdut.vtail) from=ta to=tb\n"
                     "meas tran ireplica avg i(v.xbias.vreplica) from=ta to=tb\n"
                     f"let it_{name} = itail\nlet ir_{name} = ireplica\nprint it_{name} ir_{name}\n")
-    return (header + _sensed(design, "with tail and replica senses") + HELD_CIRCUIT + control
+    return (header + _sensed(design, "with tail and replica senses") + held_circuit(design) + control
             + ".endc\n.end\n")
 
 
