@@ -1,3 +1,6 @@
+from .. import kit
+from .trim import c_matrix
+
 # FIXED PARTS OF THE CORE AND ITS BIAS
 SWITCH = {"w_um": 2.0, "l_um": 0.5, "ng": 2}  # M3, M4
 UNIT = (0.5, 10.0)  # M10 unit, repeated in M11, MF and (as fingers) in M9
@@ -30,7 +33,7 @@ def core_part(choice, side_um):
         "M5": load, "M6": dict(load), "M7": clamp, "M8": dict(clamp),
         "M9": mos(grid(UNIT[0] * tail_units), UNIT[1], tail_units),
         "M9C": mos(*TAIL_CASCODE),
-        "C": {"w_um": side_um, "l_um": side_um},
-    }}
+        **c_matrix(kit.cmim_capacitance(side_um, side_um)),
+    }, "switch": "pmos"}
 
 

@@ -323,10 +323,12 @@ def ptat_part(iref_a, k, unit, mirror, feed_count, replica, cascode, vcas_diode,
 
     table = nmos_table()
     r, report = size_r(iref_a, table, unit["w_um"], unit["l_um"], k, temp)
-    count, l_r = rppd_segments(r)
-    sizes["R"] = {"w_um": 0.5, "l_um": l_r, "count": count}
+    from .trim import HELD, R_BITS, r_matrix
+    sizes.update(r_matrix(r))
+    count, l_r = sizes["R"]["count"], sizes["R"]["l_um"]
     report["r_segments"] = (count, l_r)
-    report["r_drawn_ohm"] = count * rppd_ohm(0.5, l_r)
+    lsb_in = 2 ** R_BITS - 1 - HELD["r"]
+    report["r_drawn_ohm"] = count * rppd_ohm(0.5, l_r) + lsb_in * rppd_ohm(sizes["RT"]["w_um"], sizes["RT"]["l_um"])
 
     conductance, gm10 = nbias_conductance(table, unit["w_um"], unit["l_um"], k, report["r_drawn_ohm"],
                                           report["iref_a"], temp)
@@ -339,5 +341,5 @@ def ptat_part(iref_a, k, unit, mirror, feed_count, replica, cascode, vcas_diode,
     for name, (w, l) in FIXED_SIZES.items():
         sizes[name] = {"w_um": w, "l_um": l, "ng": 1}
 
-    devices = {name: dict(sizes[name]) for name, _, _ in PTAT_TOPOLOGY}
+    devices = {name: dict(sizes[name]) for name in [row[0] for row in PTAT_TOPOLOGY] + ["RT", "MB"]}
     return {"devices": devices}, report
