@@ -24,7 +24,7 @@ views: venv
 # The committed views are copies of the built ones, held equal by signoff's rebuilt check.
 update-views: views
 	cp build/cells/mvb.spice build/cells/ptat.spice cells/
-	cp build/benches/core.sp build/benches/held.sp benches/
+	cp build/benches/core.sp build/benches/held.sp build/benches/trim.sp build/benches/bias.sp benches/
 
 size: venv
 	$(PY) -m sentick size $(SPEC) --out $(DESIGN) --work build/size

@@ -25,6 +25,7 @@ MVB_TOPOLOGY = (
 # "switch" names the type: nmos switches take ctrim directly, pmos ones its inverse from an inverter of
 # their own, and a transmission gate both.
 C_BITS = 2
+HELD_CODES = {"c": 1, "r": 32}  # the middle of both matrices, where the search starts and the held bench runs
 SWITCH_TYPES = ("nmos", "pmos", "tg")
 
 

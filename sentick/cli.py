@@ -6,7 +6,7 @@ import tempfile
 from pathlib import Path
 
 from . import design as records
-from .benches import core_bench, held_bench
+from .benches import bias_bench, core_bench, held_bench, trim_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 STOPPED_SWING_V = 0.005
@@ -50,7 +50,9 @@ def cmd_bench(args):
     design = records.read(args.design)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for name, text in (("core.sp", core_bench(design, source=args.design)), ("held.sp", held_bench(design, source=args.design))):
+    benches = {"core.sp": core_bench, "held.sp": held_bench, "trim.sp": trim_bench, "bias.sp": bias_bench}
+    for name, bench in benches.items():
+        text = bench(design, source=args.design)
         (out / name).write_text(text)
         print(f"wrote {out / name}")
 
@@ -62,13 +64,14 @@ def cmd_layout(args):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, KLAYOUT_PATH=str(pdk))
-    script = ROOT / "sentick" / "layout" / "mvb.py"
-    command = ["klayout", "-zz", "-r", str(script), "-rd", f"design={args.design}",
-               "-rd", f"out={out / 'mvb.gds'}"]
-    result = subprocess.run(command, env=env)
-    if result.returncode != 0 or not (out / "mvb.gds").is_file():
-        raise SystemExit(f"layout of mvb failed (exit {result.returncode})")
-    print(f"wrote {out / 'mvb.gds'}")
+    for cell in ("mvb", "ptat"):
+        script = ROOT / "sentick" / "layout" / f"{cell}.py"
+        gds = out / f"{cell}.gds"
+        command = ["klayout", "-zz", "-r", str(script), "-rd", f"design={args.design}", "-rd", f"out={gds}"]
+        result = subprocess.run(command, env=env)
+        if result.returncode != 0 or not gds.is_file():
+            raise SystemExit(f"layout of {cell} failed (exit {result.returncode})")
+        print(f"wrote {gds}")
 
 
 def cmd_sim(args):
@@ -89,6 +92,25 @@ def cmd_sim(args):
         print(f"{key}_drift_pct = {100 * low:.4g} {100 * high:+.4g}")
     for name, value in margins.items():
         print(f"{name} = {value:.6g}")
+
+
+def cmd_trim(args):
+    from .sizing import block, trim
+    from .sizing.budget import table
+    design = records.read(args.design)
+    corners = block.locked_corners()
+    with tempfile.TemporaryDirectory(prefix="sentick-trim-") as work:
+        work = Path(args.work or work)
+        held, codes = trim.reach_codes()
+        found = trim.sweep(design, work / "reach", corners, [tuple(held)] + codes, args.workers)
+        print("spread and reach, schematic netlists")
+        print(trim.reach_text(trim.spread_and_reach(found, design["spec"]["f0_hz"])))
+        per_corner = trim.trimmed_corners(design, work / "corners", corners, args.workers)
+    print("codes from the search at 27 C and 1.2 V, then each corner at its own point")
+    print(trim.corner_text(per_corner))
+    exponent, fixed, lsb = trim.r_exponent(design, found["tt"])
+    steps = trim.code_steps(lsb, fixed, design["trim"]["switches"]["r_ron_ohm"], exponent)
+    print(table(trim.trimmed_lines(per_corner, steps, design["spec"]["f0_hz"], block.SWING_MIN_V * block.SWING_MARGIN)))
 
 
 def cmd_faults(args):
@@ -138,6 +160,12 @@ def main(argv=None):
     bench.add_argument("design")
     bench.add_argument("--out", default="benches")
     bench.set_defaults(func=cmd_bench)
+
+    trimming = sub.add_parser("trim", help="spread, reach and the trimmed codes of a design at every locked corner")
+    trimming.add_argument("design")
+    trimming.add_argument("--work", help="keep the runs in this folder")
+    trimming.add_argument("--workers", type=int, default=os.cpu_count() or 2, help="ngspice runs at a time")
+    trimming.set_defaults(func=cmd_trim)
 
     layout = sub.add_parser("layout", help="draw the cell layouts of a design")
     layout.add_argument("design")

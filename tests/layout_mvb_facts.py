@@ -3,10 +3,10 @@ import os
 
 import pya
 
-PORTS = ("vdd", "vss", "nbias", "vcas", "lbias", "d1", "d2")
+PORTS = ("vdd", "vss", "nbias", "vcas", "lbias", "ctrim0", "ctrim1", "d1", "d2")
 METALS = (8, 10, 30, 50, 67, 126, 134)  # Metal1 to Metal5, TopMetal1 and TopMetal2
-ACTIV, GATPOLY, PSD, NWELL = (1, 0), (5, 0), (14, 0), (31, 0)
-REACH_UM = 20.0  # LU.b
+ACTIV, GATPOLY, PSD, NWELL, MIM = (1, 0), (5, 0), (14, 0), (31, 0), (36, 0)
+REACH_UM = 20.0  # LU.a and LU.b
 
 
 def region(layout, cell, layer):
@@ -48,6 +48,16 @@ def facts(path):
     ptap = (activ & region(layout, top, PSD)) - nwell
     reach = ptap.sized(int(round(REACH_UM / layout.dbu)))
     far = gates.merged().not_inside(reach) if not ptap.is_empty() else gates.merged()
+
+    # PMOS GATES AND THEIR WELLS
+    psd = region(layout, top, PSD)
+    pgates = activ & region(layout, top, GATPOLY) & psd
+    ntap = (activ & nwell) - psd
+    wells = nwell.merged()
+    untied = wells.not_interacting(ntap)
+    ntap_reach = ntap.sized(int(round(REACH_UM / layout.dbu)))
+    far_p = pgates.merged().not_inside(ntap_reach) if not ntap.is_empty() else pgates.merged()
+
     box = top.bbox()
     return {
         "cell": top.name,
@@ -58,6 +68,11 @@ def facts(path):
         "nmos_gates": gates.merged().count(),
         "ptaps": ptap.merged().count(),
         "gates_beyond_reach": [[p.bbox().center().x * layout.dbu, p.bbox().center().y * layout.dbu] for p in far.each()],
+        "pmos_gates": pgates.merged().count(),
+        "pmos_outside_wells": pgates.merged().not_inside(wells).count(),
+        "pmos_beyond_reach": [[p.bbox().center().x * layout.dbu, p.bbox().center().y * layout.dbu] for p in far_p.each()],
+        "untied_wells": [[p.bbox().center().x * layout.dbu, p.bbox().center().y * layout.dbu] for p in untied.each()],
+        "mims": region(layout, top, MIM).merged().count(),
     }
 
 

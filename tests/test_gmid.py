@@ -83,10 +83,11 @@ def test_axis_edges(tables, inside, outside):
         tables[NMOS].id_per_w(*outside)
 
 
-def test_pmos_has_no_bulk_axis(tables):
-    assert tables[PMOS].id_per_w(1.0, 0.5, 0.3, 27.0, 0.0) > 0
+def test_pmos_bulk_axis_ends_at_0_4_v(tables):
+    # body effect lowers the current at the same VSG
+    assert tables[PMOS].id_per_w(1.0, 0.5, 0.3, 27.0, 0.4) < tables[PMOS].id_per_w(1.0, 0.5, 0.3, 27.0, 0.0)
     with pytest.raises(ValueError, match="outside the table"):
-        tables[PMOS].id_per_w(1.0, 0.5, 0.3, 27.0, 0.1)
+        tables[PMOS].id_per_w(1.0, 0.5, 0.3, 27.0, 0.41)
 
 
 @pytest.mark.parametrize("density", [1e-13, 1e-2])

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from sentick.cells import MVB_PORTS, Device
+from sentick.cells import C_BITS, MVB_PORTS, Device, mvb_devices
 from sentick.layout.floorplan import (CAP_MARGIN, TAP_PSD, finger_shape, finger_size, mvb_area_um2, mvb_plan, nm,
                                       pair_order)
 from sentick.sizing.block import SPACE
@@ -41,12 +41,6 @@ def record():
     return json.loads(RECORD.read_text())
 
 
-def with_cap(design, side_um):
-    design = copy.deepcopy(design)
-    design["mvb"]["devices"]["C"] = {"w_um": side_um, "l_um": side_um}
-    return design
-
-
 def corner(ng, pair_end, load_end, side_um):
     """A design at one corner of the sizing space, with the sizing tool's own fixed devices."""
     pick = {key: span[load_end] for key, span in SPACE.items()}
@@ -57,6 +51,33 @@ def corner(ng, pair_end, load_end, side_um):
 
 def placed(plan, tag):
     return [p for p in plan.placed if p.tag == tag]
+
+
+def count(design, kind):
+    return sum(d.ng for d in mvb_devices(design) if d.type == kind)
+
+
+def plates(plan):
+    """Metal5 boxes of every cmim."""
+    return [(p.x - CAP_MARGIN, p.y - CAP_MARGIN, p.x + nm(float(p.params["w"][:-1])) + CAP_MARGIN,
+             p.y + nm(float(p.params["l"][:-1])) + CAP_MARGIN) for p in plan.placed if p.cell == "cmim"]
+
+
+def widened(design, w_um):
+    """The design with the switches of bit k 2^k w_um wide."""
+    design = copy.deepcopy(design)
+    for k in range(C_BITS):
+        for end in "AB":
+            design["mvb"]["devices"][f"MT{k}{end}"]["w_um"] = w_um * 2 ** k
+    return design
+
+
+def draw(tmp_path, design):
+    path, gds = tmp_path / "design.json", tmp_path / "mvb.gds"
+    path.write_text(json.dumps(design))
+    run = klayout(SCRIPT, design=path, out=gds)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return facts(gds)
 
 
 def activ_top(device):
@@ -80,11 +101,20 @@ def test_every_port_is_labelled_on_a_pin_shape(drawn):
 
 
 def test_every_nmos_gate_lies_within_reach_of_a_ptap(drawn):
-    sizes = record()["mvb"]["devices"]
-    fingers = sum(sizes[name].get("ng", 1) for name in ("M1", "M2", "M3", "M4", "M9", "M9C")) + 4  # two dummies a pair
-    assert drawn["nmos_gates"] == fingers
+    assert drawn["nmos_gates"] == count(record(), "nmos") + 4  # two dummies a pair
     assert drawn["ptaps"] >= 1
     assert drawn["gates_beyond_reach"] == []
+
+
+def test_every_pmos_gate_lies_in_a_tied_well(drawn):
+    assert drawn["pmos_gates"] == count(record(), "pmos")
+    assert drawn["pmos_outside_wells"] == 0
+    assert drawn["untied_wells"] == []
+    assert drawn["pmos_beyond_reach"] == []
+
+
+def test_every_capacitor_is_drawn(drawn):
+    assert drawn["mims"] == 1 + C_BITS
 
 
 def test_area_is_the_floorplans(drawn):
@@ -96,17 +126,28 @@ def test_area_is_the_floorplans(drawn):
 @pytest.mark.parametrize("reach_um, beyond", [(19.9, 0), (20.1, 1)])
 def test_a_gate_just_past_20_um_is_found(tmp_path, reach_um, beyond):
     gds = tmp_path / "case.gds"
-    assert klayout(CASE, kit=False, reach_um=reach_um, unpinned="none", out=gds).returncode == 0
+    assert klayout(CASE, kit=False, reach_um=reach_um, unpinned="none", well="tied", out=gds).returncode == 0
     found = facts(gds)
     assert found["nmos_gates"] == 1
     assert len(found["gates_beyond_reach"]) == beyond
 
 
-@pytest.mark.parametrize("unpinned", ["vdd", "d2"])
+@pytest.mark.parametrize("unpinned", ["vdd", "ctrim1", "d2"])
 def test_a_label_without_its_pin_shape_is_found(tmp_path, unpinned):
     gds = tmp_path / "case.gds"
-    assert klayout(CASE, kit=False, reach_um=1, unpinned=unpinned, out=gds).returncode == 0
+    assert klayout(CASE, kit=False, reach_um=1, unpinned=unpinned, well="tied", out=gds).returncode == 0
     assert facts(gds)["unlabelled_ports"] == [unpinned]
+
+
+@pytest.mark.parametrize("well, untied", [("tied", 0), ("untied", 1)])
+def test_a_well_without_its_ntap_is_found(tmp_path, well, untied):
+    gds = tmp_path / "case.gds"
+    assert klayout(CASE, kit=False, reach_um=1, unpinned="none", well=well, out=gds).returncode == 0
+    found = facts(gds)
+    assert found["pmos_gates"] == 1
+    assert found["pmos_outside_wells"] == 0
+    assert len(found["untied_wells"]) == untied
+    assert len(found["pmos_beyond_reach"]) == untied
 
 
 def test_a_missing_gds_fails(tmp_path):
@@ -123,15 +164,23 @@ def test_a_garbled_gds_fails(tmp_path):
     assert "{" not in run.stdout
 
 
-def test_the_largest_corner_is_drawn_as_planned(tmp_path):
-    design = corner(4, 1, 1, 70.0)
-    path, gds = tmp_path / "design.json", tmp_path / "mvb.gds"
-    path.write_text(json.dumps(design))
-    run = klayout(SCRIPT, design=path, out=gds)
-    assert run.returncode == 0, run.stdout + run.stderr
-    found = facts(gds)
+@pytest.mark.parametrize("ng, pair_end, load_end, side_um", [(4, 1, 1, 70.0), (2, 0, 0, 25.0), (4, 0, 1, 40.0)])
+def test_corners_are_drawn_as_planned(tmp_path, ng, pair_end, load_end, side_um):
+    design = corner(ng, pair_end, load_end, side_um)
+    found = draw(tmp_path, design)
     assert found["unlabelled_ports"] == []
     assert found["gates_beyond_reach"] == []
+    assert found["untied_wells"] == []
+    assert found["pmos_beyond_reach"] == []
+    assert found["pmos_gates"] == count(design, "pmos")
+    assert found["area_um2"] == pytest.approx(mvb_area_um2(design), rel=1e-9)
+
+
+def test_widened_switches_are_drawn_as_planned(tmp_path):
+    design = widened(record(), 3.0)
+    found = draw(tmp_path, design)
+    assert found["unlabelled_ports"] == []
+    assert found["pmos_beyond_reach"] == []
     assert found["area_um2"] == pytest.approx(mvb_area_um2(design), rel=1e-9)
 
 
@@ -186,6 +235,44 @@ def test_the_plan_labels_each_port_once():
     assert sorted(net for net, _, _ in mvb_plan(record()).labels) == sorted(MVB_PORTS)
 
 
+def test_the_plan_draws_each_device_once():
+    plan = mvb_plan(record())
+    for device in mvb_devices(record()):
+        assert len(placed(plan, device.name)) == (1 if device.type == "cmim" else device.ng), device.name
+
+
+@pytest.mark.parametrize("switch", ["nmos", "tg"])
+def test_a_switch_type_not_drawn_yet_is_refused(switch):
+    design = copy.deepcopy(record())
+    design["mvb"]["switch"] = switch
+    if switch == "tg":
+        for k in range(C_BITS):
+            for end in "AB":
+                design["mvb"]["devices"][f"MQ{k}{end}"] = dict(design["mvb"]["devices"][f"MT{k}{end}"])
+    with pytest.raises(ValueError, match="pmos switches only"):
+        mvb_plan(design)
+
+
+@pytest.mark.parametrize("w_um", [0.3, 1.0, 3.0])
+def test_widened_switches_are_planned(w_um):
+    plan = mvb_plan(widened(record(), w_um))
+    for k in range(C_BITS):
+        for end in "AB":
+            assert len(placed(plan, f"MT{k}{end}")) == 1
+
+
+def test_switches_taller_than_c_are_refused():
+    with pytest.raises(ValueError, match="cannot wire"):
+        mvb_plan(widened(record(), 6.0))
+
+
+def test_a_matrix_device_of_two_fingers_is_refused():
+    design = copy.deepcopy(record())
+    design["mvb"]["devices"]["MT1A"]["ng"] = 2
+    with pytest.raises(ValueError, match="MT1A"):
+        mvb_plan(design)
+
+
 def test_the_area_follows_the_capacitor():
     design = copy.deepcopy(record())
     small = mvb_area_um2(design)
@@ -194,20 +281,34 @@ def test_the_area_follows_the_capacitor():
     assert mvb_area_um2(design) > small
 
 
-# CAPACITOR AND TAIL ROW
-@pytest.mark.parametrize("side_um", [25.0, 70.0])
-def test_the_capacitor_lies_below_the_ring(side_um):
-    plan = mvb_plan(with_cap(record(), side_um))
-    cap = placed(plan, "C")[0]
+# CAPACITORS AND TAIL ROW
+@pytest.mark.parametrize("side_um", [25.0, 40.0, 70.0])
+def test_the_capacitors_lie_below_the_ring(side_um):
+    plan = mvb_plan(corner(4, 1, 1, side_um))
     ring = min(p.y for p in placed(plan, "ring"))
-    assert cap.y - CAP_MARGIN == plan.bbox[1]
-    assert cap.y + nm(side_um) + CAP_MARGIN <= ring - TAP_PSD
+    boxes = plates(plan)
+    assert len(boxes) == 1 + C_BITS
+    assert min(box[1] for box in boxes) == plan.bbox[1]
+    assert max(box[3] for box in boxes) <= ring - TAP_PSD
 
 
-def test_the_cell_is_as_wide_as_the_rows_or_the_capacitor():
-    assert mvb_plan(with_cap(record(), 25.0)).bbox[2] == mvb_plan(with_cap(record(), 40.0)).bbox[2]
-    x1, _, x2, _ = mvb_plan(with_cap(record(), 70.0)).bbox
-    assert x2 - x1 == nm(70.0) + 2 * CAP_MARGIN
+@pytest.mark.parametrize("side_um", [25.0, 40.0, 70.0])
+def test_the_c_matrix_lies_left_of_c(side_um):
+    plan = mvb_plan(corner(4, 1, 1, side_um))
+    cap = placed(plan, "C")[0]
+    switched = [box for box, p in zip(plates(plan), [p for p in plan.placed if p.cell == "cmim"]) if p.tag != "C"]
+    matrix = [p for p in plan.placed if p.tag.startswith(("MT", "MI"))]
+    assert len(matrix) == 4 * C_BITS
+    assert all(box[2] < cap.x - CAP_MARGIN for box in switched)
+    assert all(box[2] < p.x for box in switched for p in matrix)
+    assert all(p.x < cap.x - CAP_MARGIN for p in matrix)
+
+
+def test_the_cell_reaches_from_the_widest_switched_cap_or_the_labels():
+    for side_um in (25.0, 40.0, 70.0):
+        plan = mvb_plan(corner(4, 1, 1, side_um))
+        lefts = [box[0] for box in plates(plan)] + [box[0] for _, _, box in plan.labels]
+        assert plan.bbox[0] == min(lefts) == 0
 
 
 def test_the_cascode_sits_next_to_the_tail_bus():

@@ -18,7 +18,7 @@ def both(tmp_path_factory):
     folder = tmp_path_factory.mktemp("margins")
     margins = block.corner_margins(DESIGN, folder / "margins", TT)
     deck = (f"core bench on the schematics\n{spice.corner_libs()}.param vdd=1.2\n.temp 27\n" + mvb_netlist(DESIGN)
-            + ptat_netlist(DESIGN) + core_bench(DESIGN).split("\n", 1)[1].replace(".include $ROOT/cells/ptat.spice\n", ""))
+            + ptat_netlist(DESIGN) + core_bench(DESIGN).split("\n", 1)[1])
     core = spice.values(spice.run(deck, folder / "core"), ["f_mhz", "swing_v", "m9_headroom_v"])
     return margins, core
 

@@ -4,7 +4,7 @@ import json
 import pytest
 
 from conftest import ROOT
-from sentick.cells import MVB_TOPOLOGY, mvb_devices
+from sentick.cells import mvb_devices, mvb_topology
 from sentick.netlist import compare, hdl21_gen, plain
 
 DESIGN = json.loads((ROOT / "designs" / "fref2m.json").read_text())
@@ -16,7 +16,7 @@ def test_writers_agree_device_by_device():
 
 def test_every_paper_device_is_an_instance():
     _, devices = compare.read_subckt(hdl21_gen.mvb_netlist(DESIGN), "mvb")
-    assert sorted(devices) == sorted(f"x{name}" for name, _, _ in MVB_TOPOLOGY)
+    assert sorted(devices) == sorted(f"x{name}" for name, _, _ in mvb_topology(DESIGN))
     assert all(params.get("m", 1) == 1 for _, _, params in devices.values())
 
 

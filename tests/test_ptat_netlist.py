@@ -25,7 +25,7 @@ EXPECTED = {
     "xR_3": ("rppd", ("r2", "r3", "vss")),
     "xR_4": ("rppd", ("r3", "r4", "vss")),
     "xR_5": ("rppd", ("r4", "r5", "vss")),
-    "xR_6": ("rppd", ("r5", "vss", "vss")),
+    "xR_6": ("rppd", ("r5", "rt6", "vss")),
     "xMF_1": (NMOS, ("cf", "nbias", "vss", "vss")),
     "xMF_2": (NMOS, ("cf", "nbias", "vss", "vss")),
     "xMFC": (NMOS, ("lbias", "vcas", "cf", "vss")),
@@ -46,6 +46,16 @@ EXPECTED = {
     "xMIN": (NMOS, ("enb", "en", "vss", "vss")),
     "xMIP": (PMOS, ("enb", "en", "vdd", "vdd")),
 }
+# TRIM STRING: bit k has 2^k units between rt(k+1) and rtk, rt0 being vss, and a bypass switch across them
+for k in range(6):
+    top, bottom = f"rt{k + 1}", ("vss" if k == 0 else f"rt{k}")
+    units = 2 ** k
+    for i in range(1, units + 1):
+        first = top if i == 1 else f"rt{k}_{i - 1}"
+        second = bottom if i == units else f"rt{k}_{i}"
+        EXPECTED[f"xRT{k}_{i}"] = ("rppd", (first, second, "vss"))
+    EXPECTED[f"xMB{k}"] = (NMOS, (top, f"trim{k}", bottom, "vss"))
+PORTS = ("vdd", "vss", "en", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "nbias", "vcas", "lbias")
 
 
 def with_size(name, key, value):
@@ -61,7 +71,7 @@ def test_writers_agree_device_by_device():
 @pytest.mark.parametrize("writer", [hdl21_gen, plain])
 def test_every_instance_is_there_with_its_nets(writer):
     ports, devices = compare.read_subckt(writer.ptat_netlist(DESIGN), "ptat")
-    assert ports == ("vdd", "vss", "en", "nbias", "vcas", "lbias")
+    assert ports == PORTS
     assert {inst: (model, nets) for inst, (model, nets, _) in devices.items()} == EXPECTED
     assert all(params.get("m", 1) == 1 for _, _, params in devices.values())
 
@@ -72,15 +82,15 @@ def test_resistor_segments_carry_their_size():
 
 
 def test_count_of_one_is_still_numbered():
-    segments = [d for d in ptat_devices(with_size("R", "count", 1)) if d.type == "rppd"]
-    assert [(d.name, d.nets) for d in segments] == [("R_1", ("rs", "vss", "vss"))]
+    segments = [d for d in ptat_devices(with_size("R", "count", 1)) if d.name.startswith("R_")]
+    assert [(d.name, d.nets) for d in segments] == [("R_1", ("rs", "rt6", "vss"))]
 
 
 def test_device_without_count_keeps_its_name():
     design = copy.deepcopy(DESIGN)
     del design["ptat"]["devices"]["R"]["count"]
-    segments = [d for d in ptat_devices(design) if d.type == "rppd"]
-    assert [(d.name, d.nets) for d in segments] == [("R", ("rs", "vss", "vss"))]
+    segments = [d for d in ptat_devices(design) if d.name == "R"]
+    assert [(d.name, d.nets) for d in segments] == [("R", ("rs", "rt6", "vss"))]
 
 
 @pytest.mark.parametrize("first, second", [(1.0, 2.0), (2.0, 1.0)])
@@ -133,7 +143,7 @@ def test_cli_writes_nothing_for_a_zero_width(tmp_path):
 # NGSPICE OPERATING POINT
 def supply_current(en_v, folder):
     deck = ("ptat operating point\n" + spice.corner_libs() + plain.ptat_netlist(DESIGN)
-            + f"Vdd vdd 0 1.2\nVen en 0 {en_v}\nXdut vdd 0 en nbias vcas lbias ptat\n.temp 27\n"
+            + f"Vdd vdd 0 1.2\nVen en 0 {en_v}\nXdut vdd 0 en 0 0 0 0 0 en nbias vcas lbias ptat\n.temp 27\n"
             ".control\nop\nlet idd_a = -i(vdd)\nprint idd_a\n.endc\n.end\n")
     return spice.values(spice.run(deck, folder, timeout=60), ["idd_a"])["idd_a"]
 

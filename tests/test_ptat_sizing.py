@@ -85,17 +85,20 @@ def part():
 def test_part_has_every_device_and_its_counts():
     devices, report = part()
     sizes = devices["devices"]
-    assert list(sizes) == [name for name, _, _ in PTAT_TOPOLOGY]
+    assert list(sizes) == [name for name, _, _ in PTAT_TOPOLOGY] + ["RT", "MB"]
     assert (sizes["M11"]["count"], sizes["MF"]["count"]) == (4, 2)
     assert sizes["R"]["count"] == report["r_segments"][0]
-    assert len([d for d in ptat_devices({"ptat": devices}) if d.type == "rppd"]) == sizes["R"]["count"]
+    # the fixed segments and 63 RT units, with one bypass switch for each of the six bits
+    expanded = ptat_devices({"ptat": devices})
+    assert len([d for d in expanded if d.type == "rppd"]) == sizes["R"]["count"] + 63
+    assert len([d for d in expanded if d.name.startswith("MB")]) == 6
 
 
 def test_tables_against_ngspice_operating_point(tmp_path):
     devices, report = part()
     probes = " + ".join(f"@n.xdut.xm11_{i}.nsg13_lv_nmos[ids]" for i in range(1, 5))
     deck = ("ptat operating point\n" + spice.corner_libs() + plain.ptat_netlist({"ptat": devices})
-            + "Vdd vdd 0 1.2\nVen en 0 1.2\nXdut vdd 0 en nbias vcas lbias ptat\n.temp 27\n"
+            + "Vdd vdd 0 1.2\nVen en 0 1.2\nXdut vdd 0 en 0 0 0 0 0 en nbias vcas lbias ptat\n.temp 27\n"
             f".control\nop\nlet i10 = @n.xdut.xm10.nsg13_lv_nmos[ids]\nlet i11 = {probes}\nprint i10 i11\n.endc\n.end\n")
     found = spice.values(spice.run(deck, tmp_path, timeout=60), ["i10", "i11"])
     expected = ptat.iref_tables(TABLE, 1.0, 10.0, 4, report["r_drawn_ohm"])

@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from ..cells import MVB_PORTS, mvb_devices
+from ..cells import C_BITS, MVB_PORTS, mvb_devices
 
 # GDS LAYERS
 LAYERS = {
@@ -44,6 +44,23 @@ CAP_MARGIN = 600  # Metal5 plate of cmim past MIM
 CAP_TM1_INSET = 560  # TopMetal1 of cmim inside MIM
 TM1_HALF = 820  # TopMetal1 of via_stack Metal4 to TopMetal1
 CAP_FEED = 1310  # s1 stack to the MIM edge, clear of the Metal5 plate
+
+# C MATRIX (nm)
+STACK_CLEAR = 520  # Metal1 to TopMetal1 stack to a Metal5 plate of another net
+TM1_SPACE = 1640
+STACK_PATCH = (145, 250)  # Metal1 to Metal4 around a stack, for the minimum areas
+PLATE_REACH = 1200  # strap into a cmim past its Metal5 edge, well onto its TopMetal1
+STRAP = 150  # half width of the Metal5 straps to the bottom plates
+TM1_MARGIN = 600  # TopMetal1 strap inside the MIM it lands on
+NMOS_SPACE = 500  # ring pSD to an inverter NMOS
+INVERTER_SPLIT = 1000  # inverter NMOS Activ to PMOS Activ
+NWELL_TOP = 600  # inverter NMOS Activ to the column's NWell
+SWITCH_GAP = 1200  # Activ to Activ along the column
+LINE_OFFSET = 300  # ctb lines either side of the column's middle
+LINE_SIDE = 240  # ctrim line past its inverter
+CT_SPACE = 400  # Metal5 to Metal5 between the switched caps
+VDD_HALF = 150  # Metal5 vdd line
+CTRIM_TRACKS = (180, 600)  # Metal3 over the ring's bottom bar, ctrim0 and ctrim1
 
 # ROWS BOTTOM UP: name, net routes of sources and drains, sides of the gate bars
 ROWS = (
@@ -378,6 +395,202 @@ def _channel_height(low_nets, high_nets):
     return max(PAD_CHANNEL, tracks)
 
 
+# C MATRIX
+def _stack(plan, x, y, top, tag):
+    """via_stack from Metal1 to Metal5 or TopMetal1. Its own Metal1 to Metal4 pads are under the minimum areas, so
+    each gets a patch."""
+    params = {"b_layer": "Metal1", "t_layer": top, "vn_columns": 1, "vn_rows": 1}
+    if top == "TopMetal1":
+        params |= {"vt1_columns": 1, "vt1_rows": 1}
+    plan.placed.append(Placed("via_stack", params, x, y, tag))
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
+        plan.add(metal, x - STACK_PATCH[0], y - STACK_PATCH[1], x + STACK_PATCH[0], y + STACK_PATCH[1])
+
+
+def _gate_via(plan, x, y):
+    plan.add("Metal1", x - VIA_LONG, y - VIA_SHORT, x + VIA_LONG, y + VIA_SHORT)
+    plan.via("Via1", x, y)
+
+
+def _column_via(plan, x, y):
+    plan.add("Metal1", x - COLUMN_PAD[0], y - COLUMN_PAD[1], x + COLUMN_PAD[0], y + COLUMN_PAD[1])
+    plan.via("Via1", x, y)
+
+
+def _mos(plan, kind, device, x, y):
+    """One ng=1 finger with its origin at (x, y). Returns its Finger."""
+    w, l = finger_size(device)
+    width, height, band, gate = finger_shape(w, l)
+    finger = Finger(device.name, x, width, height, band, gate)
+    plan.placed.append(Placed(kind, {"w": um_text(w), "l": um_text(l), "ng": "1"}, x, y, device.name))
+    plan.extents.append((x, y + band[0] - POLY_END, x + width, y + band[1] + POLY_END))
+    return finger
+
+
+def matrix_devices(design, devices):
+    """The switched caps, switches and inverters of the C matrix, checked for what the column can draw."""
+    switch = design["mvb"].get("switch")
+    if C_BITS != 2:
+        raise ValueError(f"the C matrix column has room for two bits, not {C_BITS}")
+    if switch != "pmos":
+        raise ValueError(f"the mvb layout draws the C matrix with pmos switches only, and the record names {switch!r}")
+    found = {}
+    for k in range(C_BITS):
+        for name, kind in ((f"CT{k}", "cmim"), (f"MT{k}A", "pmos"), (f"MT{k}B", "pmos"), (f"MI{k}N", "nmos"),
+                           (f"MI{k}P", "pmos")):
+            if devices[name].type != kind:
+                raise ValueError(f"{name} should be {kind}")
+            if kind != "cmim" and devices[name].ng != 1:
+                raise ValueError(f"{name}: the C matrix column draws one finger a device, not ng={devices[name].ng}")
+            found[name] = devices[name]
+        if finger_shape(*finger_size(devices[f"MI{k}N"]))[0] != finger_shape(*finger_size(devices[f"MI{k}P"]))[0]:
+            raise ValueError(f"MI{k}N and MI{k}P share one gate and must have the same l")
+    return found
+
+
+def _draw_switch(plan, device, top, height, end, k, column, ctb_x):
+    """One switch of the column with its gate on its ctb line, drain to CTk and source to C. A switches land on
+    the top plates in TopMetal1, B switches on the bottom plates in Metal5. Returns the y of its gate."""
+    xl, mid, half, xr = column
+    width = finger_shape(*finger_size(device))[0]
+    finger = _mos(plan, "pmos", device, snap(mid - width / 2), top - height)
+    mid_y = snap(top - height / 2)
+
+    # gate to its ctb line
+    gate_y = top + POLY_END + PAD // 2
+    plan.add("GatPoly", finger.x + finger.gate[0], top, finger.x + finger.gate[1], gate_y)
+    plan.placed.append(Placed("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1},
+                              finger.gate_x, gate_y, "gate"))
+    plan.add("Metal1", min(ctb_x - VIA_LONG, finger.gate_x - PAD_M1[0]), gate_y - PAD_M1[1],
+             max(ctb_x + VIA_LONG, finger.gate_x + PAD_M1[0]), gate_y + PAD_M1[1])
+    _gate_via(plan, ctb_x, gate_y)
+
+    # drain to the switched cap, source to C
+    ck_x, s_x = mid - half, mid + half
+    plan.add("Metal1", ck_x, mid_y - STRAP, finger.columns[0] + M1_HALF, mid_y + STRAP)
+    plan.add("Metal1", finger.columns[1] - M1_HALF, mid_y - STRAP, s_x, mid_y + STRAP)
+    metal = "TopMetal1" if end == "A" else "Metal5"
+    _stack(plan, ck_x, mid_y, metal, f"c{k}{end.lower()}")
+    _stack(plan, s_x, mid_y, metal, "s1" if end == "A" else "s2")
+    if end == "A":
+        plan.add("TopMetal1", xl - PLATE_REACH, mid_y - TM1_HALF, ck_x + TM1_HALF, mid_y + TM1_HALF)
+        plan.add("TopMetal1", s_x - TM1_HALF, mid_y - TM1_HALF, xr + PLATE_REACH, mid_y + TM1_HALF)
+    else:
+        plan.add("Metal5", xl - PLATE_REACH, mid_y - STRAP, ck_x + STACK_PATCH[0], mid_y + STRAP)
+        plan.add("Metal5", s_x - STACK_PATCH[0], mid_y - STRAP, xr + PLATE_REACH, mid_y + STRAP)
+    return gate_y
+
+
+def _draw_c_matrix(plan, devices, cap):
+    """The switched caps in a column left of C, and between the two a column of the switches below the inverters.
+    Returns the places that the rest of the cell wires to."""
+    cap_x, cap_y, cap_top = cap
+    xr = cap_x - CAP_MARGIN
+    switches = [devices[f"MT{k}{end}"] for k in reversed(range(C_BITS)) for end in "AB"]
+    widths = [finger_shape(*finger_size(d))[0] for d in switches]
+    half = max(TM1_HALF + TM1_SPACE // 2, max(widths) // 2 + 2 * STACK_PATCH[0] + 400)
+    mid = xr - STACK_CLEAR - half
+    xl = mid - half - STACK_CLEAR  # Metal5 edge of the switched caps
+    ctb_x = [mid - LINE_OFFSET, mid + LINE_OFFSET]
+
+    # INVERTERS UNDER THE RING
+    top_n = -TAP_PSD - NMOS_SPACE
+    low_n = top_n - max(finger_shape(*finger_size(devices[f"MI{k}N"]))[1] for k in range(C_BITS))
+    pad_y = low_n - POLY_END - PAD // 2
+    top_p = low_n - INVERTER_SPLIT
+    low_p = top_p - max(finger_shape(*finger_size(devices[f"MI{k}P"]))[1] for k in range(C_BITS))
+    ctrim, sources, ctb_ys = [], [], [[], []]
+    for k in range(C_BITS):
+        width = finger_shape(*finger_size(devices[f"MI{k}N"]))[0]
+        x = mid - LINE_OFFSET + HEAD // 2 - width if k == 0 else mid + LINE_OFFSET - HEAD // 2
+        nmos = _mos(plan, "nmos", devices[f"MI{k}N"], x, top_n - finger_shape(*finger_size(devices[f"MI{k}N"]))[1])
+        pmos = _mos(plan, "pmos", devices[f"MI{k}P"], x, top_p - finger_shape(*finger_size(devices[f"MI{k}P"]))[1])
+        n_y, p_y = top_n - nmos.height, top_p - pmos.height
+        drain, source = (nmos.columns[1], nmos.columns[0]) if k == 0 else (nmos.columns[0], nmos.columns[1])
+        gate = (x + nmos.gate[0], x + nmos.gate[1])
+        plan.add("GatPoly", gate[0], p_y + pmos.band[1], gate[1], n_y + nmos.band[0])
+        plan.placed.append(Placed("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1},
+                                  nmos.gate_x, pad_y, "gate"))
+
+        # ctrim in, ctb out
+        line = x - LINE_SIDE if k == 0 else x + width + LINE_SIDE
+        plan.add("Metal1", min(line - VIA_LONG, nmos.gate_x - PAD_M1[0]), pad_y - PAD_M1[1],
+                 max(line + VIA_LONG, nmos.gate_x + PAD_M1[0]), pad_y + PAD_M1[1])
+        _gate_via(plan, line, pad_y)
+        plan.add("Metal2", line - WIRE, pad_y - VIA_LONG, line + WIRE, CTRIM_TRACKS[k] + VIA_LONG)
+        plan.via("Via2", line, CTRIM_TRACKS[k])
+        ctrim.append((line, CTRIM_TRACKS[k]))
+        for finger, y in ((nmos, n_y), (pmos, p_y)):
+            mid_y = snap(y + finger.height / 2)
+            _column_via(plan, drain, mid_y)
+            ctb_ys[k].append(mid_y)
+
+        # vss up to the ring, vdd down to the ntap
+        plan.add("Metal1", source - M1_HALF, n_y + nmos.height // 2, source + M1_HALF, RING // 2)
+        sources.append((source, p_y + pmos.height // 2))
+
+    # NTAP OF THE COLUMN
+    ntap_x1 = min(x for x, _ in sources) - HEAD
+    ntap_x2 = max(x for x, _ in sources) + HEAD
+    ntap_y = low_p - TAP_SPACE - NTAP
+    plan.placed.append(Placed("ntap1", {"w": um_text(ntap_x2 - ntap_x1), "l": um_text(NTAP)}, ntap_x1, ntap_y, "ntap"))
+    plan.add("Metal1", ntap_x1 + 70, ntap_y + 200, ntap_x2 - 70, ntap_y + NTAP - 200)
+    for x, y in sources:
+        plan.add("Metal1", x - M1_HALF, ntap_y + NTAP // 2, x + M1_HALF, y)
+    vdd = (sources[0][0], ntap_y + NTAP // 2)
+    _stack(plan, *vdd, "Metal5", "vdd")
+
+    # SWITCHED CAPS AND THEIR SWITCHES
+    # A cap sits as high as it can and drops where its two switches would run past its bottom. Every bit after the
+    # first has an ntap of its own just above its switches, which can sit lower than LU.a allows from the column's.
+    cursor = ntap_y - TAP_SPACE
+    mim_top = -TAP_PSD - CAP_MARGIN
+    vdd_low = vdd[1]
+    for k in reversed(range(C_BITS)):
+        if k != C_BITS - 1:
+            cursor -= 2 * TAP_SPACE + NTAP - SWITCH_GAP
+        ct = devices[f"CT{k}"]
+        side_w, side_l = nm(ct.w_um), nm(ct.l_um)
+        pair = [devices[f"MT{k}A"], devices[f"MT{k}B"]]
+        heights = [finger_shape(*finger_size(device))[1] for device in pair]
+        top_a = min(cursor, snap(mim_top - TM1_MARGIN - TM1_HALF + heights[0] / 2))
+        top_b = top_a - heights[0] - SWITCH_GAP
+        y_a, y_b = snap(top_a - heights[0] / 2), snap(top_b - heights[1] / 2)
+        mim_top = min(mim_top, y_b - STRAP + side_l)
+        if mim_top < y_a + TM1_MARGIN + TM1_HALF:
+            raise ValueError(f"CT{k} is shorter than its switches MT{k}A and MT{k}B, which the C matrix column cannot wire")
+        for device, y, reach, margin in ((pair[0], y_a, TM1_HALF, TM1_MARGIN), (pair[1], y_b, STRAP, 0)):
+            if not cap_y + margin + reach <= y <= cap_top - margin - reach:
+                raise ValueError(f"{device.name} falls outside C, which the C matrix column cannot wire")
+        ct_x, ct_y = xl - CAP_MARGIN - side_w, mim_top - side_l
+        plan.placed.append(Placed("cmim", {"w": um_text(side_w), "l": um_text(side_l)}, ct_x, ct_y, ct.name))
+        plan.extents.append((ct_x - CAP_MARGIN, ct_y - CAP_MARGIN, xl, mim_top + CAP_MARGIN))
+
+        if k != C_BITS - 1:
+            tap_y = top_a + TAP_SPACE
+            plan.placed.append(Placed("ntap1", {"w": um_text(ntap_x2 - ntap_x1), "l": um_text(NTAP)}, ntap_x1, tap_y,
+                                      "ntap"))
+            plan.add("Metal1", ntap_x1 + 70, tap_y + 200, ntap_x2 - 70, tap_y + NTAP - 200)
+            vdd_low = tap_y + NTAP // 2
+            _stack(plan, vdd[0], vdd_low, "Metal5", "vdd")
+        for device, top, height, end in ((pair[0], top_a, heights[0], "A"), (pair[1], top_b, heights[1], "B")):
+            ctb_ys[k].append(_draw_switch(plan, device, top, height, end, k, (xl, mid, half, xr), ctb_x[k]))
+        cursor = top_b - heights[1] - SWITCH_GAP
+        mim_top = ct_y - CAP_MARGIN - CT_SPACE - CAP_MARGIN
+    low = cursor + SWITCH_GAP
+
+    plan.add("Metal5", vdd[0] - VDD_HALF, vdd_low - VDD_HALF, vdd[0] + VDD_HALF, vdd[1])
+
+    # ctb lines
+    for k in range(C_BITS):
+        plan.add("Metal2", ctb_x[k] - WIRE, min(ctb_ys[k]) - VIA_LONG, ctb_x[k] + WIRE, max(ctb_ys[k]) + VIA_LONG)
+
+    # one NWell for the inverters' PMOS, the ntap and the switches
+    reach = max(ntap_x2 - mid, mid - ntap_x1, max(widths) // 2 + HEAD)
+    plan.add("NWell", mid - reach - NWELL_OVER, low - NWELL_OVER, mid + reach + NWELL_OVER, low_n - NWELL_TOP)
+    return {"ctrim": ctrim, "vdd": vdd, "caps_right": xl, "ring_left": min(x for x, _ in sources) - 1000}
+
+
 # FLOORPLAN
 def mvb_plan(design):
     """Placement and routing of the mvb cell in nm, without KLayout."""
@@ -388,7 +601,8 @@ def mvb_plan(design):
     for name in ("M5", "M6", "M7", "M8"):
         if devices[name].type != "pmos":
             raise ValueError(f"{name} should be pmos")
-    nets = {name: d.nets[:3] for name, d in devices.items() if d.type != "cmim"}
+    matrix = matrix_devices(design, devices)
+    nets = {name: d.nets[:3] for name, d in devices.items() if d.type != "cmim" and name not in matrix}
     stack = [Row("pmos" if name == "load" else "nmos", fingers, nets, routes, bars)
              for (name, routes, bars), fingers in zip(ROWS, row_fingers(devices))]
     tail_row, _, pair_row, load_row = stack
@@ -422,11 +636,13 @@ def mvb_plan(design):
     ring_right = max(reach) + VIA_LONG + RING_SPACE + RING
     ring_top = pair_top + RING_RISE
     side_bottom = RING + RING_GAP
-    plan.placed.append(Placed("ptap1", {"w": um_text(ring_right - ring_left), "l": um_text(RING)}, ring_left, 0, "ring"))
+    bottom_bar = Placed("ptap1", {"w": um_text(ring_right - ring_left), "l": um_text(RING)}, ring_left, 0, "ring")
+    plan.placed.append(bottom_bar)
     for x in (ring_left, ring_right - RING):
         plan.placed.append(Placed("ptap1", {"w": um_text(RING), "l": um_text(ring_top - side_bottom)}, x, side_bottom, "ring"))
         plan.add("Metal1", x + RING_M1[0], RING_M1[1], x + RING - RING_M1[0], side_bottom + 500)
     plan.extents.append((ring_left - TAP_PSD, -TAP_PSD, ring_right + TAP_PSD, ring_top + TAP_PSD))
+    ring_extent = len(plan.extents) - 1
     ring_m1 = (ring_left + RING // 2, ring_right - RING // 2)
 
     # PMOS ROW IN ITS NWELL, NTAP ABOVE
@@ -488,6 +704,28 @@ def mvb_plan(design):
     plan.placed.append(Placed("via_stack", {"b_layer": "Metal4", "t_layer": "Metal5", "vn_columns": 1, "vn_rows": 1},
                               buses["s2"], feeds["s2"], "s2"))
 
+    # C MATRIX LEFT OF C
+    # The inverters' NMOS tie to the ring's bottom bar, which grows left where C is wide enough to push the column
+    # past the ring.
+    column = _draw_c_matrix(plan, matrix, (cap_x, cap_y, cap_y + cap_l))
+    if column["ring_left"] < ring_left:
+        bottom_bar.x = column["ring_left"]
+        bottom_bar.params["w"] = um_text(ring_right - column["ring_left"])
+        plan.extents[ring_extent] = (column["ring_left"] - TAP_PSD, *plan.extents[ring_extent][1:])
+
+    # One Metal5 line brings vdd from the load row's ntap straight down to the column's.
+    vdd_x, vdd_y = column["vdd"]
+    top_x = min(max(vdd_x, load_row.left + 500), load_row.right - 500)
+    top_y = ntap_y + NTAP // 2
+    _stack(plan, top_x, top_y, "Metal5", "vdd")
+    plan.add("Metal5", min(top_x, vdd_x) - VDD_HALF, top_y - VDD_HALF, max(top_x, vdd_x) + VDD_HALF, top_y + VDD_HALF)
+    plan.add("Metal5", vdd_x - VDD_HALF, vdd_y - VDD_HALF, vdd_x + VDD_HALF, top_y + VDD_HALF)
+
+    # ctrim tracks over the ring's bottom bar, to the left edge
+    ctrim_x = min(label_x["nbias"], column["caps_right"] + VIA_LONG)
+    for x, y in column["ctrim"]:
+        plan.add("Metal3", ctrim_x - VIA_LONG, y - WIRE, x + VIA_LONG, y + WIRE)
+
     # PORT LABELS
     plan.label("vss", "Metal1", (ring_left + 300, 150, ring_left + 1300, RING - 150))
     plan.label("vdd", "Metal1", (load_row.left + 300, ntap_y + 200, load_row.left + 1300, ntap_y + NTAP - 200))
@@ -496,6 +734,8 @@ def mvb_plan(design):
                       ("d1", buses["d1"], router.track_y[("drain", "high", "d1")]),
                       ("d2", buses["d2"], router.track_y[("drain", "high", "d2")])):
         plan.label(net, "Metal3", (x - VIA_LONG, y - WIRE, x + VIA_LONG, y + WIRE))
+    for k, (_, y) in enumerate(column["ctrim"]):
+        plan.label(f"ctrim{k}", "Metal3", (ctrim_x - VIA_LONG, y - WIRE, ctrim_x + VIA_LONG, y + WIRE))
     if sorted(net for net, _, _ in plan.labels) != sorted(MVB_PORTS):
         raise ValueError("the port labels do not match the cell's ports")
     plan.move(-plan.bbox[0], -plan.bbox[1])

@@ -8,8 +8,10 @@ from .. import kit, spice
 from ..benches import DRIFT_POINTS, held_circuit, held_control, held_timing
 from ..cells import mvb_devices, ptat_devices
 from ..layout.floorplan import mvb_area_um2
+from ..layout.ptat_plan import ptat_area_um2
 from ..netlist.plain import mvb_netlist, ptat_netlist
 from .mvb import CASCODE, K, MIRROR, TAIL_UNITS, UNIT, VCAS_DIODE, core_part, grid, mos
+from .trim import c_matrix, held_capacitance
 
 # SEARCH SPACE
 # W per finger and L in um. Pair fingers stay wide so that the pair steers the tail current with a
@@ -136,11 +138,6 @@ def drift_score(lines):
 
 # AREA
 
-def ptat_area_um2(design):
-    """Device area of ptat with a factor for spacing and wiring, until the cell has a layout."""
-    return 3.0 * sum(d.w_um * d.l_um for d in ptat_devices(design))
-
-
 def area_um2(design):
     return mvb_area_um2(design) + ptat_area_um2(design)
 
@@ -240,12 +237,17 @@ def margin_control(design):
     step, settle, stop = held_timing(design)
     probes = [_param(d, q) for group in MARGIN_DEVICES.values() for d in group for q in ("vds", "vdss")]
     probes += [_param(f"xdut.xm{k}", q) for k in (1, 2) for q in ("vds", "vdss", "ids")]
+    probes += ["v(xdut.s1)", "v(xdut.s2)", _param("xdut.xm9", "ids"), "i(vdd)"]
     text = (".control\nsave v(d1) v(d2) " + " ".join(probes) + "\n"
             f"tran {step:g}n {stop:g}u\nlet vd = v(d1) - v(d2)\n"
             f"meas tran ta when vd=0 rise=1 from={settle:g}u\nmeas tran tb when vd=0 rise=6 from={settle:g}u\n"
             "let f_mhz = 5 / (tb - ta) / 1e6\nprint f_mhz\n"
             "meas tran vd_top max vd from=ta to=tb\nmeas tran vd_bottom min vd from=ta to=tb\n"
-            "let swing_v = (vd_top - vd_bottom) / 2\nprint swing_v\n")
+            "let swing_v = (vd_top - vd_bottom) / 2\nprint swing_v\n"
+            "let vc = v(xdut.s1) - v(xdut.s2)\nmeas tran vc_top max vc from=ta to=tb\nmeas tran vc_bottom min vc from=ta to=tb\n"
+            "let vc_v = (vc_top - vc_bottom) / 2\nprint vc_v\n"
+            f"meas tran itail avg {_param('xdut.xm9', 'ids')} from=ta to=tb\nlet i_tail_ua = itail * 1e6\nprint i_tail_ua\n"
+            "meas tran idd avg i(vdd) from=ta to=tb\nlet idd_ua = -idd * 1e6\nprint idd_ua\n")
     text += "\n* FOLLOWERS, WHILE EACH CARRIES MOST OF THE TAIL CURRENT\n"
     for k in (1, 2):
         ids, vds, vdss = (_param(f"xdut.xm{k}", q) for q in ("ids", "vds", "vdss"))
@@ -264,12 +266,15 @@ def margin_control(design):
     return text + ".endc\n.end\n"
 
 
+MARGIN_FIGURES = ["f_mhz", "swing_v", "follower_v", "tail_v", "beta_v", "feed_v", "vc_v", "i_tail_ua", "idd_ua"]
+
+
 def corner_margins(design, folder, corner):
     check_sizes(design)
     header = (f"margins at one corner\n{spice.corner_libs(corner['process'], corner.get('res', 'typ'), corner.get('cap', 'typ'))}"
               f".param vdd={corner['vdd']:g}\n.temp {corner['temp']:g}\n")
     deck = header + mvb_netlist(design) + ptat_netlist(design) + held_circuit(design) + margin_control(design)
-    return spice.values(spice.run(deck, folder), ["f_mhz", "swing_v", "follower_v", "tail_v", "beta_v", "feed_v"])
+    return spice.values(spice.run(deck, folder), MARGIN_FIGURES)
 
 
 def corner_drifts(design, folder, corner):
@@ -352,7 +357,7 @@ SWING_MIN_V = 0.1  # drain-to-drain amplitude that the core bench's core_oscilla
 SWING_MARGIN = 1.05  # on the schematic, because extraction took 0.5 mV off a swing of 0.100 V at fs_cold
 LOCAL_SEED = 21
 LOCAL_COUNT = 48
-MARGIN_DECK = 2  # bumped when the margin deck changes, so that results kept from an older deck are not read
+MARGIN_DECK = 3  # bumped when the margin deck changes, so that results kept from an older deck are not read
 
 
 def corner_job(args):
@@ -437,12 +442,11 @@ def fit_c(design, folder, log=print):
     f0 = design["spec"]["f0_hz"]
     for attempt in range(1, 6):
         point = run_points(design, Path(folder) / f"fit{attempt}", points=(("p4", 27, 1.2),))["p4"]
-        side = design["mvb"]["devices"]["C"]["w_um"]
-        log(f"C run {attempt}: {side} um, f {point['f_mhz']:.4f} MHz, VC {point['vc_v']:.4f} V")
+        c_held = held_capacitance(design["mvb"]["devices"])
+        log(f"C run {attempt}: {c_held * 1e12:.4f} pF at the held code, f {point['f_mhz']:.4f} MHz, VC {point['vc_v']:.4f} V")
         if abs(point["f_mhz"] * 1e6 / f0 - 1) <= FREQUENCY_TOLERANCE:
             return point
-        new = side_for(side, point["f_mhz"], f0)
-        design["mvb"]["devices"]["C"] = {"w_um": new, "l_um": new}
+        design["mvb"]["devices"].update(c_matrix(c_held * point["f_mhz"] * 1e6 / f0, switch=design["mvb"]["switch"]))
     raise RuntimeError(f"C did not bring f within {FREQUENCY_TOLERANCE:.0%} of {f0 / 1e6:g} MHz in five runs")
 
 
@@ -476,9 +480,14 @@ def size(spec, work, seed=SEED, count=COUNT, workers=7, log=print):
 
     design = {"block": spec["name"], "kit": spec["kit"], "spec": core_spec, "mvb": best["mvb"], "ptat": best["ptat"]}
     fit_c(design, work / "fit", log)
+    from .budget import table
     from .figures import characterise
+    from .trim import trim_stage
+    design["trim"], trim_lines = trim_stage(design, work / "trim", locked_corners(), workers, log, SWING_MIN_V * SWING_MARGIN)
     ptat_report = reports[str(best["choice"]["tail_units"])]
     design["figures"] = characterise(design, work / "figures", ptat_report, best, workers=workers, log=log)
+    log(table(trim_lines))
+    design["figures"]["budget"].update({line.name: line.as_record() for line in trim_lines})
     design["search"] = {"seed": seed, "count": count, "local_seed": LOCAL_SEED, "local_count": LOCAL_COUNT,
                         "centre": centre["index"], "chosen": best["index"], "choice": best["choice"],
                         "passing": sum(1 for r in results if r.get("score", 9) <= DESIGN_MARGIN),

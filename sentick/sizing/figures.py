@@ -151,8 +151,8 @@ def budget_lines(design, sims, ptat_report, model=None, loop_gain=None):
                           f"sentick size, VC model with own-size tables at the nine points ({where})"))
     lines.append(Line("VC at tt", sims["nine"]["p4"]["vc_v"], None, None, "V", run_tt))
     lines.append(Line("supply current of core and bias at tt", sims["nine"]["p4"]["i_ua"], None, None, "uA", run_tt))
-    lines.append(Line("area estimate (mvb drawn, ptat from device area)", block.area_um2(design), None, None, "um2",
-                      "layout floorplan"))
+    lines.append(Line("area of mvb and ptat as drawn", block.area_um2(design), None, None, "um2",
+                      "layout plans of mvb and ptat"))
     return lines
 
 

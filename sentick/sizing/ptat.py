@@ -282,7 +282,8 @@ def mos_capacitor(c_f):
     l_um = snap(min(MOS_MAX_L_UM, math.sqrt(area)))
     w_um = max(snap(area / l_um), kit.MOS_MIN_W_UM)
     ng = math.ceil(w_um / MOS_MAX_FINGER_UM - 1e-9)
-    return {"w_um": w_um, "l_um": l_um, "ng": ng}
+    # every finger on the grid, because the PCell rounds a finger that is not
+    return {"w_um": round(ng * snap(w_um / ng), 3), "l_um": l_um, "ng": ng}
 
 
 def size_filter(pole_hz, conductance_s, gates_um2=0.0, max_c_f=FILTER_MAX_F):

@@ -11,7 +11,11 @@ The tool turns a specification (frequency, supply, tail current) into a sized
 design record, writes the cell netlists through Hdl21 generators and the
 layouts through KLayout, and runs ngspice benches on them. The core (cell mvb)
 runs as a source-coupled pair of followers whose loads are biased from a
-replica in the bias cell (ptat, a cascoded beta multiplier). The design notes
+replica in the bias cell (ptat, a cascoded beta multiplier). The frequency is
+trimmed by a 2-bit capacitor code (ctrim0, ctrim1) in mvb and a 6-bit resistor
+code (trim0 to trim5) in ptat, and the tool picks the codes, checks their reach
+against the untrimmed spread and checks the block at the trimmed codes of every
+corner. The design notes
 and the design review table are in doc/. Sign-off is the installed `signoff`
 command.
 
@@ -25,8 +29,9 @@ make test    # the project's tests
 ```
 
 The sizing runs a search of 144 candidates, each simulated at nine points of
-temperature and supply, and then the best at every locked corner. On eight
-cores it takes about 15 minutes the first time. Its runs are kept in the work
+temperature and supply, then the best at every locked corner, and then the trim
+stage (switch sizes, spread and reach, the codes at every corner). On eight
+cores it takes about 20 minutes the first time. Its runs are kept in the work
 folder (`build/demo/work` for `make demo`), and a second run reads them back.
 
 Other targets:
@@ -44,11 +49,12 @@ The command `sentick` (or `python -m sentick`) has these subcommands.
 
 | subcommand | what it does |
 |---|---|
-| `size SPEC` | sizes core and bias, prints every budget line with its margin, writes the design record |
+| `size SPEC` | sizes core, bias and trim matrices, prints every budget line with its margin, writes the design record |
 | `netlist DESIGN` | writes cells/mvb.spice and cells/ptat.spice (`--writer plain` without Hdl21) |
-| `bench DESIGN` | writes benches/core.sp and benches/held.sp |
-| `layout DESIGN` | draws build/gds/mvb.gds |
+| `bench DESIGN` | writes benches/core.sp, held.sp, trim.sp and bias.sp |
+| `layout DESIGN` | draws build/gds/mvb.gds and build/gds/ptat.gds |
 | `sim DESIGN --corner C` | the held-code points and the device margins on the schematics at one locked corner |
+| `trim DESIGN` | the spread and reach of the codes, and the codes that the search picks at every locked corner with the block's figures there |
 | `faults DESIGN` | the half-width tail fault at a held code at every locked corner, with the loop gain |
 
 ## Tools
