@@ -32,6 +32,8 @@ invert en.
      - gate of the tail cascode M9C
    * - lbias
      - gates of the loads M5 and M6, from the replica
+   * - ctrim0, ctrim1
+     - C code, high adds the switched capacitor CT0 or CT1 (twice CT0)
    * - d1, d2
      - drains of M1 and M2, the outputs to the comparator
 
@@ -44,11 +46,12 @@ invert en.
      - supply and ground
    * - en
      - high runs the bias, low holds every gate at its off rail
+   * - trim0 to trim5
+     - R code, high bypasses the bit's segment of the trim string
    * - nbias, vcas, lbias
      - the three bias lines of mvb
 
-ptat has no layout yet, so the benches include its schematic
-(cells/ptat.spice) beside the extracted mvb.
+Both cells are laid out, and every bench runs them extracted.
 
 How VC is set
 -------------
@@ -129,10 +132,10 @@ Fixed parts:
   (below), and the chosen N = 4 gives IREF = 0.25 uA for a tail of 1 uA.
 - R follows from equation (4) with un Cox taken from the gm/ID tables
   (3.20e-4 A/V2 at L = 10 um). The tables place IREF within 0.9 % of the
-  equation at that R, so the equation's R is kept: 353 kOhm, drawn as 14 rppd
-  segments of 0.5 um by 49.42 um. M10 runs at gm/ID of 10.5 S/A and M11 at
+  equation at that R, so the equation's R is kept: 353 kOhm at the held trim
+  code, drawn as the fixed part and the trim string (section Trim). M10 runs at gm/ID of 10.5 S/A and M11 at
   17.3 S/A, so the good agreement holds at this inversion level only.
-- MCF (14.095/10 um, two fingers, about 1.5 pF) puts the nbias pole at
+- MCF (14.1/10 um, two fingers of 7.05 um, about 1.5 pF) puts the nbias pole at
   100 kHz. Its conductance is the node's own, which is about 2.4 times lower
   than gm of M10 because the mirror closes a positive loop through M11.
 - MP1 to MP3 are 2.33/7.8 um, MC11 and MFC 2/1 um, M9C 4/1 um with two
@@ -181,9 +184,9 @@ gave the committed record.
    * - MF
      - 0.5/10
      - 3 units
-   * - C
-     - 36.54 um square (2.3 pF)
-     -
+   * - C, CT0, CT1
+     - 33.5, 14.95 and 21.165 um square (1.69, 0.34 and 0.68 pF)
+     - C code 1 held
 
 .. list-table:: Budget lines of the chosen design (``sentick size specs/fref2m.toml``, schematic netlists)
    :header-rows: 1
@@ -192,16 +195,16 @@ gave the committed record.
      - figure
      - limit
    * - drift over temperature at a held code, tt
-     - -6.7 %/+6.4 %
+     - -6.7 %/+6.3 %
      - +/-9 %
    * - drift over supply at a held code, tt
-     - -0.17 %/+0.16 %
+     - -0.15 %/+0.11 %
      - +/-1.5 %
    * - drift over temperature, worst corner (ff_hot)
-     - +16.7 % (unmet)
+     - +16.4 % (unmet)
      - +/-9 %
    * - drift over supply, worst corner (ff_hot_low)
-     - +9.1 % (unmet)
+     - +9.0 % (unmet)
      - +/-1.5 %
    * - follower VGS less vdsat less the drain swing, worst corner (ff_hot)
      - -0.106 V (unmet)
@@ -228,7 +231,7 @@ gave the committed record.
      - +0.9 %
      - +/-10 %
    * - f over equation (3) with the simulated VC and tail current
-     - 1.130
+     - 1.127
      - 0.85 to 1.15
    * - slope s (R at 0.95 and 1.05)
      - 0.24
@@ -237,10 +240,10 @@ gave the committed record.
      - -1.50
      - reported
    * - VC model against the transients, worst point
-     - +1.6 % at -40 C, 1.08 V
+     - +1.5 % at -40 C, 1.08 V
      - +/-3 %
    * - VC at tt
-     - 55 mV
+     - 54 mV
      - reported
    * - supply current of core and bias at tt
      - 2.49 uA
@@ -257,9 +260,9 @@ The model (sentick/sizing/vcmodel.py) builds the quasi-static switching point
 of the pair, its loads and the switches from tables of the design's own
 devices (ngspice sweeps at their own W, fingers and corner, with VSB up to
 1.2 V), and then follows the two drains through the flip as one node
-capacitance each. The node capacitance (51 fF) and k of f = k I / (4 C VC)
+capacitance each. The node capacitance (47 fF) and k of f = k I / (4 C VC)
 (0.99) are fitted at 27 C and 1.2 V only. Against the nine transients at tt the
-worst frequency error is +1.6 % (-40 C, 1.08 V). With the shared W = 1 um
+worst frequency error is +1.5 % (-40 C, 1.08 V). With the shared W = 1 um
 tables the same model misses by up to 4 %, because the pair's sources sit at
 0.7 V to 1.0 V of VSB, past the tables' 0.4 V, and a fixed turn-on current
 misses by 22 %.
@@ -271,8 +274,8 @@ clamp and the pair's gds) at the balanced point. The operating point gives
 After extraction, at every locked corner
 ----------------------------------------
 
-The held-code bench (benches/held.sp) runs the extracted mvb with the ptat
-schematic at -40, 27 and 85 C at the corner's supply and at 1.08, 1.2 and
+The held-code bench (benches/held.sp) runs the extracted mvb and ptat at the
+held code (C code 1, R code 32) at -40, 27 and 85 C at the corner's supply and at 1.08, 1.2 and
 1.32 V at the corner's temperature, and prints each drift against 27 C or
 1.2 V. Rows design_held_code_temp and design_held_code_supply judge them. The
 figures are in doc/runs/held_code.txt.
@@ -285,38 +288,38 @@ figures are in doc/runs/held_code.txt.
      - over temperature
      - over supply
    * - tt
-     - 1.925
-     - -6.9 %/+6.5 %
-     - -0.17 %/+0.14 %
+     - 1.931
+     - -6.8 %/+6.4 %
+     - -0.12 %/+0.10 %
    * - ss_cold
-     - 1.684
-     - -6.4 %/+5.2 %
-     - -0.11 %/+0.07 %
+     - 1.693
+     - -6.3 %/+5.1 %
+     - -0.01 %/+0.11 %
    * - ff_hot
-     - 2.246
-     - -9.1 %/+17.2 %
-     - -1.2 %/+6.2 %
+     - 2.250
+     - -9.1 %/+16.9 %
+     - -1.25 %/+6.19 %
    * - ff_hot_low
-     - 1.716
-     - -9.6 %/+12.3 %
-     - -3.2 %/+10.2 %
+     - 1.721
+     - -9.6 %/+11.9 %
+     - -3.16 %/+10.19 %
    * - ss_cold_high
-     - 2.170
-     - -5.7 %/+5.3 %
-     - -0.10 %/+0.07 %
+     - 2.178
+     - -5.7 %/+5.4 %
+     - -0.01 %/+0.18 %
    * - sf_hot
-     - 2.198
+     - 2.207
      - -6.8 %/+5.3 %
-     - -0.91 %/+0.15 %
+     - -0.88 %/+0.12 %
    * - fs_cold
-     - 1.705
-     - -7.2 %/+8.5 %
-     - -0.49 %/+0.34 %
+     - 1.711
+     - -7.2 %/+8.3 %
+     - -0.41 %/+0.28 %
 
 At tt both drifts hold after extraction, so the misses of the first core
 (sentick:miss:held_code_drift, sentick:miss:held_bias_supply_drift) are
-dropped. Extraction lowers f at tt by 4.7 % (2.019 MHz on the schematic,
-1.925 MHz extracted), which the trim takes out. At the two ff corners at 85 C
+dropped. Extraction lowers f at tt by 4.4 % (2.019 MHz on the schematic,
+1.931 MHz extracted, at the held code), which the trim takes out. At the two ff corners at 85 C
 both rows fail and stand on the pending list with these figures.
 
 .. list-table:: Core bench after extraction (``signoff sim signoff/fref2m.toml core --corner ...``, doc/runs/core_corners.txt)
@@ -327,7 +330,7 @@ both rows fail and stand on the pending list with these figures.
      - tail headroom (V)
      - core and bias current (uA)
    * - tt
-     - 0.149
+     - 0.150
      - 0.046
      - 2.49
    * - ss_cold
@@ -335,17 +338,17 @@ both rows fail and stand on the pending list with these figures.
      - 0.040
      - 1.52
    * - ff_hot
-     - 0.236
+     - 0.234
      - 0.083
-     - 5.31
+     - 5.30
    * - ff_hot_low
      - 0.173
      - 0.042
-     - 2.93
+     - 2.94
    * - ss_cold_high
      - 0.122
-     - 0.054
-     - 2.13
+     - 0.053
+     - 2.12
    * - sf_hot
      - 0.204
      - 0.098
@@ -400,17 +403,251 @@ VGS less vdsat grows with T at ff (longer or narrower pair, with the VC and
 area that costs), a swing that grows less with T than the replica's overdrive,
 or a lower vcas for the feed. The best figures stand in the miss rows.
 
+Trim
+----
+
+The part is trimmed once at 27 C and 1.2 V. A coarse capacitor code takes out
+most of the process spread, and a fine resistor code the rest, so the current
+stays near its nominal value.
+
+- C matrix (mvb). The fixed C (1.689 pF) is in parallel with CT0 (0.338 pF)
+  on ctrim0 and CT1 (0.675 pF) on ctrim1, each between two switches so that it
+  floats with the timing capacitor. The held code is C code 1.
+- R matrix (ptat). Under the fixed part of R (11 rppd segments of 48.555 um,
+  273 kOhm) sits the trim string: bit k is 2^k repeated units of 0.5/4.84 um
+  (2.6 kOhm each) between rt(k+1) and rtk, bypassed by the NMOS switch MBk.
+  A high bit removes its segment, so f rises with the R code. R(0) is 1.6
+  times R(63), and the held code is R code 32, where R is 353 kOhm.
+- The capacitor's plates sit at 0.68 V to 0.75 V at ss_cold and 1.08 V. There
+  an NMOS switch is nearly off (it would need 5.6 mm of width), so the tool
+  picks the switch type of least gate area from the gm/ID tables at those
+  plate voltages at -40 C and 85 C, and then widens it until its simulated Ron
+  at ss holds. The choice is PMOS, with an inverter per bit in mvb. 2 Ron times
+  CT1 is held within 3 % of the half period, because the lag it adds moves f
+  by that share times Csw / C (under 0.4) and the trim takes most of it out.
+  The tables gave 1.89 um, and the simulated Ron at ss (twice the tables'
+  value at tt) needed 3.78 um for CT1 (5.24 kOhm against 5.55 kOhm) and half
+  of that for CT0.
+- The R switches are NMOS 8.58/0.13 um with three fingers: 128 Ohm at ss,
+  1.08 V and the worse temperature end, against a twentieth of the LSB
+  (129 Ohm).
+
+.. list-table:: Spread and reach at 27 C and 1.2 V, share of f0 (``sentick size``, schematic)
+   :header-rows: 1
+
+   * - corner
+     - untrimmed (held code)
+     - lowest code (C 3, R 0)
+     - highest code (C 0, R 63)
+   * - tt
+     - 1.013
+     - 0.751
+     - 1.302
+   * - sf_hot (passives bcs)
+     - 1.154
+     - 0.849
+     - 1.495
+   * - fs_cold (passives wcs)
+     - 0.897
+     - 0.669
+     - 1.148
+
+The reach is judged with 3 % left at each end for mismatch and the models,
+and with 6 % more room at the low end for extraction, which took 4.7 % off f
+with the first mvb layout. Both margins hold (1.143 at the high end, 1.048 at
+the low end), and the R range at one C code reaches 5.4 % past the next C code
+at the worst of the three corners. A spread beyond the reach, or an R range
+that does not span a C step, stops ``sentick size`` with a message that names
+it.
+
+The search (sentick/sizing/codes.py) runs each trial as a transient at 27 C
+and 1.2 V. It picks the C code whose f at R code 32 lies nearest the target in
+ratio, then sets the six R bits from the MSB down by successive approximation
+and keeps the nearer of the two codes that bracket the target. Both bracketing
+codes are always simulated, and a target past either end of the R range is
+reported as saturation with the end code. Each trial lasts two periods of the
+trial before plus three measured periods, with 15 % to spare, and the first is
+sized for 0.4 f0. The tool then runs each corner at its own temperature and
+supply with the codes found.
+
+.. list-table:: Codes of the search and the block at each corner's own point (``sentick size``, schematic)
+   :header-rows: 1
+
+   * - corner
+     - C, R
+     - f at 27 C, 1.2 V (MHz)
+     - s
+     - I tail (uA)
+     - VC (V)
+     - core and bias (uA)
+     - M9, bias, feed headroom (mV)
+     - swing (V)
+   * - tt
+     - 1, 28
+     - 2.0027
+     - 0.24
+     - 0.942
+     - 0.052
+     - 2.38
+     - +49, +31, +26
+     - 0.147
+   * - ss_cold
+     - 0, 24
+     - 2.0017
+     - 0.26
+     - 0.547
+     - 0.034
+     - 1.39
+     - +37, +23, +22
+     - 0.101
+   * - ff_hot
+     - 2, 23
+     - 1.9976
+     - 0.24
+     - 2.076
+     - 0.095
+     - 5.14
+     - +91, +72, +33
+     - 0.234
+   * - ff_hot_low
+     - 0, 14
+     - 2.0020
+     - 0.28
+     - 0.996
+     - 0.051
+     - 2.50
+     - +37, +14, +9
+     - 0.161
+   * - ss_cold_high
+     - 2, 30
+     - 1.9997
+     - 0.25
+     - 0.817
+     - 0.047
+     - 2.07
+     - +57, +43, +41
+     - 0.121
+   * - sf_hot
+     - 2, 25
+     - 2.0012
+     - 0.24
+     - 1.433
+     - 0.073
+     - 3.59
+     - +93, +72, -100
+     - 0.197
+   * - fs_cold
+     - 0, 22
+     - 2.0007
+     - 0.27
+     - 0.532
+     - 0.033
+     - 1.36
+     - +8, -6, -6
+     - 0.100
+
+The trim residual is 0.13 % at worst, against half of the largest step. The
+model of R(code) with the switches' Ron at ss and the exponent of R at tt
+(f follows R to the power -0.386) gives steps of f from 0.22 % to 0.39 % over
+the R code, all rising.
+
+Several lines of the design budget fail at the trimmed codes and stand as
+listed misses with these figures: the tail current reaches 2.08 uA and core
+and bias 5.14 uA at ff_hot (the plan's worst cases are 1.45 uA and 2.5 uA),
+the beta multiplier is 6.4 mV out of saturation at fs_cold, where the trim
+lowers the current, and the drain swing there is 0.100 V against 0.105 V. The
+follower and feed margins at ff_hot and sf_hot fail as they do at the held
+code. Note that the trim moves the current by up to about 1.5 times across
+the R range, because s is only 0.24 to 0.28.
+
+After extraction
+~~~~~~~~~~~~~~~~
+
+The trim bench (benches/trim.sp) runs the extracted cells at every R code of
+one C code (the row's ccode, 0 to 3) at 27 C and 1.2 V, where the part is
+trimmed, with the corner's process and passives. Each code starts from the
+bias operating point of that code. The bench prints the largest and the least
+step of f and the overlap of the R ranges of neighbouring C codes. Rows
+design_trim_step (at most 3 %), design_trim_monotonic (at least 0) and
+design_trim_overlap (at least 0) judge it at ss_cold, tt and sf_hot. The
+figures are in doc/runs/trim_codes.txt.
+
+A first version of the bench ran at each corner's own temperature and supply.
+At tt and ss_cold (-40 C, 1.08 V) it passed (steps of 0.12 % to 0.98 %, all
+rising). At sf_hot (85 C, 1.08 V), where the replica feed is in triode, f fell
+by 0.42 % at one step and the R ranges of neighbouring C codes left gaps of
+4.5 % to 4.8 %. The code is held there and not searched, so this does not
+reach the trim. We take it to have the cause of the feed margin miss, which
+was not checked further. At
+ss_cold one code's operating point needed more than ngspice's default
+iterations, which the bench now allows.
+
+.. list-table:: f over the R code at 27 C and 1.2 V after extraction (doc/runs/trim_codes.txt)
+   :header-rows: 1
+
+   * - corner
+     - f at R 0 to R 63, C codes 0 to 3 (MHz)
+     - largest step
+     - least step
+     - overlap
+   * - ss_cold
+     - 1.749 to 2.193, 1.540 to 1.901, 1.379 to 1.679, 1.249 to 1.505
+     - 0.46 %
+     - 0.23 %
+     - 8.7 %
+   * - tt
+     - 1.995 to 2.505, 1.754 to 2.169, 1.569 to 1.915, 1.421 to 1.714
+     - 0.46 %
+     - 0.23 %
+     - 8.7 %
+   * - sf_hot
+     - 2.280 to 2.885, 2.000 to 2.493, 1.784 to 2.197, 1.612 to 1.964
+     - 0.48 %
+     - 0.24 %
+     - 9.3 %
+
+The bias bench (benches/bias.sp) runs two extracted ptat cells, loaded by
+bench copies of the gates that they drive in mvb. The first is enabled at
+2 us, disabled for 10 us after 40 us and enabled again, and the second is
+enabled by its own supply as it ramps over 1 us or 100 us. A start ends where
+the cell's supply current last enters 1 % of its settled value, timed from en
+or from 90 % of the supply. Every start takes 4.9 us to 14.1 us after
+extraction, against the row's 20 us (doc/runs/bias_start.txt). At the hot
+corners the second enable starts exactly as the first. At the cold corners it
+starts up to 11.6 % sooner (ss_cold) or 11.7 % later (ss_cold_high) than the
+first, against the row's 10 %. MS1 is discharged in both cases, and the
+difference comes from a node that floats while en is low and keeps charge for
+tens of microseconds at -40 C (on the schematic at ss_cold the two starts are
+9.1 % apart after 10 us of en low and 1.0 % apart after 40 us). The row
+design_bias_restart stands on the pending list with these figures.
+
+
 Layout
 ------
 
-The layout generator (sentick/layout/floorplan.py for the arithmetic,
-sentick/layout/mvb.py for KLayout) places the kit's PCells in rows: the tail
-row with M9C left of M9, then M3/M4 and M1/M2 each as dummy, A, B, B, A,
-dummy, then the PMOS row M7, M5, M6, M8 in one NWell with an ntap1. A ptap1
-guard runs on three sides of the NMOS rows, and the capacitor sits below them.
-The cell is 55.375 um by 57.42 um (3,180 um2) with 98.8 fF of wiring after
-extraction, of which about 40 fF is the capacitor's own plate and edge
-capacitance (``signoff run signoff/fref2m.toml``). drc, lvs and pex pass.
+The layout generators (sentick/layout/floorplan.py and ptat_plan.py for the
+arithmetic, sentick/layout/mvb.py and ptat.py for KLayout) place the kit's
+PCells with our own routing, and the sizing tool takes the area from the same
+plans.
+
+- mvb. The tail row with M9C left of M9, then M3/M4 and M1/M2 each as dummy,
+  A, B, B, A, dummy, then the PMOS row M7, M5, M6, M8 in one NWell with an
+  ntap1. A ptap1 guard runs on three sides of the NMOS rows, and the capacitor
+  sits below them. CT1 and CT0 stand in a column left of C, and their PMOS
+  switches and inverters in a narrow column between them and C, with the
+  switches' sources on C's plates (TopMetal1 and Metal5). The cell is
+  61.385 um by 58.595 um (3,597 um2).
+- ptat. From the bottom: the fixed R segments along x, a ptap strip, the 63
+  RT units as upright stripes with the MB switch row above them, a second
+  ptap strip, the small NMOS row, the mirror row (dummy, M11, M11, M10, M11,
+  M11, dummy), the feed row (dummy, MF x 3, dummy, MCB), one PMOS row with
+  the mirror MP1 to MP3 between dummies in an NWell, and an ntap strip. The
+  cell is 88.405 um by 59.625 um (5,271 um2).
+
+drc, lvs and pex pass for both cells (``signoff run signoff/fref2m.toml``).
+After extraction mvb has 132.8 fF of wiring (98.8 fF before the C matrix) and
+ptat 458.1 fF, most of it on the Metal3 tracks that run out to the buses on
+the left of ptat.
 
 Simulation cost
 ---------------
@@ -421,7 +658,14 @@ with ``taskset -c 7 ngspice -b`` on the deck that signoff wrote), and one core
 bench run (one transient of 11 us) 3.3 s. Core and bias therefore cost 0.26 s
 to 0.30 s of CPU per simulated microsecond, about twice the first core's 0.13 s.
 A whole ``signoff run signoff/fref2m.toml`` took 31 s of wall time on eight
-cores.
+cores before the trim.
+
+With the trim bench (12 runs of 66 transients each) and the bias bench (14
+runs), a whole ``signoff run`` took 1,249 s on eight cores, of which the spec
+check took 1,232 s. That run still had the trim bench at each corner's own
+point. The trim bench is the larger part, about 12 minutes of wall time for
+its first eight runs side by side. One trim run at tt on the schematic with
+one thread took 142 s to 151 s (two runs), about 2.2 s a code.
 
 Rules for parts not built yet
 -----------------------------

@@ -40,10 +40,18 @@ says so. Figures are from the runs named in the design notes.
      - The trim reach assumed f proportional to I, while the matrix moves f
        by its current range to the power s.
      - high
-     - Measured for the chosen core: s = 0.24 (R at 0.95 and 1.05 of its
-       value), so f moves as R to the power -0.48. The trim matrices are not
-       built yet and must be sized with this s (see V4).
-     - The slope line of sentick size. The code sweep is not built yet.
+     - The reach is simulated, not assumed. A 2-bit C matrix (C code) carries
+       most of the trim and the 6-bit R matrix the rest. sentick size runs
+       every C code at both ends of the R range at tt, sf_hot and fs_cold at
+       27 C and 1.2 V and stops where the untrimmed spread (0.897 to 1.154 of
+       f0) lies beyond the reach (0.669 to 1.495) with its margins, or where
+       the R range does not span a C step. s at the trimmed codes is 0.24 to
+       0.28.
+     - tests/test_trim.py (reach just inside and just past, a gap between C
+       codes, the stop of sentick size), the spread and reach table of
+       sentick size, and the trim bench (f at every code of every C code at
+       ss_cold, tt and sf_hot after extraction, rows design_trim_step,
+       design_trim_monotonic and design_trim_overlap).
    * - R3
      - The locked corners missed the highest and lowest untrimmed frequency.
      - high
@@ -55,9 +63,16 @@ says so. Figures are from the runs named in the design notes.
      - Binary rppd segments give uneven steps, a bisection ends a full step
        away, and a minimum switch has the Ron of an LSB.
      - high
-     - Not built yet (six bits, Ron at most LSB/20, nearer of the two
-       bracketing codes).
-     - Not built yet (unit test of the search, code sweep at ss_cold).
+     - Six bits of repeated rppd units. Each bypass switch is sized until
+       its simulated Ron at ss, 1.08 V and both temperature ends is at most
+       LSB/20 (128 Ohm against 129 Ohm). The search keeps the nearer of the
+       two bracketing codes, and both are always simulated. The model of
+       R(code) with Ron gives steps of 0.22 % to 0.39 %.
+     - tests/test_codes.py (a table with a 3-LSB step, saturation at both
+       ends, both orders of each nearest pick, missing and garbled tables),
+       tests/test_trim.py (R(code) with Ron, a switch as large as the LSB
+       turns a step negative), and the trim bench at ss_cold after
+       extraction (rows design_trim_step and design_trim_monotonic).
    * - R5
      - The half-width tail fault is trimmed out at tt and voids the slow
        runs.
@@ -101,10 +116,10 @@ says so. Figures are from the runs named in the design notes.
        current.
      - high
      - Confirmed. The tail-only sensitivity is -1.50, and the faulted block
-       (M9 at half width, schematic, held code) runs at 3.58 MHz against
+       (M9 at half width, schematic, held code) runs at 3.57 MHz against
        2.02 MHz at tt, 1.6 to 1.9 times faster at five corners, and stops at
-       ss_cold and ss_cold_high (loop gain 0.80 and 0.93, against 1.91 and
-       2.18 healthy). The trim range and the loop-gain margin are not
+       ss_cold and ss_cold_high (loop gain 0.80 and 0.92, against 1.91 and
+       2.17 healthy). The trim range and the loop-gain margin are not
        narrowed. Whether the clock bench catches a stopped core as a failing
        freq_error and not a void run is open until that bench exists.
      - sentick faults designs/fref2m.json (doc/runs/half_width_tail.txt) and
@@ -139,13 +154,18 @@ says so. Figures are from the runs named in the design notes.
        needs far more current, which breaks VC, the headroom and the supply
        current.
      - high
-     - Partly answered. At a held code the follower core holds the
-       temperature budget at tt and at five corners after extraction, so a
-       trim at 27 C can hold. The slope is low (s = 0.24), which makes the
-       case's second half worse: the capacitor matrix must carry most of the
-       trim. The C matrix and the search are the next step.
-     - Rows design_held_code_temp and design_held_code_supply. The check of
-       I, VC and headroom at the trimmed code is not built yet.
+     - The C matrix is in the first trimmed core, with its own bits
+       (ctrim0, ctrim1) and searched first. At the trimmed codes the R code
+       stays between 14 and 30 at every corner, and the tool checks I, VC,
+       the headroom and the supply current at each corner's own point. The
+       case's concern holds in part: at the trimmed codes the tail current
+       (2.08 uA) and the supply current of core and bias (5.14 uA) at ff_hot,
+       the beta multiplier at fs_cold (-6.4 mV) and the swing at fs_cold
+       (0.100 V) miss their lines, and stand as listed misses.
+     - The trimmed-code lines of sentick size with tests/test_trim.py (worst
+       corner in both orders, edges of the step and residual lines), the
+       budget-line tests of tests/test_sizing.py, and rows
+       design_held_code_temp and design_held_code_supply.
    * - S2
      - The ISF alpha taken from the drain current drops the noise of the
        linear-region loads and of weak-inversion devices, and the modulated
@@ -219,21 +239,24 @@ says so. Figures are from the runs named in the design notes.
        spread that two C bits cannot reach needs 3.8 times the current, and
        a part trimmed up 1.36 times draws about 9.3 uA at 85 C.
      - high
-     - Confirmed in kind: s = 0.24 for the chosen design. The trim belongs
-       mostly on C. The C and R matrices are the next step and must be sized
-       with the simulated s.
-     - Not built yet (the reach of both codes and the current at the trimmed
-       code).
+     - Confirmed in kind: s = 0.24 for the chosen design. The C steps are
+       about 14 %, and the R range of 1.6 in R moves f by about 20 % at one C
+       code, so no part is trimmed up by more than one R range. At the
+       trimmed codes the largest current is 2.08 uA of tail and 5.14 uA of
+       core and bias at ff_hot, which miss the plan's lines (listed misses).
+     - The spread and reach table and the trimmed-code lines of sentick size
+       (tests/test_trim.py).
    * - V5
      - The least swing of 0.100 V leaves no margin on core_oscillates, and a
        trim that lowers the current takes it lower.
      - medium
      - The search now requires 0.105 V at every corner on the schematic. The
        chosen design has 0.106 V on the schematic and 0.105 V after
-       extraction at ss_cold and fs_cold. The swing at the lowest trimmed
-       current is not checked yet.
-     - Row core_oscillates at every corner after extraction and the swing
-       line of sentick size. The trimmed case waits for the trim.
+       extraction at ss_cold and fs_cold. At the trimmed code of fs_cold
+       (C code 0, R code 22, a lower current) the swing is 0.100 V on the
+       schematic, which misses the 0.105 V line (sentick:miss:trimmed_swing).
+     - Row core_oscillates at every corner after extraction, the swing
+       lines of sentick size at the held and at the trimmed codes.
    * - V6
      - The half-width tail fault may stop the core instead of missing the
        row, and would escape if the patch halved the unit shared with M10,

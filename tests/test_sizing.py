@@ -166,6 +166,12 @@ BUDGET_MISSES = {
     "drift over supply at a held code, worst corner": "sentick:miss:corner_supply_drift",
     "follower VGS less vdsat less the drain swing, worst corner": "sentick:miss:follower_margin",
     "replica feed saturation margin at sf_hot": "sentick:miss:feed_margin",
+    "tail current at the trimmed code, worst corner": "sentick:miss:trimmed_tail_current",
+    "supply current of core and bias at the trimmed code, worst corner": "sentick:miss:trimmed_core_supply",
+    "follower VGS less vdsat less the drain swing at the trimmed code, worst corner": "sentick:miss:follower_margin",
+    "beta multiplier headroom at the trimmed code, worst corner": "sentick:miss:trimmed_bias_headroom",
+    "replica feed saturation margin at the trimmed code, worst corner": "sentick:miss:feed_margin",
+    "drain swing at the trimmed code, worst corner": "sentick:miss:trimmed_swing",
 }
 
 
@@ -183,5 +189,8 @@ def test_committed_record_has_every_budget_line_of_the_sizing():
                    "replica feed saturation margin at ff_hot_low", "loop gain of the pair with its loads at ss_cold",
                    "error of equation (4) against the gm/ID tables", "slope s = d ln f / d ln I (R trimmed)",
                    "tail-only sensitivity d ln f / d ln I (M9 width, replica feed held)",
-                   "VC model against the core transients, worst frequency error", *BUDGET_MISSES):
+                   "VC model against the core transients, worst frequency error",
+                   "largest step of f over the R code (model)", "least step of f over the R code (model)",
+                   "trim residual at 27 C and 1.2 V, worst corner", "corners where the trim saturates",
+                   "M9 and M9C headroom at the trimmed code, worst corner", *BUDGET_MISSES):
         assert needed in names

@@ -216,3 +216,25 @@ def test_trial_agrees_with_the_held_deck(tmp_path):
     found = trim.trial(RECORD, (1, 32), trim.first_stop(RECORD), corner, tmp_path / "trial")
     held = block.run_points(RECORD, tmp_path / "held", points=(("p4", 27, 1.2),))["p4"]
     assert found["f_hz"] / 1e6 == pytest.approx(held["f_mhz"], rel=0.003)
+
+
+# A SPREAD BEYOND THE REACH STOPS THE SIZING
+def test_spread_beyond_reach_stops_sentick_size(tmp_path, monkeypatch, capsys):
+    from sentick import cli
+
+    needed = (1 + trim.TRIM_MARGIN) / (1 - trim.EXTRACTION_SHARE)
+    short = reach_points(0.97 / 1.2, needed / 1.2 * 0.99)
+    # the search, the corner stage and the switches are passed by; the sweep returns a reach that falls short
+    monkeypatch.setattr(block, "search", lambda *args, **kw: [{"index": 0, "choice": RECORD["search"]["choice"], "score": 0.5,
+                                                                "mvb": copy.deepcopy(RECORD["mvb"]),
+                                                                "ptat": copy.deepcopy(RECORD["ptat"]), "area_um2": 1.0}])
+    monkeypatch.setattr(block, "corner_stage", lambda results, *args, **kw: results)
+    monkeypatch.setattr(block, "fit_c", lambda *args, **kw: None)
+    monkeypatch.setattr(trim, "trial", lambda *args, **kw: {"s1_low": 0.68, "s1_high": 0.75})
+    monkeypatch.setattr(trim, "size_switches", lambda *args, **kw: {})
+    monkeypatch.setattr(trim, "sweep", lambda *args, **kw: short)
+    spec = ROOT / "specs" / "fref2m.toml"
+    out = tmp_path / "design.json"
+    assert cli.main(["size", str(spec), "--out", str(out), "--work", str(tmp_path / "work")]) == 1
+    assert "untrimmed spread lies beyond the reach of the trim codes" in capsys.readouterr().err
+    assert not out.exists()

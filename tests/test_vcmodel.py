@@ -48,12 +48,15 @@ def test_vc_rises_by_n_ut_ln2_when_the_turn_on_current_doubles():
 
 
 def test_f_model_hand_value():
-    # C of 20 um square: 600 fF of area and 3.2 fF of fringe, 663.2 fF at wcs
+    # C of 20 um square: 600 fF of area and 3.2 fF of fringe, with CT0 of 10 um square at the held C code 1:
+    # 150 fF of area and 1.6 fF of fringe, 754.8 fF together and 829.8 fF at wcs (area only scaled)
     design = resized()
     design["mvb"]["devices"]["C"] = {"w_um": 20.0, "l_um": 20.0}
-    assert vcmodel.capacitance(design) == pytest.approx(603.2e-15, rel=1e-9)
-    assert vcmodel.capacitance(design, "wcs") == pytest.approx(663.2e-15, rel=1e-9)
-    assert vcmodel.f_model(design, 1e-6, 0.1, 0.8) == pytest.approx(3.3156e6, rel=1e-4)
+    design["mvb"]["devices"]["CT0"] = {"w_um": 10.0, "l_um": 10.0}
+    design["mvb"]["devices"]["CT1"] = {"w_um": 90.0, "l_um": 90.0}
+    assert vcmodel.capacitance(design) == pytest.approx(754.8e-15, rel=1e-9)
+    assert vcmodel.capacitance(design, "wcs") == pytest.approx(829.8e-15, rel=1e-9)
+    assert vcmodel.f_model(design, 1e-6, 0.1, 0.8) == pytest.approx(0.8e-6 / (4 * 754.8e-15 * 0.1), rel=1e-9)
 
 
 def test_fit_holds_the_reference_point():

@@ -3,11 +3,12 @@ import math
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from .. import kit, spice, theory
+from .. import spice, theory
 from ..benches import held_circuit, held_timing
 from ..netlist.plain import mvb_netlist, ptat_netlist
 from . import block
 from .budget import Line, table, worst
+from .trim import held_capacitance
 
 TEMPERATURE_BUDGET = block.TEMPERATURE_BUDGET
 SUPPLY_BUDGET = block.SUPPLY_BUDGET
@@ -135,7 +136,7 @@ def budget_lines(design, sims, ptat_report, model=None, loop_gain=None):
 
     lines.append(Line("error of equation (4) against the gm/ID tables", 100 * ptat_report["eq4_error"],
                       -100 * EQ4_LIMIT, 100 * EQ4_LIMIT, "%", f"sentick size, gm/ID tables (R from {ptat_report['used']})"))
-    c_f = kit.cmim_capacitance(design["mvb"]["devices"]["C"]["w_um"], design["mvb"]["devices"]["C"]["l_um"])
+    c_f = held_capacitance(design["mvb"]["devices"])
     tail = sims["tail"]
     lines.append(Line("f over equation (3) with the simulated VC and tail current", eq3_ratio(tail["nominal"], c_f),
                       1 - EQ3_LIMIT, 1 + EQ3_LIMIT, "", "sentick size, tail point at tt"))

@@ -10,7 +10,7 @@ import numpy as np
 
 from .. import gmid, kit, spice
 from ..benches import HELD_CIRCUIT, HELD_POINT, code_sources, held_circuit, held_timing
-from ..cells import MVB_PORTS, PTAT_PORTS, mvb_devices, ptat_devices
+from ..cells import C_BITS, HELD_CODES, MVB_PORTS, PTAT_PORTS, mvb_devices, ptat_devices
 from ..netlist.plain import subckt
 from .block import NINE, REFERENCE, TEMPS, check_sizes, locked_corners
 
@@ -266,12 +266,16 @@ def vc_model(design, i_tail_a, i_replica_a, temp, vdd, turn_on, devices=None):
 
 
 def capacitance(design, cap="typ"):
-    """C at a cap corner. cornerCAP.lib scales the area term only, by 0.9 at bcs and 1.1 at wcs."""
+    """C of the matrix at the held code at a cap corner. cornerCAP.lib scales the area term only, by 0.9 at bcs
+    and 1.1 at wcs."""
     if cap not in CMIM_AREA_SCALE:
         raise ValueError(f"unknown passive corner {cap!r}")
-    w, l = _size(design, "mvb", "C")
-    fringe = kit.cmim_capacitance(w, l) - kit.CMIM_AREA_F_PER_UM2 * w * l
-    return CMIM_AREA_SCALE[cap] * kit.CMIM_AREA_F_PER_UM2 * w * l + fringe
+    total = 0.0
+    for name in ["C"] + [f"CT{k}" for k in range(C_BITS) if HELD_CODES["c"] >> k & 1]:
+        w, l = _size(design, "mvb", name)
+        fringe = kit.cmim_capacitance(w, l) - kit.CMIM_AREA_F_PER_UM2 * w * l
+        total += CMIM_AREA_SCALE[cap] * kit.CMIM_AREA_F_PER_UM2 * w * l + fringe
+    return total
 
 
 def f_model(design, i_tail_a, vc_v, k, cap="typ"):
