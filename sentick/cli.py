@@ -105,12 +105,12 @@ def cmd_trim(args):
         found = trim.sweep(design, work / "reach", corners, [tuple(held)] + codes, args.workers)
         print("spread and reach, schematic netlists")
         print(trim.reach_text(trim.spread_and_reach(found, design["spec"]["f0_hz"])))
-        per_corner = trim.trimmed_corners(design, work / "corners", corners, args.workers)
+        _, per_corner, lines = trim.codes_and_lines(design, found, work / "corners", corners,
+                                                    design["trim"]["switches"]["r_ron_ohm"], args.workers,
+                                                    block.SWING_MIN_V * block.SWING_MARGIN)
     print("codes from the search at 27 C and 1.2 V, then each corner at its own point")
     print(trim.corner_text(per_corner))
-    exponent, fixed, lsb = trim.r_exponent(design, found["tt"])
-    steps = trim.code_steps(lsb, fixed, design["trim"]["switches"]["r_ron_ohm"], exponent)
-    print(table(trim.trimmed_lines(per_corner, steps, design["spec"]["f0_hz"], block.SWING_MIN_V * block.SWING_MARGIN)))
+    print(table(lines))
 
 
 def cmd_faults(args):

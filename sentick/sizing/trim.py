@@ -2,7 +2,7 @@ import math
 
 from .. import kit
 from ..cells import C_BITS, HELD_CODES, R_BITS
-from .ptat import RPPD_CONTACT_OHM_UM, RPPD_MIN_UM, RPPD_SHEET_OHM, RPPD_WIDTH_OFFSET_UM, rppd_ohm, rppd_segments, snap
+from .ptat import rppd_ohm, rppd_segments
 
 # MATRIX SHAPE
 HELD = HELD_CODES
@@ -65,9 +65,8 @@ def r_split(r_held_ohm, ratio=R_RATIO):
 
 def rt_length_um(lsb_ohm, w_um=RT_WIDTH_UM):
     """Length of one RT unit of lsb_ohm, contacts included."""
-    body = lsb_ohm - 2.0 * RPPD_CONTACT_OHM_UM / w_um
-    length = snap(body * (w_um + RPPD_WIDTH_OFFSET_UM) / RPPD_SHEET_OHM)
-    if length < RPPD_MIN_UM or abs(rppd_ohm(w_um, length) / lsb_ohm - 1) > 0.02:
+    count, length = rppd_segments(lsb_ohm, w_um)
+    if count != 1 or abs(rppd_ohm(w_um, length) / lsb_ohm - 1) > 0.02:
         raise ValueError(f"an LSB of {lsb_ohm:.0f} ohm gives no rppd unit of width {w_um} um")
     return length
 
@@ -517,6 +516,15 @@ def r_exponent(design, points):
     return sum(rises) / len(rises) / math.log(ratio), fixed, lsb
 
 
+def codes_and_lines(design, found, folder, corners, r_ron_ohm, workers=7, swing_min_v=0.105):
+    """The codes of the search at every corner and the budget lines at them, with the R exponent from the sweep
+    found at tt."""
+    exponent, fixed, lsb = r_exponent(design, found["tt"])
+    steps = code_steps(lsb, fixed, r_ron_ohm, exponent)
+    per_corner = trimmed_corners(design, folder, corners, workers)
+    return exponent, per_corner, trimmed_lines(per_corner, steps, design["spec"]["f0_hz"], swing_min_v)
+
+
 def trim_stage(design, folder, corners, workers=7, log=print, swing_min_v=0.105):
     """Switches, spread and reach, the centred C, the codes at every corner and their checks. The design is
     changed in place; returns the record's trim part and the budget lines."""
@@ -541,11 +549,9 @@ def trim_stage(design, folder, corners, workers=7, log=print, swing_min_v=0.105)
         log(f"C scaled by {scale:.4f} to centre the reach on the spread")
         design["mvb"] = changed["mvb"]
 
-    exponent, fixed, lsb = r_exponent(design, found["tt"])
-    steps = code_steps(lsb, fixed, switches["r_ron_ohm"], exponent)
-    per_corner = trimmed_corners(design, f"{folder}/corners", corners, workers)
+    exponent, per_corner, lines = codes_and_lines(design, found, f"{folder}/corners", corners, switches["r_ron_ohm"],
+                                                  workers, swing_min_v)
     log(corner_text(per_corner))
-    lines = trimmed_lines(per_corner, steps, design["spec"]["f0_hz"], swing_min_v)
     record = {
         "held": dict(HELD_CODES),
         "switches": {k: v for k, v in switches.items() if k != "c_options"},
