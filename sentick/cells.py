@@ -95,6 +95,48 @@ def r_matrix_topology():
         rows.append((f"MB{k}", "nmos", (top, f"trim{k}", bottom, "vss"), None))
     return tuple(rows)
 
+CMP_PORTS = ("vdd", "vss", "nbias", "inp", "inn", "out")
+
+# CMP TOPOLOGY
+# name, type, terminals (d g s b)
+# A two-stage comparator on the two drains of the core: an NMOS pair with a PMOS mirror, whose output o1 rises
+# when inp is above inn, then a PMOS common-source stage with an NMOS sink. Both tails are mirrored from nbias,
+# the gate of the core's tail. BUFFER_STAGES inverters of our own follow and drive the load on out, so out is
+# high while inp is above inn.
+CMP_CORE_TOPOLOGY = (
+    ("MN1", "nmos", ("o1n", "inp", "cs", "vss")),
+    ("MN2", "nmos", ("o1", "inn", "cs", "vss")),
+    ("MP1", "pmos", ("o1n", "o1n", "vdd", "vdd")),
+    ("MP2", "pmos", ("o1", "o1n", "vdd", "vdd")),
+    ("MT1", "nmos", ("cs", "nbias", "vss", "vss")),
+    ("MP3", "pmos", ("o2", "o1", "vdd", "vdd")),
+    ("MT2", "nmos", ("o2", "nbias", "vss", "vss")),
+)
+BUFFER_STAGES = 3
+
+
+def buffer_topology(stages=BUFFER_STAGES):
+    rows = []
+    for k in range(1, stages + 1):
+        source = f"o{k + 1}"
+        drain = "out" if k == stages else f"o{k + 2}"
+        rows += [(f"MB{k}N", "nmos", (drain, source, "vss", "vss")), (f"MB{k}P", "pmos", (drain, source, "vdd", "vdd"))]
+    return tuple(rows)
+
+
+def cmp_topology():
+    return CMP_CORE_TOPOLOGY + buffer_topology()
+
+# TOP LEVEL
+# The block as delivered: ptat biases the core and the comparator, and the comparator squares the drains into clk.
+FREF2M_PORTS = ("vdd", "vss", "en", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "ctrim0", "ctrim1", "clk")
+FREF2M_INSTANCES = (
+    ("bias", "ptat", ("vdd", "vss", "en", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "nbias", "vcas", "lbias")),
+    ("core", "mvb", ("vdd", "vss", "nbias", "vcas", "lbias", "ctrim0", "ctrim1", "d1", "d2")),
+    ("cmp", "cmp", ("vdd", "vss", "nbias", "d1", "d2", "clk")),
+)
+CELL_PORTS = {"ptat": PTAT_PORTS, "mvb": MVB_PORTS, "cmp": CMP_PORTS}
+
 MODEL = {"nmos": kit.NMOS, "pmos": kit.PMOS, "cmim": kit.CMIM, "rppd": "rppd"}
 
 
@@ -171,3 +213,25 @@ def mvb_devices(design):
         size, w, l, ng = _size(sizes, name)
         devices.append(Device(name, dtype, nets, w, l, ng))
     return devices
+
+
+def cmp_devices(design):
+    """The devices of the cmp cell, sized from the design record."""
+    sizes = design["cmp"]["devices"]
+    devices = []
+    for name, dtype, nets in cmp_topology():
+        size, w, l, ng = _size(sizes, name)
+        devices.append(Device(name, dtype, nets, w, l, ng))
+    return devices
+
+
+def fref2m_instances():
+    """The instances of the top level, each checked against its cell's ports."""
+    for name, cell, nets in FREF2M_INSTANCES:
+        if len(nets) != len(CELL_PORTS[cell]):
+            raise ValueError(f"{name}: {len(nets)} nets for the {len(CELL_PORTS[cell])} ports of {cell}")
+        for net in nets:
+            if net in FREF2M_PORTS or net in ("nbias", "vcas", "lbias", "d1", "d2"):
+                continue
+            raise ValueError(f"{name}: net {net} is neither a port of fref2m nor an inner net")
+    return FREF2M_INSTANCES

@@ -22,23 +22,24 @@ def cmd_size(args):
     print(f"wrote {args.out}")
 
 
-def netlist_text(design, writer):
+def netlist_texts(design, writer):
+    """The netlist of every cell that the record sizes, and of the top level once the comparator is sized."""
     if writer == "hdl21":
-        from .netlist.hdl21_gen import mvb_netlist
+        from .netlist import hdl21_gen as module
     else:
-        from .netlist.plain import mvb_netlist
-    return mvb_netlist(design)
+        from .netlist import plain as module
+    texts = {"mvb": module.mvb_netlist(design)}
+    if "ptat" in design:
+        texts["ptat"] = module.ptat_netlist(design)
+    if "cmp" in design:
+        texts["cmp"] = module.cmp_netlist(design)
+        texts["fref2m"] = module.fref2m_netlist(design)
+    return texts
 
 
 def cmd_netlist(args):
     design = records.read(args.design)
-    texts = {"mvb": netlist_text(design, args.writer)}
-    if "ptat" in design:
-        if args.writer == "hdl21":
-            from .netlist.hdl21_gen import ptat_netlist
-        else:
-            from .netlist.plain import ptat_netlist
-        texts["ptat"] = ptat_netlist(design)
+    texts = netlist_texts(design, args.writer)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for cell, text in texts.items():

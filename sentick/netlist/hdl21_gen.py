@@ -4,7 +4,7 @@ import hdl21 as h
 import ihp_hdl21
 from hdl21.prefix import µ
 
-from ..cells import MVB_PORTS, PTAT_PORTS, mvb_devices, ptat_devices
+from ..cells import CMP_PORTS, FREF2M_PORTS, MVB_PORTS, PTAT_PORTS, cmp_devices, fref2m_instances, mvb_devices, ptat_devices
 
 HEADER = "{cell}, written by sentick.netlist.hdl21_gen (Hdl21 with ihp-hdl21) from the design record"
 
@@ -45,6 +45,25 @@ def ptat_module(design):
     return cell_module("ptat", PTAT_PORTS, ptat_devices(design))
 
 
+def cmp_module(design):
+    return cell_module("cmp", CMP_PORTS, cmp_devices(design))
+
+
+def fref2m_module(design):
+    cells = {"mvb": mvb_module(design), "ptat": ptat_module(design), "cmp": cmp_module(design)}
+    module = h.Module(name="fref2m")
+    for port in FREF2M_PORTS:
+        module.add(h.Port(name=port))
+    for name, cell, nets in fref2m_instances():
+        for net in nets:
+            if net not in module.ports and net not in module.signals:
+                module.add(h.Signal(name=net))
+        child = cells[cell]
+        connections = {port: getattr(module, net) for port, net in zip(child.ports, nets)}
+        module.add(child(**connections), name=name)
+    return module
+
+
 def _netlist(module):
     ihp_hdl21.compile(module)
     text = io.StringIO()
@@ -58,3 +77,22 @@ def mvb_netlist(design):
 
 def ptat_netlist(design):
     return _netlist(ptat_module(design))
+
+
+def cmp_netlist(design):
+    return _netlist(cmp_module(design))
+
+
+def fref2m_netlist(design):
+    """The top level alone: its cells' subcircuits are in their own files, so Hdl21's copies of them are left out."""
+    text = _netlist(fref2m_module(design))
+    kept, inside = [], None
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt":
+            inside = words[1] if len(words) > 1 else "?"
+        if inside in (None, "fref2m"):
+            kept.append(line)
+        if words[:1] and words[0].lower() == ".ends":
+            inside = None
+    return "".join(kept)

@@ -1,4 +1,4 @@
-from ..cells import MVB_PORTS, PTAT_PORTS, mvb_devices, ptat_devices
+from ..cells import CMP_PORTS, FREF2M_PORTS, MVB_PORTS, PTAT_PORTS, cmp_devices, fref2m_instances, mvb_devices, ptat_devices
 
 
 def _um(value):
@@ -27,3 +27,15 @@ def mvb_netlist(design, header=("mvb, written by sentick.netlist.plain from the 
 
 def ptat_netlist(design, header=("ptat, written by sentick.netlist.plain from the design record",)):
     return subckt("ptat", PTAT_PORTS, ptat_devices(design), header)
+
+
+def cmp_netlist(design, header=("cmp, written by sentick.netlist.plain from the design record",)):
+    return subckt("cmp", CMP_PORTS, cmp_devices(design), header)
+
+
+def fref2m_netlist(design=None, header=("fref2m, written by sentick.netlist.plain",)):
+    lines = [f"* {line}" for line in header]
+    lines.append(f".subckt fref2m {' '.join(FREF2M_PORTS)}")
+    lines += [f"x{name} {' '.join(nets)} {cell}" for name, cell, nets in fref2m_instances()]
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
