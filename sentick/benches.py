@@ -318,3 +318,371 @@ def bias_bench(design, source="designs/fref2m.json"):
         on1=on1, on1_edge=on1 + 0.001, off=off, off_edge=off + 0.001, on2=on2, on2_edge=on2 + 0.001, end2=end2,
         settle1=off - 5, settle2=end2 - 5, settle_b=stop - 5,
         loads_a=bias_loads(design, "a", "vdda"), loads_b=bias_loads(design, "b", "vddb"))
+
+
+# CLOCK BENCH
+# The whole block, trimmed in the deck as a production part is: at 27 C and 1.2 V, the C code whose f at the
+# middle R code lies nearest the target, then a successive approximation over the R bits that keeps the nearer of
+# the two codes around the target. Each trial is sized from the period of the trial before, and its measures
+# may fail (a trial far from the target still gives a number). Then one transient at the point's temperature and
+# supply gives f, the supply current and the duty cycle on clk.
+
+BLOCK_CIRCUIT = """.param trimming=1 vset=0 ccode={c_held} rcode={r_held} cload=1e-12
+.param vrun={{trimming == 1 ? 1.2 : (vset == 0 ? vdd : vset)}}
+Vdd vdd 0 {{trimming == 1 ? 1.2 : (vset == 0 ? vdd : vset)}}
+{codes}Xdut vdd 0 vdd trim0 trim1 trim2 trim3 trim4 trim5 ctrim0 ctrim1 clk fref2m
+Cload clk 0 {{cload}}
+.nodeset v(xdut.nbias)=0.4 v(xdut.vcas)=0.5 v(xdut.lbias)=0.5 v(xdut.xbias.pbias)=0.65
+.ic v(xdut.d1)={{vrun-0.02}} v(xdut.d2)={{vrun-0.2}}
+"""
+
+TRIM_TRIAL = """  alterparam ccode = $&c_try
+  alterparam rcode = $&r_try
+  reset
+  option temp=27
+  let settle = {slow} * period
+  let stop = {trial_length} * period
+  let tstep = period / {steps}
+  tran $&tstep $&stop
+  let vd = v(xdut.d1) - v(xdut.d2)
+  let ta = -1
+  let tb = -1
+  meas tran ta when vd=0 rise=1 from=$&settle
+  meas tran tb when vd=0 rise={last_rise} from=$&settle
+  let f = 0
+  if ta > 0
+    if tb > ta
+      let f = {measured} / (tb - ta)
+    end
+  end
+  let trials = trials + 1
+  if f > 0
+    let period = 1 / f
+  else
+    let period = {slow} * period
+  end
+"""
+
+TRIM_SEARCH = """* TRIM AT 27 C AND 1.2 V
+* Every vector of the search is made here, before the first transient, so that it lives in the const plot.
+let target = {target:g}
+let period = 1 / ({first_share} * target)
+let trials = 0
+let f = 0
+let error = 0
+let c_try = 0
+let r_try = {r_middle}
+let c_code = 0
+let c_error = 1e9
+let f_c = 0
+let r_code = 0
+let r_kept = 0
+let f_low = -1
+let f_high = -1
+let bit = {r_top_bit}
+let settle = 0
+let stop = 0
+let tstep = 0
+
+while c_try < {c_count}
+{trial}  let error = 1e9
+  if f > 0
+    let error = abs(ln(f / target))
+  end
+  if error < c_error
+    let c_code = c_try
+    let c_error = error
+    let f_c = f
+  end
+  let c_try = c_try + 1
+end
+
+while bit >= 1
+  let r_try = r_code + bit
+  let c_try = c_code
+  if r_try = {r_middle}
+    let f = f_c
+  else
+{trial}  end
+  if f <= target
+    let r_code = r_try
+    let f_low = f
+  else
+    let f_high = f
+  end
+  let bit = floor(bit / 2)
+end
+if r_code = 0
+  let r_try = 0
+  let c_try = c_code
+{trial}  let f_low = f
+end
+
+let r_kept = r_code
+if f_low > 0
+  if r_code < {r_top}
+    if f_high > 0
+      if abs(ln(f_high / target)) < abs(ln(f_low / target))
+        let r_kept = r_code + 1
+      end
+    end
+  end
+end
+let c_code_found = c_code
+let r_code_found = r_kept
+print c_code_found r_code_found trials
+"""
+
+CLOCK_POINT = """
+* AT THE POINT
+alterparam trimming = 0
+alterparam ccode = $&c_code
+alterparam rcode = $&r_kept
+reset
+let settle = {settle_periods} * {slow} * period
+let stop = {settle_periods} * {slow} * period + ({point_periods} + 1) * {point_slow} * period
+let tstep = period / {steps}
+tran $&tstep $&stop
+meas tran vtop avg v(vdd) from=$&settle
+let vhalf = vtop / 2
+meas tran t1 when v(clk)=$&vhalf rise=1 from=$&settle
+meas tran t6 when v(clk)=$&vhalf rise={point_last} from=$&settle
+{falls}let f_hz = {point_periods} / (t6 - t1)
+let error_pct = 100 * (f_hz / target - 1)
+let duty_pct = 100 * ({high_sum}) / (t6 - t1)
+meas tran idd avg i(vdd) from=t1 to=t6
+let idd_ua = -idd * 1e6
+print error_pct idd_ua duty_pct
+"""
+
+
+STEPS_PER_PERIOD = 250
+POINT_SETTLE_PERIODS = 2
+POINT_PERIODS = 5
+POINT_SLOW = 1.5  # the point may run up to a third slower than the trim, cold at a held code
+
+
+def block_circuit(design):
+    codes = code_sources(design, "vrun").split("\n", 1)[1]
+    return BLOCK_CIRCUIT.format(c_held=HELD_CODES["c"], r_held=HELD_CODES["r"], codes=codes)
+
+
+def _trim_numbers(design):
+    from .sizing.codes import FIRST_TRIAL_SHARE, MEASURED_PERIODS, SETTLE_PERIODS, SLOW_MARGIN
+    return {"slow": SLOW_MARGIN, "trial_length": round((SETTLE_PERIODS + MEASURED_PERIODS) * SLOW_MARGIN, 6),
+            "measured": MEASURED_PERIODS, "last_rise": MEASURED_PERIODS + 1, "first_share": FIRST_TRIAL_SHARE,
+            "target": design["spec"]["f0_hz"]}
+
+
+def trim_search(design, steps=STEPS_PER_PERIOD):
+    numbers = _trim_numbers(design)
+    trial = TRIM_TRIAL.format(steps=steps, **{k: numbers[k] for k in ("slow", "trial_length", "measured", "last_rise")})
+    return TRIM_SEARCH.format(trial=trial, target=numbers["target"], first_share=numbers["first_share"],
+                              r_middle=2 ** (R_BITS - 1), r_top_bit=2 ** (R_BITS - 1), r_top=2 ** R_BITS - 1,
+                              c_count=2 ** C_BITS)
+
+
+def clock_point(design, steps=STEPS_PER_PERIOD):
+    from .sizing.codes import SLOW_MARGIN
+    falls = "".join(f"meas tran tf{k} when v(clk)=$&vhalf fall={k} from=t1\nmeas tran tr{k} when v(clk)=$&vhalf rise={k} from=$&settle\n"
+                    for k in range(1, POINT_PERIODS + 1))
+    high_sum = " + ".join(f"(tf{k} - tr{k})" for k in range(1, POINT_PERIODS + 1))
+    return CLOCK_POINT.format(settle_periods=POINT_SETTLE_PERIODS, point_periods=POINT_PERIODS, slow=SLOW_MARGIN,
+                              point_slow=POINT_SLOW, steps=steps, point_last=POINT_PERIODS + 1, falls=falls, high_sum=high_sum)
+
+
+CLOCK_HEADER = """clock bench: trim at 27 C and 1.2 V, then f, supply current and duty cycle at the point
+* Generated by sentick.benches from {source}. Do not edit; run `make update-views`.
+"""
+
+
+def clock_bench(design, source="designs/fref2m.json"):
+    return (CLOCK_HEADER.format(source=source) + block_circuit(design)
+            + "\n.control\nsave v(xdut.d1) v(xdut.d2) v(clk) v(vdd) i(vdd)\n" + trim_search(design) + clock_point(design)
+            + ".endc\n.end\n")
+
+
+# STARTUP BENCH
+# The block powered from a supply ramp of {ramp} from 0 V, with en and every high trim line tied to the supply, at
+# the lowest and the highest trim code (a trim register may still hold either at power-on). The settled period
+# of each code comes from a run of its own that starts near the oscillating state, and the start-up time is from
+# 90 % of the supply to the first of five clk periods within 1 % of it. The worse code is printed.
+
+STARTUP_TEMPLATE = """startup bench: clk from a supply ramp at the lowest and the highest trim code
+* Generated by sentick.benches from {source}. Do not edit; run `make update-views`.
+.param ramp=1e-6 cload=1e-12 settled=0 ccode=0 rcode=0
+Vdd vdd 0 PWL(0 {{settled == 1 ? vdd : 0}} {{ramp}} {{vdd}})
+Vramp ramp_sense 0 {{ramp}}
+{codes}Xdut vdd 0 vdd trim0 trim1 trim2 trim3 trim4 trim5 ctrim0 ctrim1 clk fref2m
+Cload clk 0 {{cload}}
+.nodeset v(xdut.nbias)={{settled == 1 ? 0.4 : 0}} v(xdut.vcas)={{settled == 1 ? 0.5 : 0}} v(xdut.lbias)={{settled == 1 ? 0.5 : 0}}
+.ic v(xdut.d1)={{settled == 1 ? vdd - 0.02 : 0}} v(xdut.d2)={{settled == 1 ? vdd - 0.2 : 0}}
+
+.control
+save v(clk) v(vdd) v(ramp_sense)
+* Every vector is made here, before the first transient, so that it lives in the const plot.
+let codes_c = vector(2)
+let codes_r = vector(2)
+let codes_c[1] = {c_top}
+let codes_r[1] = {r_top}
+let which = 0
+let c_here = 0
+let r_here = 0
+let worst = 0
+let t_code = 0
+let period = 0
+let vtop = 0
+let vhalf = 0
+let t90 = 0
+let ramp = 0
+let k = 0
+let t_last = 0
+let t_here = 0
+let run_of = 0
+let run_start = 0
+let found = 0
+let p = 0
+let stop = 0
+let tstep = {settled_step:g}
+
+while which < 2
+  let c_here = codes_c[which]
+  let r_here = codes_r[which]
+  alterparam ccode = $&c_here
+  alterparam rcode = $&r_here
+
+  * SETTLED PERIOD
+  alterparam settled = 1
+  reset
+  tran {settled_step:g} {settled_stop:g}
+  meas tran vtop avg v(vdd) from={settled_from:g}
+  let vhalf = vtop / 2
+  meas tran ts1 when v(clk)=$&vhalf rise=1 from={settled_from:g}
+  meas tran ts6 when v(clk)=$&vhalf rise={settled_last} from={settled_from:g}
+  let period = (ts6 - ts1) / {settled_periods}
+  let ramp = v(ramp_sense)[0]
+
+  * FROM THE RAMP
+  alterparam settled = 0
+  reset
+  let stop = 0.9 * ramp + {window_s:g}
+  let tstep = period / {steps}
+  tran $&tstep $&stop
+  let v90 = 0.9 * vtop
+  meas tran t90 when v(vdd)=$&v90 rise=1
+  let k = 1
+  let found = 0
+  let run_of = 0
+  let t_last = -1
+  while found = 0
+    let t_here = -1
+    meas tran t_here when v(clk)=$&vhalf rise=$&k from=$&t90
+    if t_here < 0
+      break
+    end
+    if t_last > 0
+      let p = t_here - t_last
+      if abs(p / period - 1) <= {tolerance}
+        if run_of = 0
+          let run_start = t_last
+        end
+        let run_of = run_of + 1
+      else
+        let run_of = 0
+      end
+      if run_of >= {periods}
+        let found = 1
+      end
+    end
+    let t_last = t_here
+    let k = k + 1
+  end
+  let t_code = {never_us}
+  if found = 1
+    let t_code = max(0, (run_start - t90) * 1e6)
+  end
+  print t_code
+  let worst = max(worst, t_code)
+  let which = which + 1
+end
+let t_start_us = worst
+print t_start_us
+.endc
+.end
+"""
+
+STARTUP_WINDOW_S = 60e-6  # past 90 % of the supply, beyond the row's 50 us
+STARTUP_TOLERANCE = 0.01
+STARTUP_PERIODS = 5
+STARTUP_NEVER_US = 1000  # printed for a code that never settles within the window, so that the row fails on it
+STARTUP_STEPS = 100  # per settled period
+
+
+def startup_bench(design, source="designs/fref2m.json"):
+    from .sizing.codes import FIRST_TRIAL_SHARE, SLOW_MARGIN
+    slowest = 1 / (FIRST_TRIAL_SHARE * design["spec"]["f0_hz"])
+    settled_from = 2 * slowest
+    codes = code_sources_following(design)
+    return STARTUP_TEMPLATE.format(
+        source=source, codes=codes, c_top=2 ** C_BITS - 1, r_top=2 ** R_BITS - 1,
+        settled_step=round(1 / design["spec"]["f0_hz"] / STARTUP_STEPS, 12),
+        settled_stop=round(settled_from + (STARTUP_PERIODS + 1) * SLOW_MARGIN * slowest, 9),
+        settled_from=settled_from, settled_last=STARTUP_PERIODS + 1, settled_periods=STARTUP_PERIODS,
+        window_s=STARTUP_WINDOW_S, steps=STARTUP_STEPS, tolerance=STARTUP_TOLERANCE, periods=STARTUP_PERIODS,
+        never_us=STARTUP_NEVER_US)
+
+
+def code_sources_following(design):
+    """Trim lines that follow the supply as it ramps, from the bits of ccode and rcode."""
+    text = ""
+    for name, code, bits in (("ctrim", "ccode", C_BITS), ("trim", "rcode", R_BITS)):
+        for k in range(bits):
+            text += f"E{name}{k} {name}{k} 0 vdd 0 {{floor({code} / {2 ** k}) - 2 * floor({code} / {2 ** (k + 1)})}}\n"
+    return text
+
+
+# SUPPLY BENCH
+# Trimmed as in the clock bench, then f on clk at 1.08, 1.2 and 1.32 V at the corner's temperature. The figure
+# is the whole change of f over the range as a share of f at 1.2 V.
+
+SUPPLY_POINT = """
+* AT {vset:g} V
+alterparam trimming = 0
+alterparam vset = {vset:g}
+alterparam ccode = $&c_code
+alterparam rcode = $&r_kept
+reset
+let settle = {settle_periods} * {slow} * period
+let stop = {settle_periods} * {slow} * period + ({point_periods} + 1) * {point_slow} * period
+let tstep = period / {steps}
+tran $&tstep $&stop
+meas tran vtop avg v(vdd) from=$&settle
+let vhalf = vtop / 2
+meas tran t1 when v(clk)=$&vhalf rise=1 from=$&settle
+meas tran t6 when v(clk)=$&vhalf rise={point_last} from=$&settle
+let f_{name} = {point_periods} / (t6 - t1)
+"""
+
+SUPPLY_FIGURE = """
+let f_top = max(f_v108, max(f_v120, f_v132))
+let f_bottom = min(f_v108, min(f_v120, f_v132))
+let sens_pct = 100 * (f_top - f_bottom) / f_v120
+print f_v108 f_v120 f_v132 sens_pct
+"""
+
+SUPPLY_HEADER = """supply bench: trim at 27 C and 1.2 V, then f at 1.08, 1.2 and 1.32 V
+* Generated by sentick.benches from {source}. Do not edit; run `make update-views`.
+"""
+SUPPLY_POINTS = (("v108", 1.08), ("v120", 1.2), ("v132", 1.32))
+
+
+def supply_bench(design, source="designs/fref2m.json"):
+    from .sizing.codes import SLOW_MARGIN
+    predefined = "".join(f"let f_{name} = 0\n" for name, _ in SUPPLY_POINTS)
+    points = "".join(SUPPLY_POINT.format(vset=vset, name=name, settle_periods=POINT_SETTLE_PERIODS, slow=SLOW_MARGIN,
+                                         point_periods=POINT_PERIODS, point_slow=POINT_SLOW, steps=STEPS_PER_PERIOD,
+                                         point_last=POINT_PERIODS + 1)
+                     for name, vset in SUPPLY_POINTS)
+    return (SUPPLY_HEADER.format(source=source) + block_circuit(design)
+            + "\n.control\nsave v(xdut.d1) v(xdut.d2) v(clk) v(vdd)\n" + predefined + trim_search(design) + points
+            + SUPPLY_FIGURE + ".endc\n.end\n")

@@ -6,7 +6,7 @@ import tempfile
 from pathlib import Path
 
 from . import design as records
-from .benches import bias_bench, core_bench, held_bench, trim_bench
+from .benches import bias_bench, clock_bench, core_bench, held_bench, startup_bench, supply_bench, trim_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 STOPPED_SWING_V = 0.005
@@ -52,6 +52,8 @@ def cmd_bench(args):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     benches = {"core.sp": core_bench, "held.sp": held_bench, "trim.sp": trim_bench, "bias.sp": bias_bench}
+    if "cmp" in design:
+        benches.update({"clock.sp": clock_bench, "startup.sp": startup_bench, "supply.sp": supply_bench})
     for name, bench in benches.items():
         text = bench(design, source=args.design)
         (out / name).write_text(text)
