@@ -457,6 +457,7 @@ print error_pct idd_ua duty_pct
 
 
 STEPS_PER_PERIOD = 250
+TRIAL_MAY_FAIL = ("ta", "tb")  # the trial measures, as the bench's may_fail lists them
 POINT_SETTLE_PERIODS = 2
 POINT_PERIODS = 5
 POINT_SLOW = 1.5  # the point may run up to a third slower than the trim, cold at a held code
@@ -616,6 +617,7 @@ STARTUP_TOLERANCE = 0.01
 STARTUP_PERIODS = 5
 STARTUP_NEVER_US = 1000  # printed for a code that never settles within the window, so that the row fails on it
 STARTUP_STEPS = 100  # per settled period
+STARTUP_MAY_FAIL = ("t_here",)  # the edge search ends on the measure that finds no more edges
 
 
 def startup_bench(design, source="designs/fref2m.json"):

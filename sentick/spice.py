@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import kit
 
-VALUE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
+VALUE = re.compile(r"^\s*(?:[A-Za-z]\w*\.)?([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
 FAILURES = (
     re.compile(r"^\s*Error\b", re.M | re.I),
     re.compile(r"\bfailed!", re.I),
@@ -54,13 +54,21 @@ def run(deck, folder, timeout=600):
     return log
 
 
-def values(log, names):
-    """Named values printed by the deck. A missing or failed value raises, it is never read as zero."""
+def _allowed(line, may_fail):
+    """A failed measure that the deck's search expects, named in may_fail."""
+    match = re.match(r"\s*(?:Error: measure\s+(\w+)\b|meas\s+\w+\s+(\w+)\b.*\bfailed!)", line, re.I)
+    return bool(match) and (match.group(1) or match.group(2)).lower() in may_fail
+
+
+def values(log, names, may_fail=()):
+    """Named values printed by the deck. A missing or failed value raises, it is never read as zero. Failed measures
+    named in may_fail are let pass, as signoff lets those of a bench's may_fail."""
+    may_fail = {name.lower() for name in may_fail}
     for pattern in FAILURES:
-        hit = pattern.search(log)
-        if hit:
+        for hit in pattern.finditer(log):
             line = log[log.rfind("\n", 0, hit.start()) + 1:log.find("\n", hit.end())]
-            raise SpiceError(f"ngspice reported a failure: {line.strip()}")
+            if not _allowed(line, may_fail):
+                raise SpiceError(f"ngspice reported a failure: {line.strip()}")
     found = {}
     for match in VALUE.finditer(log):
         found[match.group(1).lower()] = float(match.group(2))

@@ -1,0 +1,185 @@
+import json
+import math
+
+import pytest
+
+from conftest import ROOT
+from sentick import spice
+from sentick.benches import STARTUP_MAY_FAIL, STARTUP_NEVER_US, TRIAL_MAY_FAIL, clock_bench, startup_bench, supply_bench
+from sentick.cells import C_BITS, R_BITS
+from sentick.sizing import codes
+
+DESIGN = json.loads((ROOT / "tests" / "cases" / "cmp_design.json").read_text())
+F0 = DESIGN["spec"]["f0_hz"]
+
+# IDEAL BLOCK
+# A stand-in for fref2m whose f follows the trim lines through a known law, with d1 - d2 and clk at that f. It
+# has the inner nets that the benches name, so that their .nodeset and .ic lines still apply.
+BITS = " + ".join([f"{2 ** k} * u(v(trim{k}) - 0.5 * v(vdd))" for k in range(R_BITS)])
+CBITS = " + ".join([f"{2 ** k} * u(v(ctrim{k}) - 0.5 * v(vdd))" for k in range(C_BITS)])
+IDEAL = """.subckt fref2m vdd vss en trim0 trim1 trim2 trim3 trim4 trim5 ctrim0 ctrim1 clk
+.param scale={scale} slope={slope} step={step} low={low}
+Bc cc vss V = {cbits}
+Br rr vss V = {bits}
+Bf fr vss V = {f0} * scale * (1 - step * v(cc)) * (low + slope * v(rr)) * {live}
+Bd1 d1 vss V = 0.6 + 0.05 * sin(2 * pi * v(fr) * time {lag})
+Bd2 d2 vss V = 0.6 - 0.05 * sin(2 * pi * v(fr) * time {lag})
+Bclk clk vss V = v(vdd) * u(sin(2 * pi * v(fr) * time {lag}))
+Rn nbias vss 1meg
+Rv vcas vss 1meg
+Rl lbias vss 1meg
+Xbias pbias vss hold
+.ends
+.subckt hold a b
+R1 a b 1meg
+.ends
+"""
+LAW = {"scale": 1.0, "slope": 0.0095, "step": 0.1, "low": 0.8}
+
+
+def law(c, r, scale=1.0, slope=LAW["slope"], step=LAW["step"], low=LAW["low"]):
+    return F0 * scale * (1 - step * c) * (low + slope * r)
+
+
+def ideal(live="1", lag="", **law_values):
+    values = dict(LAW, **law_values)
+    return IDEAL.format(cbits=CBITS, bits=BITS, f0=F0, live=live, lag=lag, **values)
+
+
+def run(bench, block, tmp_path, names, vdd=1.2, temp=27, params="", may_fail=TRIAL_MAY_FAIL):
+    title, rest = bench.split("\n", 1)
+    deck = f"{title}\n.param vdd={vdd}\n.temp {temp}\n{params}{block}{rest}"
+    return spice.values(spice.run(deck, tmp_path), names, may_fail)
+
+
+def python_codes(**law_values):
+    found = codes.search(lambda c, r, stop: law(c, r, **law_values), F0)
+    return found.c, found.r
+
+
+# TRIM SEARCH IN THE DECK
+@pytest.mark.parametrize("scale", [1.0, 0.93, 1.12, 0.6, 1.8])
+def test_deck_search_finds_the_codes_of_the_python_search(scale, tmp_path):
+    found = run(clock_bench(DESIGN), ideal(scale=scale), tmp_path, ["c_code_found", "r_code_found", "trials"])
+    assert (found["c_code_found"], found["r_code_found"]) == python_codes(scale=scale)
+
+
+def nearest_scale(upper_nearer):
+    """The scale that puts the target between R codes 34 and 35 of C code 1, 70 % or 30 % of the way up in ratio."""
+    low, high = law(1, 34), law(1, 35)
+    share = 0.7 if upper_nearer else 0.3
+    return F0 / (low * (high / low) ** share)
+
+
+@pytest.mark.parametrize("upper_nearer", [True, False])
+def test_deck_keeps_the_nearer_of_the_two_codes(upper_nearer, tmp_path):
+    scale = nearest_scale(upper_nearer)
+    expected = python_codes(scale=scale)
+    assert expected == (1, 35 if upper_nearer else 34)
+    found = run(clock_bench(DESIGN), ideal(scale=scale), tmp_path, ["c_code_found", "r_code_found"])
+    assert (found["c_code_found"], found["r_code_found"]) == expected
+
+
+def test_deck_saturates_at_both_ends(tmp_path):
+    slow = run(clock_bench(DESIGN), ideal(scale=0.3), tmp_path / "slow", ["c_code_found", "r_code_found"])
+    fast = run(clock_bench(DESIGN), ideal(scale=3.0), tmp_path / "fast", ["c_code_found", "r_code_found"])
+    assert (slow["c_code_found"], slow["r_code_found"]) == (0, 2 ** R_BITS - 1)
+    assert (fast["c_code_found"], fast["r_code_found"]) == (2 ** C_BITS - 1, 0)
+
+
+# FIGURES AT THE POINT
+def test_clock_figures_of_an_ideal_block(tmp_path):
+    found = run(clock_bench(DESIGN), ideal(scale=0.93), tmp_path, ["c_code_found", "r_code_found", "error_pct", "duty_pct",
+                                                                   "idd_ua"])
+    expected = law(found["c_code_found"], found["r_code_found"], scale=0.93)
+    assert found["error_pct"] == pytest.approx(100 * (expected / F0 - 1), abs=0.02)
+    assert found["duty_pct"] == pytest.approx(50, abs=0.2)
+    assert found["idd_ua"] == pytest.approx(0, abs=0.01)  # the ideal block draws no current from vdd
+
+
+def test_clock_point_without_a_clock_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run(clock_bench(DESIGN), ideal(live="0"), tmp_path, ["error_pct", "duty_pct"])
+
+
+def test_supply_figure_of_an_ideal_block(tmp_path):
+    # f grows as v(vdd) over 1.2 V in this stand-in, so the change over 1.08 V to 1.32 V is 20 % of f at 1.2 V
+    found = run(supply_bench(DESIGN), ideal(live="v(vdd) / 1.2"), tmp_path, ["f_v108", "f_v120", "f_v132", "sens_pct"])
+    assert found["f_v132"] > found["f_v120"] > found["f_v108"]
+    assert found["sens_pct"] == pytest.approx(20, abs=0.05)
+
+
+def test_supply_figure_takes_the_whole_range_in_both_orders(tmp_path):
+    found = run(supply_bench(DESIGN), ideal(live="1.2 / v(vdd)"), tmp_path, ["f_v108", "f_v120", "sens_pct"])
+    assert found["f_v108"] > found["f_v120"]
+    assert found["sens_pct"] == pytest.approx(100 * (1.2 / 1.08 - 1.2 / 1.32), abs=0.05)
+
+
+# START-UP SEARCH
+# A stand-in whose period starts a share a above the settled one and relaxes with time constant tau, except in
+# the bench's settled run. tau follows the C code, so that the lowest and the highest code differ.
+STARTING = """.subckt fref2m vdd vss en trim0 trim1 trim2 trim3 trim4 trim5 ctrim0 ctrim1 clk
+Bc cc vss V = {cbits}
+Bt tt vss V = v(cc) > 1.5 ? {tau_high} : {tau_low}
+Bclk clk vss V = v(vdd) * (0.5 + 0.5 * sin(2 * pi * {fs} * (time - (1 - settled) * {a} * v(tt) * (1 - exp(-time / v(tt))))))
+Rn nbias vss 1meg
+Rv vcas vss 1meg
+Rl lbias vss 1meg
+Rd1 d1 vss 1meg
+Rd2 d2 vss 1meg
+.ends
+"""
+FS = 2.1e6
+SHARE = 0.5
+
+
+def phase_cycles(t, tau):
+    return FS * (t - SHARE * tau * (1 - math.exp(-t / tau)))
+
+
+def hand_start(tau, t90, window=60e-6):
+    """Rising clk edges after t90 by bisection on the stand-in's phase, then the first of five periods within 1 %."""
+    edges, k = [], math.ceil(phase_cycles(t90, tau))
+    while True:
+        low, high = 0.0, 1e-3
+        for _ in range(200):
+            middle = (low + high) / 2
+            low, high = (middle, high) if phase_cycles(middle, tau) < k else (low, middle)
+        if high > t90 + window:
+            return STARTUP_NEVER_US
+        edges.append(high)
+        periods = [b - a for a, b in zip(edges, edges[1:])]
+        if len(periods) >= 5 and all(abs(p * FS - 1) <= 0.01 for p in periods[-5:]):
+            return max(0.0, (edges[-6] - t90) * 1e6)
+        k += 1
+
+
+def starting(tau_low, tau_high):
+    return STARTING.format(cbits=CBITS, fs=FS, a=SHARE, tau_low=tau_low, tau_high=tau_high)
+
+
+def startup_run(block, tmp_path, ramp):
+    bench = startup_bench(DESIGN)
+    assert ".param ramp=1e-6 " in bench
+    return run(bench.replace(".param ramp=1e-6 ", f".param ramp={ramp} "), block, tmp_path, ["t_code", "t_start_us"],
+               may_fail=STARTUP_MAY_FAIL)
+
+
+@pytest.mark.parametrize("taus", [(10e-6, 4e-6), (4e-6, 10e-6)])
+def test_startup_prints_the_worse_code_in_both_orders(taus, tmp_path):
+    found = startup_run(starting(*taus), tmp_path, 1e-6)
+    expected = max(hand_start(tau, 0.9e-6) for tau in taus)
+    assert 30 < expected < 45
+    assert found["t_start_us"] == pytest.approx(expected, abs=0.05)
+
+
+def test_startup_that_settles_before_t90_reads_near_zero(tmp_path):
+    found = startup_run(starting(4e-6, 4e-6), tmp_path, 1e-4)
+    assert 0 <= found["t_start_us"] < 1e6 / FS
+    assert found["t_start_us"] == pytest.approx(hand_start(4e-6, 90e-6), abs=0.05)
+
+
+def test_startup_that_never_settles_in_the_window_fails_the_row(tmp_path):
+    found = startup_run(starting(40e-6, 4e-6), tmp_path, 1e-6)
+    assert hand_start(40e-6, 0.9e-6) == STARTUP_NEVER_US
+    assert found["t_start_us"] == STARTUP_NEVER_US
