@@ -518,6 +518,8 @@ Vramp ramp_sense 0 {{ramp}}
 Cload clk 0 {{cload}}
 .nodeset v(xdut.nbias)={{settled == 1 ? 0.4 : 0}} v(xdut.vcas)={{settled == 1 ? 0.5 : 0}} v(xdut.lbias)={{settled == 1 ? 0.5 : 0}}
 .ic v(xdut.d1)={{settled == 1 ? vdd - 0.02 : 0}} v(xdut.d2)={{settled == 1 ? vdd - 0.2 : 0}}
+* The trapezoidal rule lost nbias on the fast ramp at ss_cold (timestep too small), Gear's does not.
+.options method=gear
 
 .control
 save v(clk) v(vdd) v(ramp_sense)

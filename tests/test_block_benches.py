@@ -183,3 +183,13 @@ def test_startup_that_never_settles_in_the_window_fails_the_row(tmp_path):
     found = startup_run(starting(40e-6, 4e-6), tmp_path, 1e-6)
     assert hand_start(40e-6, 0.9e-6) == STARTUP_NEVER_US
     assert found["t_start_us"] == STARTUP_NEVER_US
+
+
+# CONFIGURATION
+def test_signoff_lets_exactly_the_search_measures_fail():
+    import tomllib
+    config = tomllib.loads((ROOT / "signoff" / "fref2m.toml").read_text())
+    may_fail = {bench["name"]: tuple(bench.get("may_fail", ())) for bench in config["bench"]}
+    assert may_fail["clock"] == TRIAL_MAY_FAIL
+    assert may_fail["supply"] == TRIAL_MAY_FAIL
+    assert may_fail["startup"] == STARTUP_MAY_FAIL
