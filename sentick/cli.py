@@ -116,6 +116,22 @@ def cmd_trim(args):
     print(table(lines))
 
 
+def cmd_block(args):
+    from . import blocksim
+    from .sizing import block
+    design = records.read(args.design)
+    if "cmp" not in design:
+        raise ValueError(f"{args.design}: the record sizes no comparator, so there is no whole block to run")
+    corners = block.locked_corners()
+    if args.corner not in corners:
+        raise ValueError(f"unknown corner {args.corner!r}, one of {', '.join(corners)}")
+    with tempfile.TemporaryDirectory(prefix="sentick-block-") as work:
+        results = blocksim.run_rows(design, corners[args.corner], args.work or work, args.workers)
+    print(f"whole block, schematic netlists, corner {args.corner}, each row at its worst point")
+    print(blocksim.table(results))
+    print("not run here: the mismatch rows, the phase noise row and the area row, which signoff judges")
+
+
 def cmd_faults(args):
     from .sizing.figures import fault_table
     design = records.read(args.design)
@@ -180,6 +196,13 @@ def main(argv=None):
     sim.add_argument("--corner", default="tt")
     sim.add_argument("--work", help="keep the run in this folder")
     sim.set_defaults(func=cmd_sim)
+
+    whole = sub.add_parser("block", help="the whole block's clock, startup and supply rows on the schematics at one corner")
+    whole.add_argument("design")
+    whole.add_argument("--corner", default="tt")
+    whole.add_argument("--work", help="keep the runs in this folder")
+    whole.add_argument("--workers", type=int, default=os.cpu_count() or 2, help="ngspice runs at a time")
+    whole.set_defaults(func=cmd_block)
 
     faults = sub.add_parser("faults", help="the half-width tail fault at a held code at every locked corner")
     faults.add_argument("design")
