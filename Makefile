@@ -23,8 +23,9 @@ views: venv
 
 # The committed views are copies of the built ones, held equal by signoff's rebuilt check.
 update-views: views
-	cp build/cells/mvb.spice build/cells/ptat.spice cells/
+	cp build/cells/mvb.spice build/cells/ptat.spice build/cells/cmp.spice build/cells/fref2m.spice cells/
 	cp build/benches/core.sp build/benches/held.sp build/benches/trim.sp build/benches/bias.sp benches/
+	cp build/benches/clock.sp build/benches/startup.sp build/benches/supply.sp benches/
 
 size: venv
 	$(PY) -m sentick size $(SPEC) --out $(DESIGN) --work build/size
@@ -45,6 +46,7 @@ demo: venv
 	$(PY) -m sentick netlist build/demo/fref2m.json --out build/demo/cells
 	$(PY) -m sentick layout build/demo/fref2m.json --out build/demo/gds
 	$(PY) -m sentick sim build/demo/fref2m.json --corner tt
+	$(PY) -m sentick block build/demo/fref2m.json --corner tt
 
 clean:
 	rm -rf build

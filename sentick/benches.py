@@ -176,6 +176,15 @@ Xdut vdd 0 nbias vcas lbias ctrim0 ctrim1 d1 d2 mvb
 
 .control
 save v(d1) v(d2) v(ccode_sense)
+* Every vector is made here, before the first transient, so that it lives in the const plot. Each code's run is
+* sized from the period of the code before, the first of each C code from the slowest f.
+let period = {slowest:g}
+let settle = 0
+let stop = 0
+let tstep = 0
+let f = 0
+let step = 0
+let overlap_pct = 0
 let step_max = -1
 let step_min = 100
 let f_last = 0
@@ -205,6 +214,7 @@ print f_low_mhz f_high_mhz step_max_pct step_min_pct
 
 * NEIGHBOURING C CODE
 alterparam alt = 1
+let period = {slowest:g}
 if c_here < {c_top}
   alterparam rcode = {r_top}
   reset
@@ -219,23 +229,28 @@ print overlap_pct
 .end
 """
 
-TRIM_RUN = """  tran {step:g}n {stop:g}u
+TRIM_RUN = """  let settle = {settle_periods} * {slow} * period
+  let stop = settle + {last_rise} * {slow} * period
+  let tstep = period / {steps}
+  tran $&tstep $&stop
   let vd = v(d1) - v(d2)
-  meas tran ta when vd=0 rise=1 from={settle:g}u
-  meas tran tb when vd=0 rise=4 from={settle:g}u
-  let f = 3 / (tb - ta)
+  meas tran ta when vd=0 rise=1 from=$&settle
+  meas tran tb when vd=0 rise={last_rise} from=$&settle
+  let f = {measured} / (tb - ta)
+  let period = 1 / f
 """
 TRIM_SLOWEST = 0.55  # of f0: the lowest code at fs_cold and -40 C runs near 0.64
+TRIM_STEPS = 250  # per period, as the held bench
 
 
 def trim_bench(design, source="designs/fref2m.json"):
-    period_us = 1e6 / design["spec"]["f0_hz"]
-    settle = round(2 * period_us / TRIM_SLOWEST, 3)
-    stop = round(settle + 4 * period_us / TRIM_SLOWEST, 3)
-    run = TRIM_RUN.format(step=round(period_us * 1000 / 250, 3), stop=stop, settle=settle)
+    from .sizing.codes import MEASURED_PERIODS, SETTLE_PERIODS, SLOW_MARGIN
+    run = TRIM_RUN.format(settle_periods=SETTLE_PERIODS, slow=SLOW_MARGIN, last_rise=MEASURED_PERIODS + 1,
+                          measured=MEASURED_PERIODS, steps=TRIM_STEPS)
     codes = re.sub(r"^\.param ccode=\S+ ", ".param ", code_sources(design, "vdd", c_param="cbits"))
     return TRIM_TEMPLATE.format(source=source, codes=codes, run=run, c_top=2 ** C_BITS - 1, c_below=2 ** C_BITS - 2,
-                                r_count=2 ** R_BITS, r_top=2 ** R_BITS - 1)
+                                r_count=2 ** R_BITS, r_top=2 ** R_BITS - 1,
+                                slowest=round(1 / (TRIM_SLOWEST * design["spec"]["f0_hz"]), 12))
 
 
 # BIAS BENCH
