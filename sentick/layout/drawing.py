@@ -36,20 +36,19 @@ def check_footprint(layout, cell, params, layers):
         raise RuntimeError(f"{cell.name} {params}: Activ {activ} and GatPoly {poly} differ from the plan's model")
 
 
-def build(name, make_plan, layers, design_path, out_path):
-    """Draw the plan of one cell from the design record and write it to out_path."""
-    with open(design_path) as handle:
-        plan = make_plan(json.load(handle))
-
-    layout = pya.Layout()
-    layout.technology_name = "sg13g2"
+def draw(layout, name, plan, layers, cache):
+    """One cell of the plan in layout, with the cells of its instances drawn first. Returns the cell."""
     top = layout.create_cell(name)
-    cache = {}
     for placed in plan.placed:
         cell = pcell(layout, placed.cell, placed.params, cache)
         if placed.cell in ("nmos", "pmos"):
             check_footprint(layout, cell, placed.params, layers)
         top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(getattr(placed, "turn", 0), False, placed.x, placed.y)))
+    for instance in getattr(plan, "instances", []):
+        cell = draw(layout, instance.cell, instance.plan, layers, cache)
+        # A mirrored instance is turned over about its own y axis: a half turn after the flip about x.
+        trans = pya.Trans(2, True, instance.x, instance.y) if instance.mirror else pya.Trans(instance.x, instance.y)
+        top.insert(pya.CellInstArray(cell.cell_index(), trans))
 
     for layer_name, boxes in plan.shapes.items():
         layer = layout.layer(*layers[layer_name])
@@ -62,7 +61,18 @@ def build(name, make_plan, layers, design_path, out_path):
 
     drawn = top.bbox()
     if (drawn.left, drawn.bottom, drawn.right, drawn.top) != plan.bbox:
-        raise RuntimeError(f"the drawn bounding box {drawn} differs from the plan's {plan.bbox}")
+        raise RuntimeError(f"{name}: the drawn bounding box {drawn} differs from the plan's {plan.bbox}")
+    return top
+
+
+def build(name, make_plan, layers, design_path, out_path):
+    """Draw the plan of one cell from the design record and write it to out_path."""
+    with open(design_path) as handle:
+        plan = make_plan(json.load(handle))
+
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    drawn = draw(layout, name, plan, layers, {}).bbox()
     os.makedirs(os.path.dirname(os.path.abspath(out_path)), exist_ok=True)
     layout.write(out_path)
     print(f"{name}: {drawn.width() / 1000:g} x {drawn.height() / 1000:g} um, {plan.area_um2:.1f} um2, written to {out_path}")
