@@ -1,0 +1,153 @@
+import json
+import os
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from sentick.cells import FREF2M_PORTS
+from sentick.layout.floorplan import TRACK_PITCH, Plan
+from sentick.layout.fref2m_plan import SPACE, Fref2mPlan, check_spacing, escape, fref2m_area_um2, fref2m_plan
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "sentick" / "layout" / "fref2m.py"
+FACTS = ROOT / "tests" / "layout_cell_facts.py"
+CASE = ROOT / "tests" / "cases" / "cmp_design.json"
+LIMITS = ROOT / "signoff" / "fref2m.limits.toml"
+KIT_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+
+
+def klayout(script, **values):
+    env = dict(os.environ, KLAYOUT_PATH=str(KIT_KLAYOUT))
+    command = ["klayout", "-zz", "-r", str(script)]
+    for key, value in values.items():
+        command += ["-rd", f"{key}={value}"]
+    return subprocess.run(command, env=env, capture_output=True, text=True, timeout=600)
+
+
+def case():
+    return json.loads(CASE.read_text())
+
+
+def area_limit():
+    specs = tomllib.loads(LIMITS.read_text())["spec"]
+    return next(spec["max"] for spec in specs if spec["name"] == "area")
+
+
+def run_fails(tmp_path, design, message):
+    path, gds = tmp_path / "design.json", tmp_path / "fref2m.gds"
+    path.write_text(json.dumps(design))
+    run = klayout(SCRIPT, design=path, out=gds)
+    assert run.returncode != 0
+    assert message in run.stdout + run.stderr
+    assert not gds.exists()
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    gds = tmp_path_factory.mktemp("fref2m") / "fref2m.gds"
+    run = klayout(SCRIPT, design=CASE, out=gds)
+    assert run.returncode == 0, run.stdout + run.stderr
+    found = klayout(FACTS, gds=gds, ports=" ".join(FREF2M_PORTS))
+    assert found.returncode == 0, found.stdout + found.stderr
+    return json.loads(found.stdout.strip().splitlines()[-1])
+
+
+# DRAWN BLOCK
+def test_every_port_is_labelled_on_metal_in_the_top_cell(drawn):
+    assert drawn["cell"] == "fref2m"
+    assert drawn["unlabelled_ports"] == []
+    assert drawn["labels"] == sorted(FREF2M_PORTS)  # the inner nets are labelled in the cells only
+
+
+def test_the_three_cells_are_placed(drawn):
+    assert drawn["children"] == ["cmp", "mvb", "ptat"]
+
+
+def test_every_gate_lies_within_reach_of_its_tie(drawn):
+    assert drawn["nmos_gates"] > 0 and drawn["pmos_gates"] > 0
+    assert drawn["nmos_beyond_reach"] == []
+    assert drawn["pmos_beyond_reach"] == []
+
+
+def test_the_bounding_box_is_the_plans_and_within_the_area_row(drawn):
+    assert drawn["bbox_um"][:2] == [0, 0]
+    assert drawn["area_um2"] == pytest.approx(fref2m_area_um2(case()), rel=1e-9)
+    assert drawn["area_um2"] <= 0.9 * area_limit()
+
+
+# BAD INPUTS
+def test_a_record_without_the_comparator_fails(tmp_path):
+    design = case()
+    del design["cmp"]
+    run_fails(tmp_path, design, "the design record has no cmp devices")
+
+
+def test_a_garbled_comparator_size_fails(tmp_path):
+    design = case()
+    design["cmp"]["devices"]["MN1"]["l_um"] = "1u"
+    run_fails(tmp_path, design, "MN1: l_um is '1u', not a number")
+
+
+def test_a_record_without_a_core_size_fails():
+    design = case()
+    del design["mvb"]["devices"]["M9"]
+    with pytest.raises(KeyError, match="no size for M9"):
+        fref2m_plan(design)
+
+
+# PLAN
+def test_ports_are_labelled_at_the_bottom_edge():
+    plan = fref2m_plan(case())
+    assert sorted(net for net, _, _ in plan.labels) == sorted(FREF2M_PORTS)
+    for _, metal, box in plan.labels:
+        assert metal == "Metal4" and box[1] == plan.bbox[1]
+
+
+def test_metal5_lines_keep_apart():
+    plan = fref2m_plan(case())
+    lines = [box for layer, box, _ in plan.wires if layer == "Metal5"]
+    assert len(lines) == len(plan.links)
+    for index, a in enumerate(lines):
+        for b in lines[index + 1:]:
+            if a[0] < b[2] and b[0] < a[2]:
+                assert abs(a[1] - b[1]) >= TRACK_PITCH
+
+
+def test_a_taller_comparator_sets_the_height():
+    design = case()
+    low = fref2m_plan(design)
+    design["cmp"]["devices"] = {name: {"w_um": 10.0, "l_um": 10.0, "ng": 1} for name in design["cmp"]["devices"]}
+    high = fref2m_plan(design)
+    cmp = next(i for i in high.instances if i.cell == "cmp")
+    assert high.bbox[3] == cmp.bbox[3] > low.bbox[3]
+    assert high.area_um2 > low.area_um2
+
+
+@pytest.mark.parametrize("apart, clash", [(SPACE["Metal4"], False), (SPACE["Metal4"] - 5, True)])
+def test_wires_of_two_nets_keep_their_spacing(apart, clash):
+    plan = Fref2mPlan()
+    plan.wire("Metal4", "a", 0, 0, 200, 1000)
+    plan.wire("Metal4", "a", 100, 900, 300, 2000)  # touches the first, one net
+    plan.wire("Metal4", "b", 300 + apart, 0, 500 + apart, 1000)
+    if clash:
+        with pytest.raises(ValueError, match="Metal4 of a .* and of b"):
+            check_spacing(plan)
+    else:
+        check_spacing(plan)
+
+
+@pytest.mark.parametrize("apart, blocked", [(SPACE["Metal3"], False), (SPACE["Metal3"] - 5, True)])
+def test_a_port_way_out_is_checked_against_the_cells_metal(apart, blocked):
+    cell = Plan()
+    label = (5000, 900, 5290, 1100)
+    cell.label("inn", "Metal3", label)
+    cell.add("Metal3", 5290, 900, 9000, 1100)  # the port's own track
+    cell.add("Metal3", 1000, 1100 + apart, 2000, 1300 + apart)  # another net above the way out
+    cell.add("Metal4", 0, 0, 200, 3000)
+    if blocked:
+        with pytest.raises(ValueError, match="inn port of cmp cannot leave the cell to the left"):
+            escape(cell, "cmp", "inn", "Metal3", label, "left")
+    else:
+        assert escape(cell, "cmp", "inn", "Metal3", label, "left") == ("Metal3", 1000)
