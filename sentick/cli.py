@@ -65,7 +65,10 @@ def cmd_layout(args):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, KLAYOUT_PATH=str(pdk))
-    for cell in ("mvb", "ptat"):
+    cells = ["mvb", "ptat"]
+    if "cmp" in records.read(args.design):
+        cells += ["cmp", "fref2m"]
+    for cell in cells:
         script = ROOT / "sentick" / "layout" / f"{cell}.py"
         gds = out / f"{cell}.gds"
         command = ["klayout", "-zz", "-r", str(script), "-rd", f"design={args.design}", "-rd", f"out={gds}"]
