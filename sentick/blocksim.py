@@ -46,6 +46,15 @@ def limit_rows(path=LIMITS):
     return found
 
 
+def area_row(area_um2, path=LIMITS):
+    with open(path, "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    if "area" not in rows:
+        raise ValueError(f"{path}: no area row")
+    row = rows["area"]
+    return Result("area", row["figure"], area_um2, row.get("min"), row.get("max"), row.get("unit", ""), "layout plan")
+
+
 def points(row, corner):
     """Every combination of the row's at, each with the corner's temperature and supply where the row sets none."""
     at = {key: (value if isinstance(value, list) else [value]) for key, value in row.get("at", {}).items()}

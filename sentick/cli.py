@@ -130,9 +130,12 @@ def cmd_block(args):
         raise ValueError(f"unknown corner {args.corner!r}, one of {', '.join(corners)}")
     with tempfile.TemporaryDirectory(prefix="sentick-block-") as work:
         results = blocksim.run_rows(design, corners[args.corner], args.work or work, args.workers)
+    from .layout.fref2m_plan import fref2m_area_um2
+    area = blocksim.area_row(fref2m_area_um2(design))
     print(f"whole block, schematic netlists, corner {args.corner}, each row at its worst point")
-    print(blocksim.table(results))
-    print("not run here: the mismatch rows, the phase noise row and the area row, which signoff judges")
+    print(blocksim.table(results + [area]))
+    print("area from the layout plan, the bounding box that signoff measures on the drawn cell")
+    print("not run here: the mismatch rows and the phase noise row")
 
 
 def cmd_faults(args):

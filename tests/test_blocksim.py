@@ -75,3 +75,8 @@ def test_worst_of_a_one_sided_row_in_both_orders():
 def test_table_marks_a_miss():
     text = blocksim.table([result(56.0)])
     assert "MISSED" in text and "45 to 55 %" in text
+
+
+def test_area_row_just_inside_and_past():
+    assert blocksim.area_row(12000).holds
+    assert not blocksim.area_row(12000.5).holds
