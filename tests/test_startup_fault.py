@@ -26,9 +26,11 @@ def patched_cells(tmp_path):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "sentick", copy / "sentick", ignore=shutil.ignore_patterns("__pycache__"))
     applied = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(PATCH)], capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
+    if applied.returncode != 0:
+        raise RuntimeError(applied.stdout + applied.stderr)
     written = subprocess.run([sys.executable, "-c", NETLISTS, str(copy), str(RECORD)], capture_output=True, text=True)
-    assert written.returncode == 0, written.stderr
+    if written.returncode != 0:
+        raise RuntimeError(written.stderr)
     return written.stdout
 
 
