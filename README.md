@@ -15,23 +15,25 @@ replica in the bias cell (ptat, a cascoded beta multiplier). The frequency is
 trimmed by a 2-bit capacitor code (ctrim0, ctrim1) in mvb and a 6-bit resistor
 code (trim0 to trim5) in ptat, and the tool picks the codes, checks their reach
 against the untrimmed spread and checks the block at the trimmed codes of every
-corner. The design notes
-and the design review table are in doc/. Sign-off is the installed `signoff`
-command.
+corner. A two-stage comparator with three inverters (cell cmp) squares the two
+drains of the core into clk, and the top level fref2m joins ptat, mvb and cmp.
+The design notes (doc/core.rst for mvb and ptat, doc/block.rst for cmp, fref2m
+and the block's benches) and the design review table are in doc/. Sign-off is
+the installed `signoff` command.
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make demo    # virtual environment, core and bias sizing, netlists, layout, held points at tt
+make demo    # virtual environment, sizing, netlists, layout, the whole block at tt beside the limits
 make test    # the project's tests
 ```
 
 The sizing runs a search of 144 candidates, each simulated at nine points of
-temperature and supply, then the best at every locked corner, and then the trim
-stage (switch sizes, spread and reach, the codes at every corner). On eight
-cores it takes about 20 minutes the first time. Its runs are kept in the work
+temperature and supply, then the best at every locked corner, the trim stage
+(switch sizes, spread and reach, the codes at every corner) and the comparator
+and buffer. On eight cores it takes about 20 minutes the first time. Its runs are kept in the work
 folder (`build/demo/work` for `make demo`), and a second run reads them back.
 
 Other targets:
@@ -50,12 +52,13 @@ The command `sentick` (or `python -m sentick`) has these subcommands.
 | subcommand | what it does |
 |---|---|
 | `size SPEC` | sizes core, bias and trim matrices, prints every budget line with its margin, writes the design record |
-| `netlist DESIGN` | writes cells/mvb.spice and cells/ptat.spice (`--writer plain` without Hdl21) |
-| `bench DESIGN` | writes benches/core.sp, held.sp, trim.sp and bias.sp |
-| `layout DESIGN` | draws build/gds/mvb.gds and build/gds/ptat.gds |
+| `netlist DESIGN` | writes cells/mvb.spice, ptat.spice, cmp.spice and fref2m.spice (`--writer plain` without Hdl21) |
+| `bench DESIGN` | writes benches/core.sp, held.sp, trim.sp, bias.sp, clock.sp, startup.sp and supply.sp |
+| `layout DESIGN` | draws build/gds/mvb.gds, ptat.gds, cmp.gds and fref2m.gds |
 | `sim DESIGN --corner C` | the held-code points and the device margins on the schematics at one locked corner |
 | `trim DESIGN` | the spread and reach of the codes, and the codes that the search picks at every locked corner with the block's figures there |
 | `faults DESIGN` | the half-width tail fault at a held code at every locked corner, with the loop gain |
+| `block DESIGN --corner C` | the whole block's clock, startup and supply rows on the schematics at one locked corner, each at its worst point beside its limit, and the area of the layout plan |
 
 ## Tools
 
