@@ -1,0 +1,507 @@
+import json
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import kit, spice
+from ..benches import held_circuit
+from ..cells import cmp_topology
+from ..netlist.plain import cmp_netlist, mvb_netlist, ptat_netlist
+
+# DRAINS OF THE CORE
+# One transient of core and bias at the corner's trimmed codes and its own point. Levels of each drain, the
+# common mode and the slope of d1 - d2 where it crosses zero, averaged over two crossings of each direction.
+DRAIN_STEP_NS = 1.0
+DRAIN_SETTLE_PERIODS = 8
+DRAIN_FIGURES = ("d_high", "d_low", "cm_v", "slope_v_per_ns", "f_mhz")
+
+
+def _corner_header(title, corner):
+    return (f"{title}\n{spice.corner_libs(corner['process'], corner.get('res', 'typ'), corner.get('cap', 'typ'))}"
+            f".param vdd={corner['vdd']:g}\n.temp {corner['temp']:g}\n")
+
+
+def trimmed(design, name):
+    """The design at the trimmed codes of one corner, from the record's trim stage."""
+    try:
+        codes = design["trim"]["codes"][name]
+        held = {"c": int(codes["c"]), "r": int(codes["r"])}
+    except (KeyError, TypeError, ValueError):
+        raise ValueError(f"the design record has no trimmed codes for {name}") from None
+    return dict(design, trim={**design["trim"], "held": held})
+
+
+def drain_deck(design, corner):
+    period_us = 1e6 / design["spec"]["f0_hz"]
+    settle = DRAIN_SETTLE_PERIODS * period_us
+    stop = settle + 2.5 * period_us
+    coded = trimmed(design, corner["name"])
+    text = _corner_header(f"drains of the core at {corner['name']}", corner)
+    text += mvb_netlist(coded) + ptat_netlist(coded) + held_circuit(coded)
+    text += (f".control\nsave v(d1) v(d2)\ntran {DRAIN_STEP_NS:g}n {stop:g}u\nlet vd = v(d1) - v(d2)\n"
+             "let dvd = deriv(vd)\n")
+    for k in (1, 2):
+        text += (f"meas tran tr{k} when vd=0 rise={k} from={settle:g}u\n"
+                 f"meas tran tf{k} when vd=0 fall={k} from={settle:g}u\n"
+                 f"meas tran cr{k} find v(d1) when vd=0 rise={k} from={settle:g}u\n"
+                 f"meas tran cf{k} find v(d1) when vd=0 fall={k} from={settle:g}u\n"
+                 f"meas tran sr{k} find dvd when vd=0 rise={k} from={settle:g}u\n"
+                 f"meas tran sf{k} find dvd when vd=0 fall={k} from={settle:g}u\n")
+    text += ("let f_mhz = 1 / (tr2 - tr1) / 1e6\n"
+             "meas tran d_high max v(d1) from=tr1 to=tr2\nmeas tran d_low min v(d1) from=tr1 to=tr2\n"
+             "let cm_v = (cr1 + cr2 + cf1 + cf2) / 4\n"
+             "let slope_v_per_ns = (sr1 + sr2 - sf1 - sf2) / 4 / 1e9\n"
+             "print " + " ".join(DRAIN_FIGURES) + "\n.endc\n.end\n")
+    return text
+
+
+def drains_at(design, corner, folder):
+    found = spice.values(spice.run(drain_deck(design, corner), folder), DRAIN_FIGURES)
+    found["amplitude_v"] = found["d_high"] - found["d_low"]
+    return found
+
+
+# THE COMPARATOR ALONE
+# The cell between two PWL drains that copy the core's levels, common mode at the crossing and slope there, with
+# nbias from a copy of M10 fed by the corner's reference current, into the 1 pF load.
+CMP_STEP_NS = 0.2
+CMP_PERIODS = 4  # the last period is measured
+LOAD_F = 1e-12
+CMP_FIGURES = ("d_rise_ns", "d_fall_ns", "duty_pct", "idd_ua", "cmp_ua", "t_out_rise_ns", "t_out_fall_ns",
+               "pair_v", "tail1_v", "tail2_v")
+
+
+def _drain_source(name, node, first, second, cm, edge_ns, half_ns, cycles):
+    """PWL from first to second through cm at the middle of each edge, and back, flipping every half period."""
+    points, t = [(0.0, first)], half_ns / 2
+    low, high = first, second
+    for _ in range(2 * cycles):
+        points += [(t - edge_ns / 2, low), (t, cm), (t + edge_ns / 2, high)]
+        low, high = high, low
+        t += half_ns
+    return f"V{name} {node} 0 PWL(" + " ".join(f"{p[0]:.4f}n {p[1]:.5f}" for p in points) + ")\n"
+
+
+def cmp_deck(design, corner, drains, iref_a):
+    """One transient of the cell at the corner's own point. Delays run from the crossing of inp and inn to out at
+    vdd/2, and the figures come from the last period."""
+    period_ns = 1e9 / design["spec"]["f0_hz"]
+    half = period_ns / 2
+    edge = 2 * drains["amplitude_v"] / drains["slope_v_per_ns"]
+    if not 0 < edge < half:
+        raise ValueError(f"drain edge of {edge:.3g} ns at {corner['name']} does not fit the half period")
+    unit = design["ptat"]["devices"]["M10"]
+    vdd = corner["vdd"]
+    text = _corner_header(f"cmp alone at {corner['name']}", corner) + cmp_netlist(design)
+    text += (f"Vdd vdd 0 {vdd:g}\nIref vdd nbias {iref_a:.6g}\n"
+             f"XM10 nbias nbias 0 0 {kit.NMOS} w={unit['w_um']:g}u l={unit['l_um']:g}u ng={unit.get('ng', 1)}\n"
+             + _drain_source("inp", "inp", drains["d_low"], drains["d_high"], drains["cm_v"], edge, half, CMP_PERIODS)
+             + _drain_source("inn", "inn", drains["d_high"], drains["d_low"], drains["cm_v"], edge, half, CMP_PERIODS)
+             + f"Xcmp vdd 0 nbias inp inn out cmp\nCload out 0 {LOAD_F:g}\n")
+    n = CMP_PERIODS
+    start, stop = (n - 1) * period_ns, (n + 0.25) * period_ns
+    tail = "@n.xcmp.x{}.n" + kit.NMOS + "[{}]"
+    pair = "@n.xcmp.x{}.n" + kit.NMOS + "[{}]"
+    text += (".control\n"
+             f"save v(inp) v(inn) v(out) v(xcmp.o2) i(vdd) {tail.format('mt1', 'ids')} {tail.format('mt2', 'ids')}"
+             + "".join(f" {pair.format(d, q)}" for d in ("mn1", "mt1", "mt2") for q in ("vds", "vdss")) + "\n"
+             f"tran {CMP_STEP_NS:g}n {stop:.3f}n\nlet vd = v(inp) - v(inn)\n"
+             f"meas tran d_rise trig vd val=0 rise={n} targ v(out) val={vdd / 2:g} rise={n}\n"
+             f"meas tran d_fall trig vd val=0 fall={n} targ v(out) val={vdd / 2:g} fall={n}\n"
+             f"meas tran t_high trig v(out) val={vdd / 2:g} rise={n} targ v(out) val={vdd / 2:g} fall={n}\n"
+             f"meas tran t_out_r trig v(out) val={0.1 * vdd:g} rise={n} targ v(out) val={0.9 * vdd:g} rise={n}\n"
+             f"meas tran t_out_f trig v(out) val={0.9 * vdd:g} fall={n} targ v(out) val={0.1 * vdd:g} fall={n}\n"
+             f"meas tran idd avg i(vdd) from={start:.3f}n to={start + period_ns:.3f}n\n"
+             f"let icmp_t = {tail.format('mt1', 'ids')} + {tail.format('mt2', 'ids')}\n"
+             f"meas tran icmp avg icmp_t from={start:.3f}n to={start + period_ns:.3f}n\n")
+    # MN2's drain is o1, which is still slewing at the crossing, so the pair is judged on MN1 beside the diode
+    for d in ("mn1", "mt1", "mt2"):
+        at = f"v(xcmp.o2)={vdd / 2:g}" if d == "mt2" else "vd=0"
+        text += (f"let h_{d} = {pair.format(d, 'vds')} - {pair.format(d, 'vdss')}\n"
+                 f"meas tran hr_{d} find h_{d} when {at} rise={n}\nmeas tran hf_{d} find h_{d} when {at} fall={n}\n")
+    text += ("let d_rise_ns = d_rise * 1e9\nlet d_fall_ns = d_fall * 1e9\n"
+             f"let duty_pct = 100 * t_high / {period_ns * 1e-9:g}\n"
+             "let idd_ua = -idd * 1e6\nlet cmp_ua = icmp * 1e6\n"
+             "let t_out_rise_ns = t_out_r * 1e9\nlet t_out_fall_ns = t_out_f * 1e9\n"
+             "let pair_v = min(hr_mn1, hf_mn1)\n"
+             "let tail1_v = min(hr_mt1, hf_mt1)\nlet tail2_v = min(hr_mt2, hf_mt2)\n"
+             "print " + " ".join(CMP_FIGURES) + "\n.endc\n.end\n")
+    return text
+
+
+def cmp_at(design, corner, drains, iref_a, folder):
+    return spice.values(spice.run(cmp_deck(design, corner, drains, iref_a), folder), CMP_FIGURES)
+
+
+# TABLE ESTIMATES
+# The shared tables are tt only and their NMOS VSB stops at 0.4 V, while the pair's sources sit near 0.7 V to
+# 0.9 V. Past 0.4 V the pair's VGS takes the table's own 0 to 0.4 V body step on by the square-root law.
+VSB_TOP_V = 0.4
+PHI2_V = 0.8
+VDS_PAIR_V = 0.1  # pair VDS for the lookups, about what it has at the crossing
+STEER_MIN = 0.9  # share of the tail current that the pair steers at the least drain amplitude
+
+
+def tables():
+    from .. import gmid
+    return {"n": gmid.load(kit.NMOS), "p": gmid.load(kit.PMOS)}
+
+
+def _body(vsb):
+    root = math.sqrt(PHI2_V)
+    return (math.sqrt(PHI2_V + vsb) - root) / (math.sqrt(PHI2_V + VSB_TOP_V) - root)
+
+
+def nmos_vgs(table, l_um, id_per_w, vds, temp, vsb):
+    """VGS of an NMOS at a current density, with VSB past the table's last point carried on by the body law."""
+    if vsb <= VSB_TOP_V:
+        return table.vgs_for(l_um, id_per_w, vds, temp, max(vsb, 0.0))
+    low = table.vgs_for(l_um, id_per_w, vds, temp, 0.0)
+    high = table.vgs_for(l_um, id_per_w, vds, temp, VSB_TOP_V)
+    return high + (high - low) * (_body(vsb) - 1)
+
+
+def source_voltage(table, l_um, id_per_w, gate, temp):
+    """The common source of the pair: gate less VGS at VSB equal to that source."""
+    cs = gate - 0.4
+    for _ in range(30):
+        cs = gate - nmos_vgs(table, l_um, id_per_w, VDS_PAIR_V, temp, cs)
+    return cs
+
+
+def mirror_current(table, unit, size, iref_a, vds, temp):
+    """Drain current of a copy of the unit M10 at the unit's gate voltage for iref_a."""
+    vgs = 0.4
+    for _ in range(20):
+        vgs = table.vgs_for(unit["l_um"], iref_a / unit["w_um"], vgs, temp)
+    return size["w_um"] * table.id_per_w(size["l_um"], vgs, vds, temp)
+
+
+def steering(table, l_um, w_um, i_a, amplitude, temp, vsb):
+    """Share of the tail current that moves to one side of the pair for a difference of amplitude at the gates."""
+    def total(vgs_low):
+        return w_um * (table.id_per_w(l_um, vgs_low + amplitude, VDS_PAIR_V, temp, min(vsb, VSB_TOP_V))
+                       + table.id_per_w(l_um, vgs_low, VDS_PAIR_V, temp, min(vsb, VSB_TOP_V)))
+    lo, hi = table.axes["vgs_v"][0], table.axes["vgs_v"][-1] - amplitude
+    if not total(lo) < i_a < total(hi):
+        raise ValueError(f"the pair at L = {l_um:g} um cannot carry {i_a:.3g} A in the tables")
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if total(mid) < i_a else (lo, mid)
+    high = w_um * table.id_per_w(l_um, lo + amplitude, VDS_PAIR_V, temp, min(vsb, VSB_TOP_V))
+    return (2 * high - i_a) / i_a
+
+
+def pair_figures(t, pair, mirror, i1_a, corner, drains):
+    """Headroom of the pair and of the tail MT1 at the crossing and the pair's steering at the corner's amplitude,
+    from the tables at the corner's temperature."""
+    temp, vdd = corner["temp"], corner["vdd"]
+    half = i1_a / 2
+    cs = source_voltage(t["n"], pair["l_um"], half / pair["w_um"], drains["cm_v"], temp)
+    vgs = drains["cm_v"] - cs
+    vsg = t["p"].vgs_for(mirror["l_um"], half / mirror["w_um"], 0.3, temp)
+    vds = vdd - vsg - cs
+    vdsat = t["n"].vdsat(pair["l_um"], min(vgs, 1.2), min(max(vds, 0.02), 1.2), temp, min(cs, VSB_TOP_V))
+    share = steering(t["n"], pair["l_um"], pair["w_um"], i1_a, drains["amplitude_v"], temp, cs)
+    return {"cs_v": cs, "pair_vgs_v": vgs, "mirror_vsg_v": vsg, "pair_headroom_v": vds - vdsat, "steering": share}
+
+
+# SIZING CHOICES
+# Both tails are copies of the unit M10 at its own L, tried from the least current up until the delay mismatch
+# holds. o1 slews with the tail current of MT1 alone, so MT1 grows first.
+TAIL_OPTIONS = ({"MT1": 1, "MT2": 1}, {"MT1": 2, "MT2": 1}, {"MT1": 2, "MT2": 2})
+MISMATCH_DESIGN = 0.8  # share of the mismatch budget that the schematic may use, extraction adds to o1 and o2
+PAIR_W_UM = (0.5, 1.0, 2.0)
+PAIR_L_UM = (0.5, 1.0, 2.0)
+MIRROR_W_UM = (2.0, 4.0, 8.0, 16.0)
+MIRROR_L_UM = (0.5, 1.0)
+MP3_L_UM = 0.5  # at 0.13 um the PMOS threshold left MP3 unable to lift o2 at ss_cold
+MP3_RATIO = 3.0  # MP3's on-current over the sink current at tt, where the sweep starts
+MP3_STEPS = (0.5, 0.7, 1.0, 1.4, 2.0)
+MP3_FINE = (0.85, 1.0, 1.18)
+MB1_N = {"w_um": 0.15, "l_um": 1.0, "ng": 1}  # long, so the slow o2 edge draws little crowbar current
+MB_L_UM = 0.13
+TAPER = 4.0
+EDGE_DESIGN = 0.01  # output edge, 10 % to 90 %, as a share of the period that the tables size MB3 for
+W_GRID_UM = 0.01
+
+# BUDGET LIMITS
+# The duty row allows +/-5 %. The comparator's systematic delay mismatch gets half, and the rest is left to
+# the core's own mismatch and the comparator's random offset.
+MISMATCH_MAX = 0.025
+EDGE_MAX = 0.02  # output edge as a share of the period, so that clk stays square into 1 pF
+# The idd row's 8 uA less core and bias (2.4 uA at tt) and the load (2.9 uA) leaves about 2.7 uA at tt.
+# The comparator and buffer, less the load, are held to 1 uA there, so that twice that at ff_hot still fits.
+OWN_MAX_UA = 1.0
+
+
+def _grid(w_um):
+    return max(kit.MOS_MIN_W_UM, round(math.ceil(w_um / W_GRID_UM - 1e-9) * W_GRID_UM, 2))
+
+
+def _mos(w_um, l_um):
+    return {"w_um": _grid(w_um), "l_um": l_um, "ng": 1}
+
+
+def reference_currents(design, corners):
+    """IREF at each corner: the tail current at the trimmed codes over the number of M10 units in M9."""
+    unit = design["ptat"]["devices"]["M10"]
+    m9 = design["mvb"]["devices"]["M9"]
+    if m9["l_um"] != unit["l_um"]:
+        raise ValueError("M9 and M10 differ in length, so M9 is no count of M10 units")
+    units = m9["w_um"] / unit["w_um"]
+    found = {}
+    for name in corners:
+        try:
+            i_tail = float(design["trim"]["codes"][name]["margins"]["i_tail_ua"])
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"the design record has no tail current at the trimmed codes for {name}") from None
+        if not i_tail > 0:
+            raise ValueError(f"{name}: tail current {i_tail!r} uA is not a current")
+        found[name] = i_tail * 1e-6 / units
+    return found
+
+
+def check_drains(drains):
+    for name, row in drains.items():
+        for key in DRAIN_FIGURES + ("amplitude_v",):
+            value = row.get(key) if isinstance(row, dict) else None
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+                raise ValueError(f"{name}: the drains have no figure {key}")
+        if not row["amplitude_v"] > 0 or not row["slope_v_per_ns"] > 0:
+            raise ValueError(f"{name}: the drains do not switch (amplitude {row['amplitude_v']:g} V)")
+    return drains
+
+
+def choose_pair(t, corners, drains, i1):
+    """Pair and mirror of least gate area whose steering and headroom hold at every corner by the tables, or,
+    where none holds, the one with the greatest worst headroom among those that steer."""
+    options = []
+    for pw in PAIR_W_UM:
+        for pl in PAIR_L_UM:
+            for mw in MIRROR_W_UM:
+                for ml in MIRROR_L_UM:
+                    pair, mirror = _mos(pw, pl), _mos(mw, ml)
+                    per = {name: pair_figures(t, pair, mirror, i1[name], corner, drains[name])
+                           for name, corner in corners.items()}
+                    options.append({"pair": pair, "mirror": mirror, "corners": per,
+                                    "headroom": min(p["pair_headroom_v"] for p in per.values()),
+                                    "steering": min(p["steering"] for p in per.values()),
+                                    "area": 2 * (pw * pl + mw * ml)})
+    return pick_pair(options)
+
+
+def pick_pair(options):
+    steering = [o for o in options if o["steering"] >= STEER_MIN]
+    if not steering:
+        best = max(options, key=lambda o: o["steering"])
+        raise ValueError(f"no pair of the grid steers {STEER_MIN:.0%} of the tail at the least drain amplitude "
+                         f"(best {best['steering']:.1%})")
+    holding = [o for o in steering if o["headroom"] >= 0]
+    if holding:
+        return min(holding, key=lambda o: (o["area"], -o["headroom"]))
+    return max(steering, key=lambda o: (o["headroom"], -o["area"]))
+
+
+def mp3_start(t, pair, i1, i2, corner, drains):
+    """MP3 width whose on-current, with o1 down at the pair's common source, is MP3_RATIO times the sink."""
+    temp, vdd = corner["temp"], corner["vdd"]
+    cs = source_voltage(t["n"], pair["l_um"], i1 / pair["w_um"], drains["d_high"], temp)
+    per_w = t["p"].id_per_w(MP3_L_UM, vdd - cs, vdd / 2, temp)
+    return MP3_RATIO * i2 / per_w
+
+
+def buffer_sizes(t, vdd, f0_hz, temp=85.0):
+    """Inverters tapered by TAPER from a small long first one. MB3 gives the load an edge of EDGE_DESIGN of the
+    period at the lowest supply and hot, and each PMOS matches its NMOS's saturation current."""
+    def ratio(l_um):
+        return (t["n"].id_per_w(l_um, vdd, vdd / 2, 27.0) / t["p"].id_per_w(l_um, vdd, vdd / 2, 27.0))
+
+    low = 0.9 * vdd
+    current = 0.8 * low * LOAD_F / (EDGE_DESIGN / f0_hz)
+    n3 = current / t["n"].id_per_w(MB_L_UM, low, low / 2, temp)
+    n2 = max(kit.MOS_MIN_W_UM, n3 / TAPER)
+    short, long_ = ratio(MB_L_UM), ratio(MB1_N["l_um"])
+    return {"MB1N": dict(MB1_N), "MB1P": _mos(MB1_N["w_um"] * long_, MB1_N["l_um"]),
+            "MB2N": _mos(n2, MB_L_UM), "MB2P": _mos(n2 * short, MB_L_UM),
+            "MB3N": _mos(n3, MB_L_UM), "MB3P": _mos(n3 * short, MB_L_UM)}
+
+
+def gate_area_um2(devices):
+    return sum(d["w_um"] * d["l_um"] for d in devices.values())
+
+
+# CHECKS BY SIMULATION
+def _run_all(jobs, workers):
+    with ThreadPoolExecutor(max_workers=min(workers, 3)) as pool:
+        return list(pool.map(lambda job: job[0](*job[1:]), jobs))
+
+
+def simulate(design, corners, drains, iref, folder, workers=3):
+    names = list(corners)
+    found = _run_all([(cmp_at, design, corners[n], drains[n], iref[n], Path(folder) / n) for n in names], workers)
+    for name, row in zip(names, found):
+        row["mismatch_ns"] = row["d_rise_ns"] - row["d_fall_ns"]
+    return dict(zip(names, found))
+
+
+def worst(per_corner, key, pick):
+    """The corner whose figure pick (min or max) chooses, with the figure. A corner without it fails."""
+    for name, row in per_corner.items():
+        if key not in row:
+            raise ValueError(f"{name}: no figure {key}")
+    name = pick(per_corner, key=lambda n: per_corner[n][key])
+    return name, per_corner[name][key]
+
+
+def worst_mismatch(sim):
+    return max(abs(row["mismatch_ns"]) for row in sim.values())
+
+
+def with_mp3(design, cmp_part, w_um):
+    devices = dict(cmp_part["devices"], MP3=_mos(w_um, MP3_L_UM))
+    return dict(design, cmp={**cmp_part, "devices": devices})
+
+
+def sweep_mp3(design, cmp_part, w_start, corners, drains, iref, folder, workers, log):
+    """MP3 widths around w_start, each at every corner. Returns the width of the least worst mismatch and every run."""
+    runs = {}
+    for stage, steps in (("coarse", MP3_STEPS), ("fine", MP3_FINE)):
+        for step in steps:
+            w = _grid(w_start * step)
+            if w in runs:
+                continue
+            runs[w] = simulate(with_mp3(design, cmp_part, w), corners, drains, iref, Path(folder) / f"mp3_{w:g}", workers)
+            spread = [row["mismatch_ns"] for row in runs[w].values()]
+            log(f"MP3 {w:g}/{MP3_L_UM:g} um: delay mismatch {min(spread):+.1f} ns to {max(spread):+.1f} ns")
+        w_start = min(runs, key=lambda w: worst_mismatch(runs[w]))
+    return w_start, runs
+
+
+# BUDGET LINES
+def cmp_lines(sim, pairs, f0_hz, vdd_tt=1.2, load_f=LOAD_F):
+    from .budget import Line
+    period_ns = 1e9 / f0_hz
+    run = "sentick size, cmp alone between copies of the drains at every locked corner (schematic)"
+    lines = []
+
+    name = max(sim, key=lambda n: abs(sim[n]["mismatch_ns"]))
+    lines.append(Line("cmp delay mismatch (rise less fall) over the period, worst corner",
+                      100 * sim[name]["mismatch_ns"] / period_ns, -100 * MISMATCH_MAX, 100 * MISMATCH_MAX, "%",
+                      f"{run}, worst {name}"))
+    name = max(sim, key=lambda n: abs(sim[n]["duty_pct"] - 50))
+    lines.append(Line("duty on out of the cmp alone, furthest from 50 %", sim[name]["duty_pct"], None, None, "%",
+                      f"{run}, {name}"))
+    name, edge = worst({n: {"edge": max(r["t_out_rise_ns"], r["t_out_fall_ns"])} for n, r in sim.items()}, "edge", max)
+    lines.append(Line("output edge 10 % to 90 % into 1 pF over the period, worst corner", 100 * edge / period_ns,
+                      None, 100 * EDGE_MAX, "%", f"{run}, worst {name}"))
+
+    load_ua = {n: load_f * r["vdd"] * f0_hz * 1e6 for n, r in sim.items()}
+    buffer_own = {n: {"own": r["idd_ua"] - r["cmp_ua"] - load_ua[n]} for n, r in sim.items()}
+    both_own = {n: {"own": r["idd_ua"] - load_ua[n]} for n, r in sim.items()}
+    if "tt" not in sim:
+        raise ValueError("the cmp figures have no tt corner")
+    lines.append(Line("cmp and buffer supply current less the load's C V f, tt", both_own["tt"]["own"], None,
+                      OWN_MAX_UA, "uA", f"{run}, tt"))
+    name, value = worst(both_own, "own", max)
+    lines.append(Line("cmp and buffer supply current less the load's C V f, highest", value, None, None, "uA",
+                      f"{run}, {name}"))
+    lines.append(Line("comparator tails (MT1, MT2), tt", sim["tt"]["cmp_ua"], None, None, "uA", f"{run}, tt"))
+    lines.append(Line("buffer crowbar and internal (less the load), tt", buffer_own["tt"]["own"], None, None, "uA",
+                      f"{run}, tt"))
+    name, value = worst(buffer_own, "own", max)
+    lines.append(Line("buffer crowbar and internal (less the load), highest", value, None, None, "uA", f"{run}, {name}"))
+    lines.append(Line("load C V f at 1.2 V and f0", load_f * vdd_tt * f0_hz * 1e6, None, None, "uA",
+                      "1 pF, hand value"))
+
+    for label, key in (("input pair MN1 VDS less vdsat at the crossing", "pair_v"),
+                       ("tail MT1 VDS less vdsat at the crossing", "tail1_v"),
+                       ("sink MT2 VDS less vdsat with o2 at vdd/2", "tail2_v")):
+        name, value = worst(sim, key, min)
+        lines.append(Line(f"{label}, worst corner", value, 0.0, None, "V", f"{run}, worst {name}"))
+    name, value = worst({n: {"h": p["pair_headroom_v"]} for n, p in pairs.items()}, "h", min)
+    lines.append(Line("input pair VDS less vdsat at the crossing (tables), worst corner", value, 0.0, None, "V",
+                      f"gm/ID tables at the corner's temperature, drains and IREF, worst {name}"))
+    name, value = worst({n: {"s": p["steering"]} for n, p in pairs.items()}, "s", min)
+    lines.append(Line("share of the tail that the pair steers at the drains' amplitude (tables), least",
+                      value, STEER_MIN, None, "", f"gm/ID tables, {name}"))
+    return lines
+
+
+# THE STAGE
+def size_cmp(design, folder, corners, workers=3, log=print):
+    """Sizes of the comparator and buffer from the tables, MP3 from a sweep at every corner, and the budget lines.
+    Reads the trimmed codes and tail currents of design["trim"]. Returns the record's cmp part and the lines."""
+    folder = Path(folder)
+    f0 = design["spec"]["f0_hz"]
+    iref = reference_currents(design, corners)
+    names = list(corners)
+    found = _run_all([(drains_at, design, corners[n], folder / "drains" / n) for n in names], workers)
+    drains = check_drains(dict(zip(names, found)))
+    for name, row in drains.items():
+        log(f"drains at {name}: {row['d_low']:.3f} V to {row['d_high']:.3f} V, crossing at {row['cm_v']:.3f} V "
+            f"with {1e3 * row['slope_v_per_ns']:.1f} mV/ns, IREF {1e6 * iref[name]:.3f} uA")
+
+    t = tables()
+    unit = design["ptat"]["devices"]["M10"]
+    limit_ns = MISMATCH_MAX * MISMATCH_DESIGN * 1e9 / f0
+    for units in TAIL_OPTIONS:
+        tails = {name: _mos(unit["w_um"] * count, unit["l_um"]) for name, count in units.items()}
+        i1 = {n: units["MT1"] * iref[n] for n in names}
+        i2 = {n: units["MT2"] * iref[n] for n in names}
+        pair = choose_pair(t, corners, drains, i1)
+        log(f"tails of {units['MT1']} and {units['MT2']} M10 units: pair {pair['pair']['w_um']:g}/"
+            f"{pair['pair']['l_um']:g} um, mirror {pair['mirror']['w_um']:g}/{pair['mirror']['l_um']:g} um, least "
+            f"steering {pair['steering']:.1%}, worst headroom {pair['headroom']:+.3f} V (tables)")
+        devices = {"MN1": pair["pair"], "MN2": dict(pair["pair"]), "MP1": pair["mirror"], "MP2": dict(pair["mirror"]),
+                   **tails, **buffer_sizes(t, design["spec"]["vdd"], f0)}
+        part = {"devices": devices}
+        w3 = mp3_start(t, pair["pair"], i1["tt"], i2["tt"], corners["tt"], drains["tt"])
+        tag = f"t{units['MT1']}{units['MT2']}"
+        w3, runs = sweep_mp3(design, part, w3, corners, drains, iref, folder / tag, workers, log)
+        sim = runs[w3]
+        if worst_mismatch(sim) <= limit_ns:
+            break
+    else:
+        name = max(sim, key=lambda n: abs(sim[n]["mismatch_ns"]))
+        raise RuntimeError(f"no tail and MP3 of the options hold the delay mismatch within {limit_ns:.1f} ns: the "
+                           f"last, MP3 {w3:g} um, leaves {sim[name]['mismatch_ns']:+.1f} ns at {name}")
+    part["devices"]["MP3"] = _mos(w3, MP3_L_UM)
+    part["devices"] = {name: part["devices"][name] for name, _, _ in cmp_topology()}
+    for name, row in sim.items():
+        row["vdd"] = corners[name]["vdd"]
+        row["i_tails_table_ua"] = 1e6 * sum(
+            mirror_current(t["n"], unit, part["devices"][k], iref[name], corners[name]["vdd"] / 2,
+                           corners[name]["temp"]) for k in units)
+        log(f"{name:13} rise {row['d_rise_ns']:.1f} ns, fall {row['d_fall_ns']:.1f} ns, mismatch "
+            f"{row['mismatch_ns']:+.1f} ns, duty {row['duty_pct']:.2f} %, supply {row['idd_ua']:.2f} uA "
+            f"(tails {row['cmp_ua']:.3f} uA, tables {row['i_tails_table_ua']:.3f} uA)")
+    lines = cmp_lines(sim, pair["corners"], f0, design["spec"]["vdd"])
+    record = {"devices": part["devices"], "tail_units": dict(units), "mp3_l_um": MP3_L_UM,
+              "iref_ua": {n: 1e6 * iref[n] for n in names}, "drains": drains,
+              "tables": pair["corners"], "figures": sim,
+              "mp3_sweep": {f"{w:g}": [min(r["mismatch_ns"] for r in run.values()),
+                                       max(r["mismatch_ns"] for r in run.values())] for w, run in runs.items()},
+              "gate_area_um2": gate_area_um2(part["devices"])}
+    return json.loads(json.dumps(record)), lines
+
+
+def main(argv=None):
+    import argparse
+    from .block import locked_corners
+    from .budget import table
+    parser = argparse.ArgumentParser(prog="python -m sentick.sizing.cmp")
+    parser.add_argument("design", type=Path)
+    parser.add_argument("--work", type=Path, default=Path("build/cmp"))
+    parser.add_argument("--out", type=Path, help="writes the cmp part of the record here as JSON")
+    args = parser.parse_args(argv)
+    design = json.loads(args.design.read_text())
+    record, lines = size_cmp(design, args.work, locked_corners(), log=lambda text: print(text, flush=True))
+    print(table(lines))
+    print(json.dumps(record["devices"]))
+    if args.out:
+        args.out.write_text(json.dumps(record, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    main()
