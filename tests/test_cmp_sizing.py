@@ -1,0 +1,223 @@
+import copy
+import json
+
+import pytest
+
+from conftest import ROOT
+from sentick import gmid, kit
+from sentick.sizing import cmp
+from sentick.sizing.block import locked_corners
+
+CASES = ROOT / "tests" / "cases"
+F0 = 2e6
+PERIOD_NS = 500.0
+
+
+def design():
+    return json.loads((CASES / "cmp_design.json").read_text())
+
+
+def row(**changes):
+    figures = {"d_rise_ns": 30.0, "d_fall_ns": 30.0, "mismatch_ns": 0.0, "duty_pct": 50.0, "idd_ua": 3.3,
+               "cmp_ua": 0.4, "t_out_rise_ns": 3.0, "t_out_fall_ns": 3.0, "pair_v": 0.01, "tail1_v": 0.3,
+               "tail2_v": 0.3, "vdd": 1.2}
+    figures.update(changes)
+    return figures
+
+
+def pair(headroom=0.01, steering=0.95):
+    return {"pair_headroom_v": headroom, "steering": steering}
+
+
+class Lines(dict):
+    def __getitem__(self, start):
+        hits = [line for name, line in self.items() if name.startswith(start)]
+        assert len(hits) == 1, f"{len(hits)} lines start with {start!r}"
+        return hits[0]
+
+
+def lines(sim, pairs=None):
+    found = cmp.cmp_lines(sim, pairs or {name: pair() for name in sim}, F0)
+    return Lines((line.name, line) for line in found)
+
+
+# BUDGET LINES
+@pytest.mark.parametrize("mismatch_ns, holds", [(12.4, True), (12.6, False), (-12.4, True), (-12.6, False)])
+def test_mismatch_line_edges(mismatch_ns, holds):
+    line = lines({"tt": row(), "ss_cold": row(mismatch_ns=mismatch_ns)})["cmp delay mismatch"]
+    assert line.value == pytest.approx(100 * mismatch_ns / PERIOD_NS)
+    assert line.holds is holds
+
+
+@pytest.mark.parametrize("order", [("tt", "a", "b"), ("b", "a", "tt")])
+def test_mismatch_worst_in_both_orders_keeps_its_sign(order):
+    values = {"tt": 1.0, "a": -9.0, "b": 6.0}
+    line = lines({name: row(mismatch_ns=values[name]) for name in order})["cmp delay mismatch"]
+    assert line.value == pytest.approx(-1.8)
+    assert line.run.endswith("worst a")
+
+
+@pytest.mark.parametrize("edge_ns, holds", [(9.9, True), (10.1, False)])
+def test_output_edge_edges(edge_ns, holds):
+    assert lines({"tt": row(t_out_fall_ns=edge_ns)})["output edge 10 % to 90 % into 1 pF over the period"].holds is holds
+
+
+def test_own_current_hand_value_and_edges():
+    # the load takes C V f = 1 pF x 1.2 V x 2 MHz = 2.4 uA
+    found = lines({"tt": row(idd_ua=3.3)})
+    assert found["load C V f at 1.2 V and f0"].value == pytest.approx(2.4)
+    assert found["cmp and buffer supply current less the load's C V f, tt"].value == pytest.approx(0.9)
+    assert found["buffer crowbar and internal (less the load), tt"].value == pytest.approx(0.5)
+    assert lines({"tt": row(idd_ua=3.39)})["cmp and buffer supply current less the load's C V f, tt"].holds
+    assert not lines({"tt": row(idd_ua=3.41)})["cmp and buffer supply current less the load's C V f, tt"].holds
+
+
+@pytest.mark.parametrize("key, label", [("pair_v", "input pair MN1 VDS less vdsat at the crossing"),
+                                        ("tail1_v", "tail MT1 VDS less vdsat at the crossing"),
+                                        ("tail2_v", "sink MT2 VDS less vdsat with o2 at vdd/2")])
+@pytest.mark.parametrize("value, holds", [(0.001, True), (-0.001, False)])
+def test_headroom_edges(key, label, value, holds):
+    assert lines({"tt": row(), "ss_cold": row(**{key: value})})[label + ","].holds is holds
+
+
+@pytest.mark.parametrize("order", [("tt", "a", "b"), ("b", "a", "tt")])
+def test_least_headroom_in_both_orders(order):
+    values = {"tt": 0.02, "a": -0.03, "b": 0.01}
+    line = lines({name: row(pair_v=values[name]) for name in order})["input pair MN1 VDS less vdsat at the crossing,"]
+    assert line.value == pytest.approx(-0.03)
+    assert line.run.endswith("worst a")
+
+
+@pytest.mark.parametrize("steering, holds", [(0.901, True), (0.899, False)])
+def test_steering_edges(steering, holds):
+    found = lines({"tt": row(), "a": row()}, {"tt": pair(), "a": pair(steering=steering)})
+    assert found["share of the tail that the pair steers at the drains' amplitude"].holds is holds
+
+
+@pytest.mark.parametrize("value, holds", [(0.001, True), (-0.001, False)])
+def test_table_headroom_edges(value, holds):
+    found = lines({"tt": row()}, {"tt": pair(headroom=value)})
+    assert found["input pair VDS less vdsat at the crossing (tables)"].holds is holds
+
+
+def test_a_corner_without_a_figure_fails():
+    broken = row()
+    del broken["tail2_v"]
+    with pytest.raises(ValueError, match="b: no figure tail2_v"):
+        lines({"tt": row(), "b": broken})
+
+
+def test_figures_without_tt_fail():
+    with pytest.raises(ValueError, match="no tt corner"):
+        lines({"ss_cold": row()})
+
+
+# INPUTS
+def test_drains_missing_or_garbled_fail():
+    good = {"d_high": 1.2, "d_low": 1.05, "cm_v": 1.13, "slope_v_per_ns": 0.01, "f_mhz": 2.0, "amplitude_v": 0.15}
+    cmp.check_drains({"tt": good})
+    for key, value in (("cm_v", None), ("slope_v_per_ns", "fast"), ("d_high", float("nan"))):
+        broken = dict(good, **{key: value})
+        with pytest.raises(ValueError, match=f"ss_cold: the drains have no figure {key}"):
+            cmp.check_drains({"tt": good, "ss_cold": broken})
+    with pytest.raises(ValueError, match="do not switch"):
+        cmp.check_drains({"tt": dict(good, amplitude_v=0.0)})
+
+
+def test_reference_current_hand_value_and_a_missing_corner():
+    record = design()
+    # M9 is four M10 units, so IREF is a quarter of the tail current at the trimmed code
+    found = cmp.reference_currents(record, ["tt", "ff_hot"])
+    assert found["tt"] == pytest.approx(0.9423483e-6 / 4)
+    del record["trim"]["codes"]["ff_hot"]
+    with pytest.raises(ValueError, match="no tail current at the trimmed codes for ff_hot"):
+        cmp.reference_currents(record, ["tt", "ff_hot"])
+
+
+def test_trimmed_codes_missing_fail():
+    record = design()
+    record["trim"]["codes"]["tt"].pop("r")
+    with pytest.raises(ValueError, match="no trimmed codes for tt"):
+        cmp.trimmed(record, "tt")
+
+
+def test_table_without_the_body_axis_fails():
+    # the pair's source sits near 0.8 V, and the small case table holds VSB = 0 only
+    small = gmid.read(CASES / "gmid_small.csv")
+    with pytest.raises(ValueError, match="VSB = 0.4 V is outside the table"):
+        cmp.nmos_vgs(small, 1.0, 3e-6, 0.1, 27.0, 0.8)
+
+
+# TABLE ESTIMATES
+def test_mirror_copy_of_the_unit_carries_iref():
+    n = cmp.tables()["n"]
+    unit = {"w_um": 0.5, "l_um": 10.0}
+    i = cmp.mirror_current(n, unit, {"w_um": 1.0, "l_um": 10.0}, 0.25e-6, 0.4, 27.0)
+    assert i == pytest.approx(0.5e-6, rel=0.03)
+
+
+def test_steering_hand_values():
+    n = cmp.tables()["n"]
+    assert cmp.steering(n, 1.0, 1.0, 0.2e-6, 0.0, 27.0, 0.4) == pytest.approx(0.0, abs=1e-6)
+    # weak inversion: tanh(a / (2 n UT)) with gm/ID = 1 / (n UT) of about 30 S/A at 27 C
+    share = cmp.steering(n, 1.0, 1.0, 0.2e-6, 0.05, 27.0, 0.4)
+    assert 0.55 < share < 0.7
+
+
+def options(*rows):
+    return [{"pair": {"w_um": w}, "mirror": {}, "corners": {}, "headroom": h, "steering": s, "area": a}
+            for w, h, s, a in rows]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pick_pair_least_area_among_holding_in_both_orders(reverse):
+    found = options((1, 0.01, 0.95, 4.0), (2, 0.02, 0.95, 2.0), (3, 0.03, 0.85, 1.0), (4, -0.01, 0.99, 0.5))
+    assert cmp.pick_pair(found[::-1] if reverse else found)["pair"]["w_um"] == 2
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pick_pair_greatest_headroom_where_none_holds_in_both_orders(reverse):
+    found = options((1, -0.02, 0.95, 1.0), (2, -0.01, 0.95, 4.0), (3, 0.01, 0.85, 1.0))
+    assert cmp.pick_pair(found[::-1] if reverse else found)["pair"]["w_um"] == 2
+
+
+def test_pick_pair_with_no_steering_fails():
+    with pytest.raises(ValueError, match="steers"):
+        cmp.pick_pair(options((1, 0.01, 0.85, 1.0)))
+
+
+# DECK
+DRAINS_TT = {"d_high": 1.199408, "d_low": 1.05215, "cm_v": 1.135724, "slope_v_per_ns": 0.010208, "f_mhz": 2.002896,
+             "amplitude_v": 0.147258}
+
+
+def test_drain_source_crosses_at_the_common_mode():
+    text = cmp._drain_source("inp", "inp", 1.05, 1.2, 1.13, 20.0, 250.0, 1)
+    assert "115.0000n 1.05000 125.0000n 1.13000 135.0000n 1.20000" in text
+    assert "365.0000n 1.20000 375.0000n 1.13000 385.0000n 1.05000" in text
+
+
+def test_a_drain_edge_longer_than_half_the_period_fails():
+    slow = dict(DRAINS_TT, slope_v_per_ns=0.001)
+    with pytest.raises(ValueError, match="does not fit the half period"):
+        cmp.cmp_deck(sized(), locked_corners()["tt"], slow, 0.24e-6)
+
+
+def sized():
+    record = design()
+    record["cmp"] = json.loads((CASES / "cmp_sized.json").read_text())
+    return record
+
+
+def test_simulated_tails_against_the_tables_at_tt(tmp_path):
+    # the one simulated run of the suite: the sized cell at tt between the recorded drains
+    record = sized()
+    corner = locked_corners()["tt"]
+    iref = cmp.reference_currents(record, ["tt"])["tt"]
+    found = cmp.cmp_at(record, corner, DRAINS_TT, iref, tmp_path)
+    n = cmp.tables()["n"]
+    unit = record["ptat"]["devices"]["M10"]
+    table = sum(cmp.mirror_current(n, unit, record["cmp"]["devices"][name], iref, 0.6, 27.0) for name in ("MT1", "MT2"))
+    assert found["cmp_ua"] == pytest.approx(1e6 * table, rel=0.25)
+    assert abs(found["d_rise_ns"] - found["d_fall_ns"]) < cmp.MISMATCH_MAX * PERIOD_NS
+    assert abs(found["duty_pct"] - 50) < 100 * cmp.MISMATCH_MAX
