@@ -193,7 +193,7 @@ def steering(table, l_um, w_um, i_a, amplitude, temp, vsb):
 
 
 def pair_figures(t, pair, mirror, i1_a, corner, drains):
-    """Headroom of the pair and of the tail MT1 at the crossing and the pair's steering at the corner's amplitude,
+    """Headroom of the pair beside the diode at the crossing and the pair's steering at the corner's amplitude,
     from the tables at the corner's temperature."""
     temp, vdd = corner["temp"], corner["vdd"]
     half = i1_a / 2
@@ -210,7 +210,7 @@ def pair_figures(t, pair, mirror, i1_a, corner, drains):
 # Both tails are copies of the unit M10 at its own L, tried from the least current up until the delay mismatch
 # holds. o1 slews with the tail current of MT1 alone, so MT1 grows first.
 TAIL_OPTIONS = ({"MT1": 1, "MT2": 1}, {"MT1": 2, "MT2": 1}, {"MT1": 2, "MT2": 2})
-MISMATCH_DESIGN = 0.8  # share of the mismatch budget that the schematic may use, extraction adds to o1 and o2
+MISMATCH_DESIGN = 0.8  # share of the mismatch budget for the schematic, extraction adds wiring to o1 and o2
 PAIR_W_UM = (0.5, 1.0, 2.0)
 PAIR_L_UM = (0.5, 1.0, 2.0)
 MIRROR_W_UM = (2.0, 4.0, 8.0, 16.0)
@@ -230,8 +230,9 @@ W_GRID_UM = 0.01
 # the core's own mismatch and the comparator's random offset.
 MISMATCH_MAX = 0.025
 EDGE_MAX = 0.02  # output edge as a share of the period, so that clk stays square into 1 pF
-# The idd row's 8 uA less core and bias (2.4 uA at tt) and the load (2.9 uA) leaves about 2.7 uA at tt.
-# The comparator and buffer, less the load, are held to 1 uA there, so that twice that at ff_hot still fits.
+# The idd row's 8 uA less core and bias (2.4 uA at tt) and the load's C V f (2.4 uA) leaves about 3.2 uA at tt.
+# The comparator and buffer, less the load, are held to 1 uA there, because their current follows IREF and
+# doubles at ff_hot.
 OWN_MAX_UA = 1.0
 
 
