@@ -4,7 +4,7 @@ import json
 import pytest
 
 from conftest import ROOT
-from sentick import gmid, kit
+from sentick import gmid, spice
 from sentick.sizing import cmp
 from sentick.sizing.block import locked_corners
 
@@ -221,3 +221,13 @@ def test_simulated_tails_against_the_tables_at_tt(tmp_path):
     assert found["cmp_ua"] == pytest.approx(1e6 * table, rel=0.25)
     assert abs(found["d_rise_ns"] - found["d_fall_ns"]) < cmp.MISMATCH_MAX * PERIOD_NS
     assert abs(found["duty_pct"] - 50) < 100 * cmp.MISMATCH_MAX
+
+
+def test_a_kept_run_is_read_back_only_for_the_same_deck(tmp_path):
+    deck = "not a deck that ngspice could run\n"
+    (tmp_path / "deck.sp").write_text(deck)
+    (tmp_path / "values.json").write_text(json.dumps({"d_rise_ns": 27.0}))
+    assert cmp.kept_values(deck, tmp_path, ["d_rise_ns"]) == {"d_rise_ns": 27.0}
+    # a figure missing from the kept run reruns the deck, which fails here
+    with pytest.raises(spice.SpiceError):
+        cmp.kept_values(deck, tmp_path, ["d_rise_ns", "d_fall_ns"])

@@ -55,8 +55,21 @@ def drain_deck(design, corner):
     return text
 
 
+def kept_values(deck, folder, names):
+    """The deck's printed values, read back from an earlier run of the same deck in the same folder."""
+    folder = Path(folder)
+    kept = folder / "values.json"
+    if kept.is_file() and (folder / "deck.sp").is_file() and (folder / "deck.sp").read_text() == deck:
+        found = json.loads(kept.read_text())
+        if all(name in found for name in names):
+            return {name: found[name] for name in names}
+    found = spice.values(spice.run(deck, folder), names)
+    kept.write_text(json.dumps(found))
+    return found
+
+
 def drains_at(design, corner, folder):
-    found = spice.values(spice.run(drain_deck(design, corner), folder), DRAIN_FIGURES)
+    found = kept_values(drain_deck(design, corner), folder, DRAIN_FIGURES)
     found["amplitude_v"] = found["d_high"] - found["d_low"]
     return found
 
@@ -130,7 +143,7 @@ def cmp_deck(design, corner, drains, iref_a):
 
 
 def cmp_at(design, corner, drains, iref_a, folder):
-    return spice.values(spice.run(cmp_deck(design, corner, drains, iref_a), folder), CMP_FIGURES)
+    return kept_values(cmp_deck(design, corner, drains, iref_a), folder, CMP_FIGURES)
 
 
 # TABLE ESTIMATES
