@@ -100,6 +100,25 @@ def test_table_headroom_edges(value, holds):
     assert found["input pair VDS less vdsat at the crossing (tables)"].holds is holds
 
 
+@pytest.mark.parametrize("mismatch_ns, holds", [(12.4, True), (-12.6, False)])
+def test_nine_point_mismatch_edges_and_worst_in_both_orders(mismatch_ns, holds):
+    values = {"tt 27 C 1.2 V": 1.0, "fs_cold -40 C 1.08 V": mismatch_ns, "ff_hot 85 C 1.32 V": -5.0}
+    for order in (list(values), list(values)[::-1]):
+        nine = {label: row(mismatch_ns=values[label]) for label in order}
+        line = cmp.cmp_lines({"tt": row()}, {"tt": pair()}, F0, nine=nine)[1]
+        assert line.name.startswith("cmp delay mismatch (rise less fall) over the period, nine points")
+        assert line.value == pytest.approx(100 * mismatch_ns / PERIOD_NS)
+        assert line.holds is holds
+        assert line.run.endswith("worst fs_cold -40 C 1.08 V")
+
+
+def test_m9_of_another_length_fails():
+    record = design()
+    record["mvb"]["devices"]["M9"]["l_um"] = 5.0
+    with pytest.raises(ValueError, match="differ in length"):
+        cmp.m9_units(record)
+
+
 def test_a_corner_without_a_figure_fails():
     broken = row()
     del broken["tail2_v"]
@@ -114,7 +133,8 @@ def test_figures_without_tt_fail():
 
 # INPUTS
 def test_drains_missing_or_garbled_fail():
-    good = {"d_high": 1.2, "d_low": 1.05, "cm_v": 1.13, "slope_v_per_ns": 0.01, "f_mhz": 2.0, "amplitude_v": 0.15}
+    good = {"d_high": 1.2, "d_low": 1.05, "cm_v": 1.13, "slope_v_per_ns": 0.01, "f_mhz": 2.0, "i_tail_ua": 0.94,
+            "amplitude_v": 0.15}
     cmp.check_drains({"tt": good})
     for key, value in (("cm_v", None), ("slope_v_per_ns", "fast"), ("d_high", float("nan"))):
         broken = dict(good, **{key: value})
@@ -188,7 +208,7 @@ def test_pick_pair_with_no_steering_fails():
 
 # DECK
 DRAINS_TT = {"d_high": 1.199408, "d_low": 1.05215, "cm_v": 1.135724, "slope_v_per_ns": 0.010208, "f_mhz": 2.002896,
-             "amplitude_v": 0.147258}
+             "i_tail_ua": 0.942, "amplitude_v": 0.147258}
 
 
 def test_drain_source_crosses_at_the_common_mode():

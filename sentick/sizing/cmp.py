@@ -9,11 +9,13 @@ from ..cells import cmp_topology
 from ..netlist.plain import cmp_netlist, mvb_netlist, ptat_netlist
 
 # DRAINS OF THE CORE
-# One transient of core and bias at the corner's trimmed codes and its own point. Levels of each drain, the
-# common mode and the slope of d1 - d2 where it crosses zero, averaged over two crossings of each direction.
+# One transient of core and bias at the corner's trimmed codes and a point of temperature and supply. Levels of
+# each drain, the common mode and the slope of d1 - d2 where it crosses zero, averaged over two crossings of each
+# direction, and the tail current.
 DRAIN_STEP_NS = 1.0
 DRAIN_SETTLE_PERIODS = 8
-DRAIN_FIGURES = ("d_high", "d_low", "cm_v", "slope_v_per_ns", "f_mhz")
+DRAIN_FIGURES = ("d_high", "d_low", "cm_v", "slope_v_per_ns", "f_mhz", "i_tail_ua")
+TAIL_IDS = "@n.xdut.xm9.n" + kit.NMOS + "[ids]"
 
 
 def _corner_header(title, corner):
@@ -38,7 +40,7 @@ def drain_deck(design, corner):
     coded = trimmed(design, corner["name"])
     text = _corner_header(f"drains of the core at {corner['name']}", corner)
     text += mvb_netlist(coded) + ptat_netlist(coded) + held_circuit(coded)
-    text += (f".control\nsave v(d1) v(d2)\ntran {DRAIN_STEP_NS:g}n {stop:g}u\nlet vd = v(d1) - v(d2)\n"
+    text += (f".control\nsave v(d1) v(d2) {TAIL_IDS}\ntran {DRAIN_STEP_NS:g}n {stop:g}u\nlet vd = v(d1) - v(d2)\n"
              "let dvd = deriv(vd)\n")
     for k in (1, 2):
         text += (f"meas tran tr{k} when vd=0 rise={k} from={settle:g}u\n"
@@ -51,6 +53,7 @@ def drain_deck(design, corner):
              "meas tran d_high max v(d1) from=tr1 to=tr2\nmeas tran d_low min v(d1) from=tr1 to=tr2\n"
              "let cm_v = (cr1 + cr2 + cf1 + cf2) / 4\n"
              "let slope_v_per_ns = (sr1 + sr2 - sf1 - sf2) / 4 / 1e9\n"
+             f"meas tran itail avg {TAIL_IDS} from=tr1 to=tr2\nlet i_tail_ua = itail * 1e6\n"
              "print " + " ".join(DRAIN_FIGURES) + "\n.endc\n.end\n")
     return text
 
@@ -257,13 +260,17 @@ def _mos(w_um, l_um):
     return {"w_um": _grid(w_um), "l_um": l_um, "ng": 1}
 
 
-def reference_currents(design, corners):
-    """IREF at each corner: the tail current at the trimmed codes over the number of M10 units in M9."""
+def m9_units(design):
     unit = design["ptat"]["devices"]["M10"]
     m9 = design["mvb"]["devices"]["M9"]
     if m9["l_um"] != unit["l_um"]:
         raise ValueError("M9 and M10 differ in length, so M9 is no count of M10 units")
-    units = m9["w_um"] / unit["w_um"]
+    return m9["w_um"] / unit["w_um"]
+
+
+def reference_currents(design, corners):
+    """IREF at each corner: the tail current at the trimmed codes over the number of M10 units in M9."""
+    units = m9_units(design)
     found = {}
     for name in corners:
         try:
@@ -392,8 +399,29 @@ def sweep_mp3(design, cmp_part, w_start, corners, drains, iref, folder, workers,
     return w_start, runs
 
 
+# THE DUTY ROW'S POINTS
+# The duty row holds at every corner and at every point of temperature and supply, so the chosen cell is also
+# run at the nine points of each corner with that corner's trimmed codes, and IREF from the core's own tail there.
+NINE = tuple((temp, vdd) for temp in (-40, 27, 85) for vdd in (1.08, 1.2, 1.32))
+
+
+def nine_points(design, corners, folder, workers=3):
+    points = {f"{name} {temp} C {vdd:g} V": dict(corner, temp=temp, vdd=vdd)
+              for name, corner in corners.items() for temp, vdd in NINE}
+    units = m9_units(design)
+
+    def one(label):
+        where = Path(folder) / label.replace(" ", "_")
+        drains = check_drains({label: drains_at(design, points[label], where / "drains")})[label]
+        row = cmp_at(design, points[label], drains, drains["i_tail_ua"] * 1e-6 / units, where / "cmp")
+        row["mismatch_ns"] = row["d_rise_ns"] - row["d_fall_ns"]
+        return row
+
+    return dict(zip(points, _run_all([(one, label) for label in points], workers)))
+
+
 # BUDGET LINES
-def cmp_lines(sim, pairs, f0_hz, vdd_tt=1.2, load_f=LOAD_F):
+def cmp_lines(sim, pairs, f0_hz, vdd_tt=1.2, load_f=LOAD_F, nine=None):
     from .budget import Line
     period_ns = 1e9 / f0_hz
     run = "sentick size, cmp alone between copies of the drains at every locked corner (schematic)"
@@ -403,6 +431,12 @@ def cmp_lines(sim, pairs, f0_hz, vdd_tt=1.2, load_f=LOAD_F):
     lines.append(Line("cmp delay mismatch (rise less fall) over the period, worst corner",
                       100 * sim[name]["mismatch_ns"] / period_ns, -100 * MISMATCH_MAX, 100 * MISMATCH_MAX, "%",
                       f"{run}, worst {name}"))
+    if nine is not None:
+        name = max(nine, key=lambda n: abs(nine[n]["mismatch_ns"]))
+        lines.append(Line("cmp delay mismatch (rise less fall) over the period, nine points of every corner, worst",
+                          100 * nine[name]["mismatch_ns"] / period_ns, -100 * MISMATCH_MAX, 100 * MISMATCH_MAX, "%",
+                          f"sentick size, cmp alone at -40, 27, 85 C by 1.08, 1.2, 1.32 V at each corner's trimmed "
+                          f"codes (schematic), worst {name}"))
     name = max(sim, key=lambda n: abs(sim[n]["duty_pct"] - 50))
     lines.append(Line("duty on out of the cmp alone, furthest from 50 %", sim[name]["duty_pct"], None, None, "%",
                       f"{run}, {name}"))
@@ -490,10 +524,16 @@ def size_cmp(design, folder, corners, workers=3, log=print):
         log(f"{name:13} rise {row['d_rise_ns']:.1f} ns, fall {row['d_fall_ns']:.1f} ns, mismatch "
             f"{row['mismatch_ns']:+.1f} ns, duty {row['duty_pct']:.2f} %, supply {row['idd_ua']:.2f} uA "
             f"(tails {row['cmp_ua']:.3f} uA, tables {row['i_tails_table_ua']:.3f} uA)")
-    lines = cmp_lines(sim, pair["corners"], f0, design["spec"]["vdd"])
+    nine = nine_points(dict(design, cmp={"devices": part["devices"]}), corners, folder / "nine", workers)
+    for label, row in nine.items():
+        log(f"{label:26} rise {row['d_rise_ns']:.1f} ns, fall {row['d_fall_ns']:.1f} ns, mismatch "
+            f"{row['mismatch_ns']:+.1f} ns, duty {row['duty_pct']:.2f} %")
+    lines = cmp_lines(sim, pair["corners"], f0, design["spec"]["vdd"], nine=nine)
     record = {"devices": part["devices"], "tail_units": dict(units), "mp3_l_um": MP3_L_UM,
               "iref_ua": {n: 1e6 * iref[n] for n in names}, "drains": drains,
               "tables": pair["corners"], "figures": sim,
+              "nine": {label: {k: row[k] for k in ("d_rise_ns", "d_fall_ns", "mismatch_ns", "duty_pct", "idd_ua")}
+                       for label, row in nine.items()},
               "mp3_sweep": {f"{w:g}": [min(r["mismatch_ns"] for r in run.values()),
                                        max(r["mismatch_ns"] for r in run.values())] for w, run in runs.items()},
               "gate_area_um2": gate_area_um2(part["devices"])}
