@@ -144,14 +144,18 @@ def test_drains_missing_or_garbled_fail():
         cmp.check_drains({"tt": dict(good, amplitude_v=0.0)})
 
 
-def test_reference_current_hand_value_and_a_missing_corner():
-    record = design()
-    # M9 is four M10 units, so IREF is a quarter of the tail current at the trimmed code
-    found = cmp.reference_currents(record, ["tt", "ff_hot"])
-    assert found["tt"] == pytest.approx(0.9423483e-6 / 4)
-    del record["trim"]["codes"]["ff_hot"]
-    with pytest.raises(ValueError, match="no tail current at the trimmed codes for ff_hot"):
-        cmp.reference_currents(record, ["tt", "ff_hot"])
+def test_m9_units_hand_value():
+    # M9 is 2.0/10 um and M10 0.5/10 um, so four units
+    assert cmp.m9_units(design()) == pytest.approx(4.0)
+
+
+def test_duty_points_hold_every_own_point():
+    points, own = cmp.duty_points(locked_corners())
+    assert len(points) == 63
+    assert own["ss_cold"] == "ss_cold -40 C 1.08 V" and points[own["ss_cold"]]["process"] == "ss"
+    odd = {"odd": {"name": "odd", "process": "tt", "temp": 0, "vdd": 1.2}}
+    with pytest.raises(ValueError, match="none of the nine points"):
+        cmp.duty_points(odd)
 
 
 def test_trimmed_codes_missing_fail():
@@ -233,7 +237,7 @@ def test_simulated_tails_against_the_tables_at_tt(tmp_path):
     # the one simulated run of the suite: the sized cell at tt between the recorded drains
     record = sized()
     corner = locked_corners()["tt"]
-    iref = cmp.reference_currents(record, ["tt"])["tt"]
+    iref = DRAINS_TT["i_tail_ua"] * 1e-6 / cmp.m9_units(record)
     found = cmp.cmp_at(record, corner, DRAINS_TT, iref, tmp_path)
     n = cmp.tables()["n"]
     unit = record["ptat"]["devices"]["M10"]

@@ -235,7 +235,9 @@ MP3_L_UM = 0.5  # at 0.13 um the PMOS threshold left MP3 unable to lift o2 at ss
 MP3_RATIO = 3.0  # MP3's on-current over the sink current at tt, where the sweep starts
 MP3_STEPS = (0.5, 0.7, 1.0, 1.4, 2.0)
 MP3_FINE = (0.85, 1.0, 1.18)
-MB1_N = {"w_um": 0.15, "l_um": 1.0, "ng": 1}  # long, so the slow o2 edge draws little crowbar current
+# MB1 is longer than the rest, so the slow o2 edge draws little crowbar current, but short enough to keep o2 light.
+# At 1 um its gates on o2 left 33 ns between the extreme delay mismatches over the nine points of every corner.
+MB1_N = {"w_um": 0.15, "l_um": 0.5, "ng": 1}
 MB_L_UM = 0.13
 TAPER = 4.0
 EDGE_DESIGN = 0.01  # output edge, 10 % to 90 %, as a share of the period that the tables size MB3 for
@@ -266,21 +268,6 @@ def m9_units(design):
     if m9["l_um"] != unit["l_um"]:
         raise ValueError("M9 and M10 differ in length, so M9 is no count of M10 units")
     return m9["w_um"] / unit["w_um"]
-
-
-def reference_currents(design, corners):
-    """IREF at each corner: the tail current at the trimmed codes over the number of M10 units in M9."""
-    units = m9_units(design)
-    found = {}
-    for name in corners:
-        try:
-            i_tail = float(design["trim"]["codes"][name]["margins"]["i_tail_ua"])
-        except (KeyError, TypeError, ValueError):
-            raise ValueError(f"the design record has no tail current at the trimmed codes for {name}") from None
-        if not i_tail > 0:
-            raise ValueError(f"{name}: tail current {i_tail!r} uA is not a current")
-        found[name] = i_tail * 1e-6 / units
-    return found
 
 
 def check_drains(drains):
@@ -358,9 +345,10 @@ def _run_all(jobs, workers):
         return list(pool.map(lambda job: job[0](*job[1:]), jobs))
 
 
-def simulate(design, corners, drains, iref, folder, workers=3):
-    names = list(corners)
-    found = _run_all([(cmp_at, design, corners[n], drains[n], iref[n], Path(folder) / n) for n in names], workers)
+def simulate(design, points, drains, iref, folder, workers=3):
+    names = list(points)
+    found = _run_all([(cmp_at, design, points[n], drains[n], iref[n], Path(folder) / n.replace(" ", "_"))
+                      for n in names], workers)
     for name, row in zip(names, found):
         row["mismatch_ns"] = row["d_rise_ns"] - row["d_fall_ns"]
     return dict(zip(names, found))
@@ -384,15 +372,15 @@ def with_mp3(design, cmp_part, w_um):
     return dict(design, cmp={**cmp_part, "devices": devices})
 
 
-def sweep_mp3(design, cmp_part, w_start, corners, drains, iref, folder, workers, log):
-    """MP3 widths around w_start, each at every corner. Returns the width of the least worst mismatch and every run."""
+def sweep_mp3(design, cmp_part, w_start, points, drains, iref, folder, workers, log):
+    """MP3 widths around w_start, each at every point. Returns the width of the least worst mismatch and every run."""
     runs = {}
     for stage, steps in (("coarse", MP3_STEPS), ("fine", MP3_FINE)):
         for step in steps:
             w = _grid(w_start * step)
             if w in runs:
                 continue
-            runs[w] = simulate(with_mp3(design, cmp_part, w), corners, drains, iref, Path(folder) / f"mp3_{w:g}", workers)
+            runs[w] = simulate(with_mp3(design, cmp_part, w), points, drains, iref, Path(folder) / f"mp3_{w:g}", workers)
             spread = [row["mismatch_ns"] for row in runs[w].values()]
             log(f"MP3 {w:g}/{MP3_L_UM:g} um: delay mismatch {min(spread):+.1f} ns to {max(spread):+.1f} ns")
         w_start = min(runs, key=lambda w: worst_mismatch(runs[w]))
@@ -400,24 +388,24 @@ def sweep_mp3(design, cmp_part, w_start, corners, drains, iref, folder, workers,
 
 
 # THE DUTY ROW'S POINTS
-# The duty row holds at every corner and at every point of temperature and supply, so the chosen cell is also
-# run at the nine points of each corner with that corner's trimmed codes, and IREF from the core's own tail there.
+# The duty row holds at every corner and at every point of temperature and supply, so the cell is run at the nine
+# points of each corner with that corner's trimmed codes, and IREF from the core's own tail there.
 NINE = tuple((temp, vdd) for temp in (-40, 27, 85) for vdd in (1.08, 1.2, 1.32))
 
 
-def nine_points(design, corners, folder, workers=3):
-    points = {f"{name} {temp} C {vdd:g} V": dict(corner, temp=temp, vdd=vdd)
+def point_label(name, temp, vdd):
+    return f"{name} {temp:g} C {vdd:g} V"
+
+
+def duty_points(corners):
+    """Every corner at the nine points, by label, and the label of each corner's own point."""
+    points = {point_label(name, temp, vdd): dict(corner, temp=temp, vdd=vdd)
               for name, corner in corners.items() for temp, vdd in NINE}
-    units = m9_units(design)
-
-    def one(label):
-        where = Path(folder) / label.replace(" ", "_")
-        drains = check_drains({label: drains_at(design, points[label], where / "drains")})[label]
-        row = cmp_at(design, points[label], drains, drains["i_tail_ua"] * 1e-6 / units, where / "cmp")
-        row["mismatch_ns"] = row["d_rise_ns"] - row["d_fall_ns"]
-        return row
-
-    return dict(zip(points, _run_all([(one, label) for label in points], workers)))
+    own = {name: point_label(name, corner["temp"], corner["vdd"]) for name, corner in corners.items()}
+    missing = [label for label in own.values() if label not in points]
+    if missing:
+        raise ValueError(f"the own point of {', '.join(missing)} is none of the nine points")
+    return points, own
 
 
 # BUDGET LINES
@@ -478,59 +466,63 @@ def cmp_lines(sim, pairs, f0_hz, vdd_tt=1.2, load_f=LOAD_F, nine=None):
 
 # THE STAGE
 def size_cmp(design, folder, corners, workers=3, log=print):
-    """Sizes of the comparator and buffer from the tables, MP3 from a sweep at every corner, and the budget lines.
-    Reads the trimmed codes and tail currents of design["trim"]. Returns the record's cmp part and the lines."""
+    """Sizes of the comparator and buffer from the tables, MP3 from a sweep at the nine points of every corner, and
+    the budget lines. Reads the trimmed codes of design["trim"]. Returns the record's cmp part and the lines."""
     folder = Path(folder)
     f0 = design["spec"]["f0_hz"]
-    iref = reference_currents(design, corners)
+    units_m9 = m9_units(design)
+    points, own = duty_points(corners)
+    labels = list(points)
+    found = _run_all([(drains_at, design, points[p], folder / "drains" / p.replace(" ", "_")) for p in labels], workers)
+    drains = check_drains(dict(zip(labels, found)))
+    iref = {p: drains[p]["i_tail_ua"] * 1e-6 / units_m9 for p in labels}
     names = list(corners)
-    found = _run_all([(drains_at, design, corners[n], folder / "drains" / n) for n in names], workers)
-    drains = check_drains(dict(zip(names, found)))
-    for name, row in drains.items():
+    for name in names:
+        row = drains[own[name]]
         log(f"drains at {name}: {row['d_low']:.3f} V to {row['d_high']:.3f} V, crossing at {row['cm_v']:.3f} V "
-            f"with {1e3 * row['slope_v_per_ns']:.1f} mV/ns, IREF {1e6 * iref[name]:.3f} uA")
+            f"with {1e3 * row['slope_v_per_ns']:.1f} mV/ns, IREF {1e6 * iref[own[name]]:.3f} uA")
 
     t = tables()
     unit = design["ptat"]["devices"]["M10"]
     limit_ns = MISMATCH_MAX * MISMATCH_DESIGN * 1e9 / f0
     for units in TAIL_OPTIONS:
         tails = {name: _mos(unit["w_um"] * count, unit["l_um"]) for name, count in units.items()}
-        i1 = {n: units["MT1"] * iref[n] for n in names}
-        i2 = {n: units["MT2"] * iref[n] for n in names}
-        pair = choose_pair(t, corners, drains, i1)
+        i1 = {n: units["MT1"] * iref[own[n]] for n in names}
+        i2 = {n: units["MT2"] * iref[own[n]] for n in names}
+        pair = choose_pair(t, corners, {n: drains[own[n]] for n in names}, i1)
         log(f"tails of {units['MT1']} and {units['MT2']} M10 units: pair {pair['pair']['w_um']:g}/"
             f"{pair['pair']['l_um']:g} um, mirror {pair['mirror']['w_um']:g}/{pair['mirror']['l_um']:g} um, least "
             f"steering {pair['steering']:.1%}, worst headroom {pair['headroom']:+.3f} V (tables)")
         devices = {"MN1": pair["pair"], "MN2": dict(pair["pair"]), "MP1": pair["mirror"], "MP2": dict(pair["mirror"]),
                    **tails, **buffer_sizes(t, design["spec"]["vdd"], f0)}
         part = {"devices": devices}
-        w3 = mp3_start(t, pair["pair"], i1["tt"], i2["tt"], corners["tt"], drains["tt"])
+        w3 = mp3_start(t, pair["pair"], i1["tt"], i2["tt"], corners["tt"], drains[own["tt"]])
         tag = f"t{units['MT1']}{units['MT2']}"
-        w3, runs = sweep_mp3(design, part, w3, corners, drains, iref, folder / tag, workers, log)
-        sim = runs[w3]
-        if worst_mismatch(sim) <= limit_ns:
+        w3, runs = sweep_mp3(design, part, w3, points, drains, iref, folder / tag, workers, log)
+        nine = runs[w3]
+        if worst_mismatch(nine) <= limit_ns:
             break
     else:
-        name = max(sim, key=lambda n: abs(sim[n]["mismatch_ns"]))
+        name = max(nine, key=lambda n: abs(nine[n]["mismatch_ns"]))
         raise RuntimeError(f"no tail and MP3 of the options hold the delay mismatch within {limit_ns:.1f} ns: the "
-                           f"last, MP3 {w3:g} um, leaves {sim[name]['mismatch_ns']:+.1f} ns at {name}")
+                           f"last, MP3 {w3:g} um, leaves {nine[name]['mismatch_ns']:+.1f} ns at {name}")
     part["devices"]["MP3"] = _mos(w3, MP3_L_UM)
     part["devices"] = {name: part["devices"][name] for name, _, _ in cmp_topology()}
+    sim = {name: nine[own[name]] for name in names}
     for name, row in sim.items():
         row["vdd"] = corners[name]["vdd"]
         row["i_tails_table_ua"] = 1e6 * sum(
-            mirror_current(t["n"], unit, part["devices"][k], iref[name], corners[name]["vdd"] / 2,
+            mirror_current(t["n"], unit, part["devices"][k], iref[own[name]], corners[name]["vdd"] / 2,
                            corners[name]["temp"]) for k in units)
         log(f"{name:13} rise {row['d_rise_ns']:.1f} ns, fall {row['d_fall_ns']:.1f} ns, mismatch "
             f"{row['mismatch_ns']:+.1f} ns, duty {row['duty_pct']:.2f} %, supply {row['idd_ua']:.2f} uA "
             f"(tails {row['cmp_ua']:.3f} uA, tables {row['i_tails_table_ua']:.3f} uA)")
-    nine = nine_points(dict(design, cmp={"devices": part["devices"]}), corners, folder / "nine", workers)
     for label, row in nine.items():
         log(f"{label:26} rise {row['d_rise_ns']:.1f} ns, fall {row['d_fall_ns']:.1f} ns, mismatch "
             f"{row['mismatch_ns']:+.1f} ns, duty {row['duty_pct']:.2f} %")
     lines = cmp_lines(sim, pair["corners"], f0, design["spec"]["vdd"], nine=nine)
     record = {"devices": part["devices"], "tail_units": dict(units), "mp3_l_um": MP3_L_UM,
-              "iref_ua": {n: 1e6 * iref[n] for n in names}, "drains": drains,
+              "iref_ua": {p: 1e6 * iref[p] for p in labels}, "drains": drains,
               "tables": pair["corners"], "figures": sim,
               "nine": {label: {k: row[k] for k in ("d_rise_ns", "d_fall_ns", "mismatch_ns", "duty_pct", "idd_ua")}
                        for label, row in nine.items()},
