@@ -172,6 +172,7 @@ BUDGET_MISSES = {
     "beta multiplier headroom at the trimmed code, worst corner": "sentick:miss:trimmed_bias_headroom",
     "replica feed saturation margin at the trimmed code, worst corner": "sentick:miss:feed_margin",
     "drain swing at the trimmed code, worst corner": "sentick:miss:trimmed_swing",
+    "input pair MN1 VDS less vdsat at the crossing, worst corner": "sentick:miss:cmp_pair_headroom",
 }
 
 

@@ -488,6 +488,11 @@ def size(spec, work, seed=SEED, count=COUNT, workers=7, log=print):
     design["figures"] = characterise(design, work / "figures", ptat_report, best, workers=workers, log=log)
     log(table(trim_lines))
     design["figures"]["budget"].update({line.name: line.as_record() for line in trim_lines})
+
+    from .cmp import size_cmp
+    design["cmp"], cmp_lines = size_cmp(design, work / "cmp", locked_corners(), workers=workers, log=log)
+    log(table(cmp_lines))
+    design["figures"]["budget"].update({line.name: line.as_record() for line in cmp_lines})
     design["search"] = {"seed": seed, "count": count, "local_seed": LOCAL_SEED, "local_count": LOCAL_COUNT,
                         "centre": centre["index"], "chosen": best["index"], "choice": best["choice"],
                         "passing": sum(1 for r in results if r.get("score", 9) <= DESIGN_MARGIN),
