@@ -472,6 +472,7 @@ print error_pct idd_ua duty_pct
 
 
 STEPS_PER_PERIOD = 250
+TRIAL_STEPS = 100  # a trial needs only the side of the target; at tt on the schematic it keeps the code of 250 steps
 TRIAL_MAY_FAIL = ("ta", "tb")  # the trial measures, as the bench's may_fail lists them
 POINT_SETTLE_PERIODS = 2
 POINT_PERIODS = 5
@@ -490,7 +491,7 @@ def _trim_numbers(design):
             "target": design["spec"]["f0_hz"]}
 
 
-def trim_search(design, steps=STEPS_PER_PERIOD):
+def trim_search(design, steps=TRIAL_STEPS):
     numbers = _trim_numbers(design)
     trial = TRIM_TRIAL.format(steps=steps, **{k: numbers[k] for k in ("slow", "trial_length", "measured", "last_rise")})
     return TRIM_SEARCH.format(trial=trial, target=numbers["target"], first_share=numbers["first_share"],
