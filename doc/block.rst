@@ -283,6 +283,176 @@ both orders, and saturate at both ends. The start-up search is held to a hand
 calculation of the stand-in's edges for both orders of the two codes, for a
 start that settles before 90 % of a slow ramp and for one that never settles.
 
-RESULTS
+Results after extraction
+------------------------
 
-CI TIME
+The figures below come from ``signoff run signoff/fref2m.toml`` at commit
+226c987, on the extracted cells (doc/runs/signoff_block.md holds its table and
+doc/runs/clock_corners.txt the clock bench per corner). That run trimmed with
+250 steps a period in every trial. The committed benches use 100 steps a
+period in the trials and keep 250 at the point, which at tt on the schematic
+found the same codes (C 1, R 29) and an error of -0.088 % against -0.109 %.
+
+.. list-table:: Clock bench per corner over its nine points (signoff run at 226c987)
+   :header-rows: 1
+
+   * - corner
+     - codes found (C, R)
+     - error_pct
+     - idd_ua
+     - duty_pct
+   * - tt
+     - 1, 49
+     - -6.56 to +6.17
+     - 4.92 to 8.11
+     - 46.04 to 48.41
+   * - ss_cold
+     - 0, 48
+     - -6.25 to +5.85
+     - 4.39 to 7.36
+     - 45.43 to 48.25
+   * - ff_hot
+     - 2, 44
+     - -7.67 to +16.02
+     - 5.15 to 10.42
+     - 46.33 to 48.29
+   * - ff_hot_low
+     - 0, 43
+     - -9.56 to +24.78
+     - 4.42 to 9.92
+     - 45.12 to 47.66
+   * - ss_cold_high
+     - 1, 15
+     - -6.45 to +5.75
+     - 4.21 to 7.04
+     - 45.09 to 48.07
+   * - sf_hot
+     - 2, 45
+     - -6.44 to +5.90
+     - 5.29 to 8.81
+     - 46.02 to 48.37
+   * - fs_cold
+     - 0, 47
+     - -7.03 to +7.83
+     - 4.47 to 7.49
+     - 46.42 to 48.64
+
+.. list-table:: Rows of the specification (signoff run at 226c987)
+   :header-rows: 1
+
+   * - row
+     - worst figure
+     - limit
+     - status
+   * - freq_error
+     - +24.78 % (ff_hot_low, 85 C, 1.32 V)
+     - +/-15 %
+     - missed at ff_hot and ff_hot_low at 85 C, 1.32 V
+   * - idd
+     - 10.42 uA (ff_hot, 85 C, 1.32 V)
+     - at most 8 uA
+     - missed at 8 of 63 points, all at 85 C
+   * - duty
+     - 45.09 % (ss_cold_high, -40 C, 1.32 V)
+     - 45 % to 55 %
+     - met
+   * - startup
+     - 12.9 us (ss_cold, 1 us ramp) where measured
+     - at most 50 us
+     - missed at fs_cold, one run void at sf_hot
+   * - area
+     - 10,363 um2
+     - at most 12,000 um2
+     - met
+   * - freq_error_mc
+     - -10.66 % (tt, -40 C, mean less 3 sigma)
+     - +/-15 %
+     - met
+   * - idd_mc
+     - 8.59 uA (tt, 85 C, mean plus 3 sigma)
+     - at most 8 uA
+     - missed
+   * - duty_mc
+     - 40.98 % (tt, -40 C, mean less 3 sigma)
+     - 45 % to 55 %
+     - missed
+   * - supply_sensitivity (stretch)
+     - 11.89 % (ff_hot_low)
+     - at most 2.5 %
+     - missed, gates nothing
+
+Notes on the misses:
+
+- The frequency error follows the held-code drift at the ff corners, which
+  the design notes of the core record as corner_temperature_drift and
+  corner_supply_drift. The other five corners stay within -7.1 % and +7.8 %.
+- The supply current is over 8 uA only at 85 C, where core and bias draw up
+  to 5.1 uA (trimmed_core_supply) and the clock runs fast. The comparator and
+  buffer draw 0.99 uA less the load at tt and 2.0 uA at ff_hot on the
+  schematic.
+- The duty cycle is 49.6 % to 50.2 % for the comparator alone on the
+  schematic, about 50.0 % for the whole block on the schematic at tt, and 46 %
+  to 48.6 % after extraction. The top-level wiring loads d2 more than d1,
+  which is the likely cause and was not checked further. With mismatch the
+  sigma is 1.76 % at -40 C, so the mismatch row misses.
+- At fs_cold the lowest trim code puts 4 ns double edges on clk every few
+  periods after extraction (seen in the startup bench's edge list at the 1 us
+  ramp). The start-up search then never finds five periods within 1 %, and
+  the bench prints 1000 us. On the schematic the same code starts in 12.1 us.
+  nbias is 0.308 V in both the settled and the ramp run, and their counted
+  periods (516 ns and 387 ns) are four and three fifths of 645 ns, which is
+  what one or two double edges among six counted edges give. So the bias is
+  not in a second state, and the double edges are the cause.
+- At sf_hot on the 1 us ramp, the ramp run of the lowest code stopped at
+  48.5 us with a time step too small on a node of the rppd chain, after the
+  code had started at 10.5 us.
+- The startup fault (MS2 at a quarter of its W/L) starts in 30.4 us at
+  ss_cold on the schematic against 10.5 us healthy, inside the 50 us row, so
+  it cannot fail that row. It is our own strict expected failure
+  (tests/test_startup_fault.py) and not a signoff fault, and it is listed as
+  sentick:miss:startup_fault.
+- The half-width tail fault stops the trimmed block at most points (46 of 63
+  runs give no clk edge), and reads +12 % to +62 % at ff_hot. signoff cannot
+  credit this as a catch while freq_error fails without the fault.
+
+The codes that the deck finds after extraction lie 20 to 29 R steps above the
+codes of the tool's own search on the schematic (tt C 1 R 28, ss_cold C 0 R 24,
+ff_hot C 2 R 23), because extraction slows the block. The C code agrees at
+every corner but ss_cold_high, where the deck keeps C 1 R 15 and the tool C 2
+R 30.
+
+Simulation cost
+---------------
+
+Measured for one run of each block bench, at tt on the extracted cells of
+226c987, one ngspice thread, with the committed decks, on an otherwise idle
+core:
+
+.. list-table:: CPU time of one run
+   :header-rows: 1
+
+   * - bench
+     - point
+     - CPU time
+   * - clock
+     - 27 C, 1.2 V (nine trials and the point)
+     - 44.9 s
+   * - supply
+     - the trim and three supplies
+     - 66.4 s
+   * - startup
+     - 1 us ramp, both codes
+     - 147.6 s
+
+The whole ``signoff run`` at 226c987 took 3,881 s. It ran eight runs at a
+time on six cores (cores 2 to 7), because a second run, pinned to cores 0 and
+1 with ``taskset -c 0,1`` and ``-j 2``, measured the two-core case at the same
+time. That two-core run was stopped after 54 minutes, when it had finished 63
+of the 103 clock runs and five of the 14 startup runs, so its whole time was
+not measured. The run times of the six-core run add up to 30,400 s (clock
+10,800 s, trim 7,300 s, startup 4,800 s, fault runs 3,300 s, bias 1,900 s,
+held 1,100 s, supply 1,000 s, core 200 s), taken with eight runs sharing six
+cores. The 100-step trials cut a clock run by about a third afterwards. On two
+cores the whole run would therefore take well over two hours, which is an
+estimate and not a measurement. The CI log prints the time of the sign-off
+run on eight cores.

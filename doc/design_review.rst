@@ -77,18 +77,29 @@ says so. Figures are from the runs named in the design notes.
      - The half-width tail fault is trimmed out at tt and voids the slow
        runs.
      - high
-     - The patch halves M9 alone in the cell generator. At a held code the
-       faulted block runs 1.6 to 1.9 times faster at five corners and stops
-       at ss_cold and ss_cold_high (R10). It cannot catch anything until the
-       clock bench exists, so it stays on the pending list.
-     - signoff faults check, open with fref2m:faults:half_width_tail, and
-       doc/runs/half_width_tail.txt.
+     - The patch halves M9 alone in the cell generator and runs against the
+       clock bench, whose trials are sized for 0.4 f0 and whose trial
+       measures are in the bench's may_fail. After extraction the trimmed
+       faulted block gives no clk edge in 46 of 63 runs and reads +12 % to
+       +62 % at ff_hot (R10). signoff cannot credit a catch while freq_error
+       fails without the fault at ff_hot and ff_hot_low, so it stays on the
+       pending list.
+     - signoff faults check (run at 226c987), open with
+       fref2m:faults:half_width_tail, and doc/runs/half_width_tail.txt.
    * - R6
      - The start-up window was shorter than the 50 us limit.
      - high
-     - Not built yet (bench to t90 plus 60 us, separate settled period,
-       both trim codes).
-     - Not built yet (weakened MS2 patch at ss_cold).
+     - Built: the startup bench runs to t90 plus 60 us, takes the settled
+       period from its own run near the oscillating state, searches from t90
+       and clamps at zero, at the all-zero and the all-one trim code. The
+       patch tests/faults/quarter_start_charge.patch gives MS2 a quarter of
+       its W/L (four times its length, since its width is the kit's least).
+       It starts in 30.4 us at ss_cold on the schematic against 10.5 us
+       healthy, inside the 50 us row, so it cannot fail that row and is not
+       a signoff fault.
+     - tests/test_block_benches.py (the start-up search against a hand
+       calculation) and tests/test_startup_fault.py, a strict expected
+       failure listed as sentick:miss:startup_fault.
    * - R7
      - Noise of the bias network reaches the tail multiplied by N and was
        left out of the ISF and trnoise sets.
@@ -105,10 +116,11 @@ says so. Figures are from the runs named in the design notes.
    * - R9
      - The CI time budget rested on unmeasured figures.
      - medium
-     - Measured: 0.26 s to 0.30 s of CPU per simulated microsecond for the
-       extracted core with the ptat schematic (0.13 s for the first core
-       alone), and 31 s for a whole sign-off run on eight cores. The clock
-       and pnoise runs are not built yet.
+     - Measured: one clock run takes 44.9 s of CPU at tt after extraction,
+       one supply run 66.4 s and one startup run 147.6 s (1 us ramp, both codes). The whole
+       sign-off run at 226c987 took 3,881 s with eight runs on six cores
+       (design notes of the whole block, section Simulation cost). The pnoise
+       bench is not built yet.
      - The CI log prints the time of its sign-off run.
    * - R10
      - The half-width tail fault can raise f in the follower regime: the
@@ -120,11 +132,16 @@ says so. Figures are from the runs named in the design notes.
        2.02 MHz at tt, 1.6 to 1.9 times faster at five corners, and stops at
        ss_cold and ss_cold_high (loop gain 0.80 and 0.92, against 1.91 and
        2.17 healthy). The trim range and the loop-gain margin are not
-       narrowed. Whether the clock bench catches a stopped core as a failing
-       freq_error and not a void run is open until that bench exists.
-     - sentick faults designs/fref2m.json (doc/runs/half_width_tail.txt) and
-       the tail-only line of sentick size. The signoff fault run stays open
-       until the clock bench exists.
+       narrowed. Against the clock bench after extraction (signoff run at
+       226c987) the trimmed faulted block gives no clk edge at any point of
+       tt, sf_hot and fs_cold, at 7 points of ss_cold, 8 of ss_cold_high and
+       4 of ff_hot_low. It reads +55 % to +581 % at the other points of
+       ff_hot_low and +12 % to +62 % at ff_hot. A run without clk edges fails
+       the row as a run that gave no value.
+     - sentick faults designs/fref2m.json (doc/runs/half_width_tail.txt), the
+       tail-only line of sentick size and the signoff fault run, open with
+       fref2m:faults:half_width_tail because freq_error also fails without
+       the fault.
    * - R11
      - The replica feed runs out of headroom hot at low supply, and the
        supply line is already spent.
@@ -144,9 +161,13 @@ says so. Figures are from the runs named in the design notes.
    * - R13
      - The CI estimate is low by a third.
      - medium
-     - Measured for the parts that exist (R9). The clock, startup, supply
-       and pnoise benches are not built yet, so their cost is still the
-       plan's estimate.
+     - Measured for the clock, startup and supply benches (R9). Their trials
+       are sized from the trial before, and the C code is searched once. The
+       run times of the sign-off run at 226c987 add up to 30,400 s with eight
+       runs sharing six cores, so CI on eight cores stays under 60 minutes
+       but above the goal of 20. A run on two cores was stopped after 54
+       minutes and its whole time is not measured. The pnoise bench is not
+       built yet.
      - The CI log prints the time of its sign-off run.
    * - S1
      - The temperature budget rules out an R-only trim, and the capacitor
@@ -228,12 +249,13 @@ says so. Figures are from the runs named in the design notes.
        so at 85 C and 1.32 V the whole block would reach about 8 uA with the
        plan's comparator and buffer, against the 8 uA idd row.
      - high
-     - Confirmed by the core bench after extraction: core and bias draw 5.3
-       uA at ff_hot. Not fixed here. The comparator and buffer are not built
-       yet, so the idd row is not measured. A third feed unit and the vcas
-       branch are the candidates to cut.
-     - The core bench's supply current (doc/runs/core_corners.txt). The idd
-       rows wait for the clock bench.
+     - Confirmed. After extraction the idd row reads up to 10.42 uA at ff_hot
+       and misses at 8 of 63 points, all at 85 C, and the mismatch row reads
+       8.59 uA at tt, 85 C. The comparator and buffer draw 0.99 uA less the
+       load at tt. Not fixed here. A third feed unit and the vcas branch are
+       the candidates to cut.
+     - The clock bench after extraction (signoff run at 226c987), open with
+       fref2m:spec:idd and fref2m:spec:idd_mc.
    * - V4
      - With s = 0.19 the R code moves f as R to the power -0.38, so the
        spread that two C bits cannot reach needs 3.8 times the current, and
