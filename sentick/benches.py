@@ -448,12 +448,7 @@ let r_code_found = r_kept
 print c_code_found r_code_found trials
 """
 
-CLOCK_POINT = """
-* AT THE POINT
-alterparam trimming = 0
-alterparam ccode = $&c_code
-alterparam rcode = $&r_kept
-reset
+POINT_RUN = """reset
 let settle = {settle_periods} * {slow} * period
 let stop = {settle_periods} * {slow} * period + ({point_periods} + 1) * {point_slow} * period
 let tstep = period / {steps}
@@ -462,7 +457,14 @@ meas tran vtop avg v(vdd) from=$&settle
 let vhalf = vtop / 2
 meas tran t1 when v(clk)=$&vhalf rise=1 from=$&settle
 meas tran t6 when v(clk)=$&vhalf rise={point_last} from=$&settle
-{falls}let f_hz = {point_periods} / (t6 - t1)
+"""
+
+CLOCK_POINT = """
+* AT THE POINT
+alterparam trimming = 0
+alterparam ccode = $&c_code
+alterparam rcode = $&r_kept
+{run}{falls}let f_hz = {point_periods} / (t6 - t1)
 let error_pct = 100 * (f_hz / target - 1)
 let duty_pct = 100 * ({high_sum}) / (t6 - t1)
 meas tran idd avg i(vdd) from=t1 to=t6
@@ -500,12 +502,17 @@ def trim_search(design, steps=TRIAL_STEPS):
 
 
 def clock_point(design, steps=STEPS_PER_PERIOD):
-    from .sizing.codes import SLOW_MARGIN
     falls = "".join(f"meas tran tf{k} when v(clk)=$&vhalf fall={k} from=t1\nmeas tran tr{k} when v(clk)=$&vhalf rise={k} from=$&settle\n"
                     for k in range(1, POINT_PERIODS + 1))
     high_sum = " + ".join(f"(tf{k} - tr{k})" for k in range(1, POINT_PERIODS + 1))
-    return CLOCK_POINT.format(settle_periods=POINT_SETTLE_PERIODS, point_periods=POINT_PERIODS, slow=SLOW_MARGIN,
-                              point_slow=POINT_SLOW, steps=steps, point_last=POINT_PERIODS + 1, falls=falls, high_sum=high_sum)
+    return CLOCK_POINT.format(run=point_run(steps), falls=falls, point_periods=POINT_PERIODS, high_sum=high_sum)
+
+
+def point_run(steps=STEPS_PER_PERIOD):
+    """The transient at the point, sized from the trim's last period, and the first and sixth rising edge of clk."""
+    from .sizing.codes import SLOW_MARGIN
+    return POINT_RUN.format(settle_periods=POINT_SETTLE_PERIODS, slow=SLOW_MARGIN, point_periods=POINT_PERIODS,
+                            point_slow=POINT_SLOW, steps=steps, point_last=POINT_PERIODS + 1)
 
 
 CLOCK_HEADER = """clock bench: trim at 27 C and 1.2 V, then f, supply current and duty cycle at the point
@@ -671,16 +678,7 @@ alterparam trimming = 0
 alterparam vset = {vset:g}
 alterparam ccode = $&c_code
 alterparam rcode = $&r_kept
-reset
-let settle = {settle_periods} * {slow} * period
-let stop = {settle_periods} * {slow} * period + ({point_periods} + 1) * {point_slow} * period
-let tstep = period / {steps}
-tran $&tstep $&stop
-meas tran vtop avg v(vdd) from=$&settle
-let vhalf = vtop / 2
-meas tran t1 when v(clk)=$&vhalf rise=1 from=$&settle
-meas tran t6 when v(clk)=$&vhalf rise={point_last} from=$&settle
-let f_{name} = {point_periods} / (t6 - t1)
+{run}let f_{name} = {point_periods} / (t6 - t1)
 """
 
 SUPPLY_FIGURE = """
@@ -697,11 +695,8 @@ SUPPLY_POINTS = (("v108", 1.08), ("v120", 1.2), ("v132", 1.32))
 
 
 def supply_bench(design, source="designs/fref2m.json"):
-    from .sizing.codes import SLOW_MARGIN
     predefined = "".join(f"let f_{name} = 0\n" for name, _ in SUPPLY_POINTS)
-    points = "".join(SUPPLY_POINT.format(vset=vset, name=name, settle_periods=POINT_SETTLE_PERIODS, slow=SLOW_MARGIN,
-                                         point_periods=POINT_PERIODS, point_slow=POINT_SLOW, steps=STEPS_PER_PERIOD,
-                                         point_last=POINT_PERIODS + 1)
+    points = "".join(SUPPLY_POINT.format(vset=vset, name=name, run=point_run(), point_periods=POINT_PERIODS)
                      for name, vset in SUPPLY_POINTS)
     return (SUPPLY_HEADER.format(source=source) + block_circuit(design)
             + "\n.control\nsave v(xdut.d1) v(xdut.d2) v(clk) v(vdd)\n" + predefined + trim_search(design) + points
