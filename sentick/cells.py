@@ -52,7 +52,7 @@ def mvb_topology(design):
 PTAT_PORTS = ("vdd", "vss", "en", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "nbias", "vcas", "lbias")
 
 # PTAT TOPOLOGY
-# name, type, terminals (d g s b for MOS, 1 2 bn for rppd)
+# name, type, terminals (d g s b for MOS, 1 2 bn for rppd, plus minus for cmim)
 # A count in the record repeats the device, and rppd segments then run in series from 1 to 2.
 PTAT_TOPOLOGY = (
     ("M10", "nmos", ("nbias", "nbias", "vss", "vss")),
@@ -67,7 +67,7 @@ PTAT_TOPOLOGY = (
     ("MCB", "nmos", ("vcas", "vcas", "vss", "vss")),
     ("MR", "pmos", ("lbias", "lbias", "vdd", "vdd")),
     ("MCF", "nmos", ("vss", "nbias", "vss", "vss")),
-    ("MS1", "nmos", ("vss", "xs", "vss", "vss")),
+    ("MS1", "cmim", ("xs", "vss")),
     ("MS2", "pmos", ("xs", "pbias", "vdd", "vdd")),
     ("MU", "pmos", ("su", "enb", "vdd", "vdd")),
     ("MS3", "pmos", ("nbias", "xs", "su", "vdd")),

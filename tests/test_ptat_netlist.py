@@ -35,7 +35,7 @@ EXPECTED = {
     "xMD5": (NMOS, ("vcas", "enb", "vss", "vss")),
     "xMR": (PMOS, ("lbias", "lbias", "vdd", "vdd")),
     "xMCF": (NMOS, ("vss", "nbias", "vss", "vss")),
-    "xMS1": (NMOS, ("vss", "xs", "vss", "vss")),
+    "xMS1": ("cap_cmim", ("xs", "vss")),
     "xMS2": (PMOS, ("xs", "pbias", "vdd", "vdd")),
     "xMU": (PMOS, ("su", "enb", "vdd", "vdd")),
     "xMS3": (PMOS, ("nbias", "xs", "su", "vdd")),

@@ -32,15 +32,19 @@ MOSCAP_F_PER_UM2 = 10.7e-15
 MOS_MAX_FINGER_UM = 10.0
 MOS_MAX_L_UM = 10.0
 FILTER_POLE_HZ = 100e3
+FILTER_MIN_F = 0.2e-12
 FILTER_MAX_F = 5e-12
 
 # START-UP AND POWER-DOWN
-STARTUP_CAP_F = 0.2e-12
+# MS1 is a cap_cmim. A MOS capacitor of 0.2 pF leaked 32 nA of gate current at ff, 85 C and 1.32 V, more than
+# MS2 can supply, so xs sat 0.18 V under vdd and MS3 fed 69 nA into M10. MS3 and MS4 are long for the same
+# reason: at 0.13 um they still leaked 2 nA each at VSG = 0 there, at 1 um 0.12 nA.
+STARTUP_CAP_F = 0.1e-12
 FIXED_SIZES = {
     "MS2": (0.15, 10.0),
     "MU": (0.5, 0.13),
-    "MS3": (0.5, 0.13),
-    "MS4": (0.5, 0.13),
+    "MS3": (0.5, 1.0),
+    "MS4": (0.5, 1.0),
     "MD1": (0.5, 0.13),
     "MD2": (0.5, 0.13),
     "MD3": (0.5, 0.13),
@@ -290,7 +294,7 @@ def size_filter(pole_hz, conductance_s, gates_um2=0.0, max_c_f=FILTER_MAX_F):
     """MCF for a pole near pole_hz, held to max_c_f, and the pole it gives."""
     _positive(pole_hz=pole_hz, conductance_s=conductance_s, max_c_f=max_c_f)
     c_f = conductance_s / (2.0 * math.pi * pole_hz) - MOSCAP_F_PER_UM2 * gates_um2
-    size = mos_capacitor(min(max(c_f, STARTUP_CAP_F), max_c_f))
+    size = mos_capacitor(min(max(c_f, FILTER_MIN_F), max_c_f))
     return size, filter_pole_hz(conductance_s, size["w_um"], size["l_um"], gates_um2)
 
 
@@ -338,7 +342,8 @@ def ptat_part(iref_a, k, unit, mirror, feed_count, replica, cascode, vcas_diode,
     sizes["MCF"], report["filter_pole_hz"] = size_filter(FILTER_POLE_HZ, conductance, gates)
     report["nbias_conductance_s"] = conductance
     report["gm10_s"] = gm10
-    sizes["MS1"] = mos_capacitor(STARTUP_CAP_F)
+    side = kit.cmim_side_for(STARTUP_CAP_F)
+    sizes["MS1"] = {"w_um": side, "l_um": side, "ng": 1}
     for name, (w, l) in FIXED_SIZES.items():
         sizes[name] = {"w_um": w, "l_um": l, "ng": 1}
 
