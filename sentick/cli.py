@@ -6,7 +6,8 @@ import tempfile
 from pathlib import Path
 
 from . import design as records
-from .benches import bias_bench, clock_bench, core_bench, held_bench, startup_bench, supply_bench, trim_bench
+from .benches import (bias_bench, clock_bench, core_bench, held_bench, release_bench, startup_bench, supply_bench,
+                      trim_bench)
 
 ROOT = Path(__file__).resolve().parent.parent
 STOPPED_SWING_V = 0.005
@@ -51,7 +52,8 @@ def cmd_bench(args):
     design = records.read(args.design)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    benches = {"core.sp": core_bench, "held.sp": held_bench, "trim.sp": trim_bench, "bias.sp": bias_bench}
+    benches = {"core.sp": core_bench, "held.sp": held_bench, "trim.sp": trim_bench, "bias.sp": bias_bench,
+               "release.sp": release_bench}
     if "cmp" in design:
         benches.update({"clock.sp": clock_bench, "startup.sp": startup_bench, "supply.sp": supply_bench})
     for name, bench in benches.items():
