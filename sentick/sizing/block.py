@@ -10,29 +10,29 @@ from ..cells import mvb_devices, ptat_devices
 from ..layout.floorplan import mvb_area_um2
 from ..layout.ptat_plan import ptat_area_um2
 from ..netlist.plain import mvb_netlist, ptat_netlist
-from .mvb import CASCODE, K, MIRROR, TAIL_UNITS, UNIT, VCAS_DIODE, core_part, grid, mos
+from .mvb import CASCODE, K, MIRROR, TAIL_UNITS, UNIT, VCAS_DIODE, VCAS_FEED, core_part, grid, mos
 from .trim import c_matrix, held_capacitance
 
 # SEARCH SPACE
 # W per finger and L in um. Pair fingers stay wide so that the pair steers the tail current with a
 # small VGS difference, and the loads and the replica stay long so that they run in strong inversion.
-# Loads under W/L 0.2 put the pair in triode, and replicas under W/L 0.1 leave the feed no headroom
-# hot at 1.08 V, so the ranges start there.
+# Loads under W/L 0.2 put the pair in triode, so the ranges start there. The replica is fed by one unit of M10
+# and has the loads' width, so that the narrow-width shift of its threshold matches theirs, and its length is
+# the load's times replica_ratio.
 SPACE = {
     "pair_finger_w": (1.0, 4.0),
     "pair_l": (0.5, 2.0),
     "pair_ng": (2, 4),
     "load_w": (0.6, 1.5),
     "load_l": (2.0, 5.0),
-    "replica_w": (0.6, 1.5),
-    "replica_l": (4.0, 8.0),
-    "feed": (2, 3),
+    "replica_ratio": (2.5, 7.5),
+    "feed": (1,),
     "clamp_w": (0.15, 0.6),
     "clamp_l": (3.5, 10.0),
     "tail_units": (4, 5, 6),
 }
 C_START_UM = 20.0
-TT_DECK = 1  # bumped when the held deck changes, so that results kept from an older deck are not read
+TT_DECK = 2  # bumped when the held deck changes, so that results kept from an older deck are not read
 VC_FOLLOWER_MAX = 0.12  # above this the conducting pair device sits in triode and VC follows its VGS
 
 TEMPS = (-40, 27, 85)
@@ -48,6 +48,11 @@ def _log_uniform(rng, low, high):
     return math.exp(rng.uniform(math.log(low), math.log(high)))
 
 
+def replica(load, ratio):
+    """The replica at the loads' width and ratio times their length."""
+    return (load[0], grid(load[1] * ratio))
+
+
 def candidates(seed, count):
     """Core and replica choices, drawn log-uniform from SPACE with a fixed seed, at N = 4. N is searched around
     the winner only, because a change of N moves the whole bias."""
@@ -55,11 +60,12 @@ def candidates(seed, count):
     found = []
     for _ in range(count):
         ng = rng.choice(SPACE["pair_ng"])
+        load = (grid(_log_uniform(rng, *SPACE["load_w"])), grid(_log_uniform(rng, *SPACE["load_l"])))
         found.append({
             "pair": (round(ng * grid(_log_uniform(rng, *SPACE["pair_finger_w"])), 2), grid(_log_uniform(rng, *SPACE["pair_l"])), ng),
-            "load": (grid(_log_uniform(rng, *SPACE["load_w"])), grid(_log_uniform(rng, *SPACE["load_l"]))),
-            "replica": (grid(_log_uniform(rng, *SPACE["replica_w"])), grid(_log_uniform(rng, *SPACE["replica_l"]))),
-            "feed": rng.choice(SPACE["feed"]),
+            "load": load,
+            "replica": replica(load, _log_uniform(rng, *SPACE["replica_ratio"])),
+            "feed": SPACE["feed"][0],
             "clamp": (grid(_log_uniform(rng, *SPACE["clamp_w"])), grid(_log_uniform(rng, *SPACE["clamp_l"]))),
             "tail_units": TAIL_UNITS,
         })
@@ -78,10 +84,13 @@ def candidates_near(seed, count, centre, spread=1.3):
     found = []
     for _ in range(count):
         w, l, ng = centre["pair"]
+        load = (near(centre["load"][0], "load_w"), near(centre["load"][1], "load_l"))
+        ratio = centre["replica"][1] / centre["load"][1]
+        low, high = SPACE["replica_ratio"]
         found.append({
             "pair": (round(ng * near(w / ng, "pair_finger_w"), 2), near(l, "pair_l"), ng),
-            "load": (near(centre["load"][0], "load_w"), near(centre["load"][1], "load_l")),
-            "replica": (near(centre["replica"][0], "replica_w"), near(centre["replica"][1], "replica_l")),
+            "load": load,
+            "replica": replica(load, min(high, max(low, ratio * _log_uniform(rng, 1 / spread, spread)))),
             "feed": centre["feed"],
             "clamp": (near(centre["clamp"][0], "clamp_w"), near(centre["clamp"][1], "clamp_l")),
             "tail_units": rng.choice(SPACE["tail_units"]),
@@ -320,8 +329,9 @@ def check_request(spec):
 def favourable_choice():
     """The sizes of the search space that give the pair the most loop gain: widest pair, weakest loads and clamps,
     and the replica of the least overdrive."""
+    load = (SPACE["load_w"][0], SPACE["load_l"][1])
     return {"pair": (round(SPACE["pair_ng"][-1] * SPACE["pair_finger_w"][1], 2), SPACE["pair_l"][0], SPACE["pair_ng"][-1]),
-            "load": (SPACE["load_w"][0], SPACE["load_l"][1]), "replica": (SPACE["replica_w"][1], SPACE["replica_l"][0]),
+            "load": load, "replica": replica(load, SPACE["replica_ratio"][0]),
             "feed": SPACE["feed"][0], "clamp": (SPACE["clamp_w"][0], SPACE["clamp_l"][1]),
             "tail_units": SPACE["tail_units"][-1]}
 
@@ -433,8 +443,8 @@ def _size_dict(pair):
 
 def base_ptat(spec, tail_units):
     from . import ptat
-    return ptat.ptat_part(spec["i_tail_a"] / tail_units, K, _size_dict(UNIT), _size_dict(MIRROR), 2, _size_dict((0.5, 8.0)),
-                          _size_dict(CASCODE), _size_dict(VCAS_DIODE), _size_dict(MIRROR))
+    return ptat.ptat_part(spec["i_tail_a"] / tail_units, K, _size_dict(UNIT), _size_dict(MIRROR), SPACE["feed"][0],
+                          _size_dict((0.5, 8.0)), _size_dict(CASCODE), _size_dict(VCAS_DIODE), _size_dict(VCAS_FEED))
 
 
 def fit_c(design, folder, log=print):
@@ -488,6 +498,11 @@ def size(spec, work, seed=SEED, count=COUNT, workers=7, log=print):
     design["figures"] = characterise(design, work / "figures", ptat_report, best, workers=workers, log=log)
     log(table(trim_lines))
     design["figures"]["budget"].update({line.name: line.as_record() for line in trim_lines})
+
+    from .currents import currents_stage
+    design["currents"], current_lines = currents_stage(design, work / "currents", locked_corners(), workers, log)
+    log(table(current_lines))
+    design["figures"]["budget"].update({line.name: line.as_record() for line in current_lines})
 
     from .cmp import size_cmp
     design["cmp"], cmp_lines = size_cmp(design, work / "cmp", locked_corners(), workers=workers, log=log)

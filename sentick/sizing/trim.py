@@ -461,7 +461,7 @@ def code_steps(lsb_ohm, fixed_ohm, ron_ohm, exponent):
 
 # BUDGET LINES AT THE TRIMMED CODES
 TAIL_MAX_UA = 1.45  # tail current after trim, worst case of the plan's budget table
-CORE_SUPPLY_MAX_UA = 2.5  # multivibrator and bias, worst case of the same table
+CORE_SUPPLY_MAX_UA = 3.2  # multivibrator and bias, worst case of the same table (85 C and 1.32 V)
 STEP_MAX = 0.03
 RESIDUAL_MAX = 0.015
 
