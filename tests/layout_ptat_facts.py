@@ -5,7 +5,7 @@ import pya
 
 PORTS = ("vdd", "vss", "en", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "nbias", "vcas", "lbias")
 METALS = (8, 10, 30, 50, 67, 126, 134)  # Metal1 to Metal5, TopMetal1 and TopMetal2
-ACTIV, GATPOLY, PSD, NWELL = (1, 0), (5, 0), (14, 0), (31, 0)
+ACTIV, GATPOLY, PSD, NWELL, MIM = (1, 0), (5, 0), (14, 0), (31, 0), (36, 0)
 REACH_UM = 20.0  # LU.b
 
 
@@ -53,6 +53,7 @@ def facts(path):
         "unlabelled_ports": [port for port in PORTS if port not in labelled],
         "nmos_gates": gates.count(),
         "ptaps": ptap.merged().count(),
+        "mims": region(layout, top, MIM).merged().count(),
         "gates_beyond_reach": [[p.bbox().center().x * layout.dbu, p.bbox().center().y * layout.dbu] for p in far.each()],
     }
 

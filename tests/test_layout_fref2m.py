@@ -115,6 +115,29 @@ def test_metal5_lines_keep_apart():
                 assert abs(a[1] - b[1]) >= TRACK_PITCH
 
 
+def test_metal5_lines_keep_clear_of_the_start_up_cap():
+    plan = fref2m_plan(case())
+    assert len(plan.keepout) >= 3  # MS1's plate, the pads of its two stacks and any strap to the vss bus
+    space = SPACE["Metal5"]
+    for layer, box, _ in plan.wires:
+        if layer == "Metal5":
+            for other in plan.keepout:
+                assert (box[2] + space <= other[0] or other[2] + space <= box[0]
+                        or box[3] + space <= other[1] or other[3] + space <= box[1])
+
+
+@pytest.mark.parametrize("apart, clash", [(SPACE["Metal5"], False), (SPACE["Metal5"] - 5, True)])
+def test_a_line_near_a_cells_own_metal5_is_refused(apart, clash):
+    plan = Fref2mPlan()
+    plan.keepout.append((0, 0, 2000, 2000))
+    plan.wire("Metal5", "vss", 2000 + apart, 500, 9000, 700)
+    if clash:
+        with pytest.raises(ValueError, match="Metal5 of vss .* a cell's own Metal5"):
+            check_spacing(plan)
+    else:
+        check_spacing(plan)
+
+
 def test_a_taller_comparator_sets_the_height():
     design = case()
     low = fref2m_plan(design)

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from sentick.cells import PTAT_PORTS, ptat_devices
+from sentick.layout.floorplan import CAP_TM1_INSET, TM1_HALF, um_text
 from sentick.layout.ptat_plan import REACH, ptat_area_um2, ptat_plan
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,6 +57,10 @@ def test_every_nmos_gate_lies_within_reach_of_a_ptap(drawn):
     assert drawn["gates_beyond_reach"] == []
 
 
+def test_the_start_up_cap_is_one_mim(drawn):
+    assert drawn["mims"] == 1
+
+
 def test_area_is_the_plans(drawn):
     assert drawn["area_um2"] == pytest.approx(ptat_area_um2(case()), rel=1e-9)
     assert drawn["area_um2"] < 8000
@@ -93,10 +98,38 @@ def test_a_finger_off_the_grid_is_refused():
 # PLAN
 def test_every_device_is_placed_once():
     design = case()
-    placed = Counter(p.tag for p in ptat_plan(design).placed if p.cell in ("nmos", "pmos", "rppd"))
+    placed = Counter(p.tag for p in ptat_plan(design).placed if p.cell in ("nmos", "pmos", "rppd", "cmim"))
     expected = Counter({d.name: d.ng for d in ptat_devices(design)})
     assert placed.pop("dummy") == 6
     assert placed == expected
+
+
+def test_the_start_up_cap_hangs_on_the_xs_and_vss_buses():
+    design = case()
+    plan = ptat_plan(design)
+    cap = next(p for p in plan.placed if p.cell == "cmim")
+    side = round(design["ptat"]["devices"]["MS1"]["w_um"] * 1000)
+    assert cap.tag == "MS1" and cap.params == {"w": um_text(side), "l": um_text(side)}
+    stacks = {p.tag: p for p in plan.placed if p.cell == "via_stack" and p.params["b_layer"] == "Metal4"}
+    assert stacks["xs"].params["t_layer"] == "TopMetal1" and stacks["vss"].params["t_layer"] == "Metal5"
+    assert stacks["xs"].x == plan.buses["xs"] and stacks["vss"].x == plan.buses["vss"]
+    assert cap.y < stacks["xs"].y < cap.y + side and cap.y < stacks["vss"].y < cap.y + side
+    strap = plan.shapes["TopMetal1"][0]
+    assert strap[0] <= stacks["xs"].x - TM1_HALF and strap[2] > cap.x + CAP_TM1_INSET
+
+
+@pytest.mark.parametrize("side_um, strapped", [(8.11, False), (4.32, True)])
+def test_a_cap_short_of_the_vss_bus_is_strapped_to_it(side_um, strapped):
+    design = case()
+    design["ptat"]["devices"]["MS1"].update(w_um=side_um, l_um=side_um)
+    plan = ptat_plan(design)
+    cap = next(p for p in plan.placed if p.cell == "cmim")
+    vss = next(p for p in plan.placed if p.tag == "vss" and p.cell == "via_stack")
+    straps = plan.shapes.get("Metal5", [])
+    assert len(straps) == strapped
+    if strapped:
+        assert straps[0][0] == cap.x + round(side_um * 1000) and straps[0][2] > vss.x
+        assert straps[0][1] < vss.y < straps[0][3]
 
 
 def test_the_plan_labels_each_port_once():

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from ..cells import CELL_PORTS, FREF2M_PORTS, fref2m_instances
 from .cmp_plan import cmp_plan
-from .floorplan import TRACK_PITCH, VIA, VIA_LONG, WIRE, Plan, mvb_plan
+from .floorplan import CAP_MARGIN, TM1_HALF, TRACK_PITCH, VIA, VIA_LONG, WIRE, Plan, mvb_plan, nm
 from .ptat_plan import LAYERS as PTAT_LAYERS
 from .ptat_plan import ptat_plan, stretch
 
@@ -53,6 +53,7 @@ class Fref2mPlan(Plan):
     columns: list = field(default_factory=list)
     links: dict = field(default_factory=dict)  # net: Metal5 y
     wires: list = field(default_factory=list)  # (layer, box, net) of the level above
+    keepout: list = field(default_factory=list)  # Metal5 of the cells under the level above's lines
 
     def move(self, dx, dy):
         super().move(dx, dy)
@@ -113,6 +114,24 @@ def escape(plan, cell, port, metal, box, side):
     return way_metal, y
 
 
+def metal5_boxes(plan):
+    """The cell's own Metal5 in its frame: shapes, the plates of its caps and the pads of its stacks. A stack's
+    pad is taken as large as its TopMetal1."""
+    boxes = list(plan.shapes.get("Metal5", []))
+    for placed in plan.placed:
+        if placed.cell == "cmim":
+            w, l = (nm(float(placed.params[k].rstrip("u"))) for k in ("w", "l"))
+            boxes.append((placed.x - CAP_MARGIN, placed.y - CAP_MARGIN, placed.x + w + CAP_MARGIN, placed.y + l + CAP_MARGIN))
+        elif placed.params.get("t_layer") in ("Metal5", "TopMetal1"):
+            boxes.append((placed.x - TM1_HALF, placed.y - TM1_HALF, placed.x + TM1_HALF, placed.y + TM1_HALF))
+    return boxes
+
+
+def clear_of(box, others, space):
+    return all(box[2] + space <= o[0] or o[2] + space <= box[0] or box[3] + space <= o[1] or o[3] + space <= box[1]
+               for o in others)
+
+
 # FLOORPLAN
 def fref2m_plan(design):
     """Placement and routing of the fref2m top level in nm. ptat, turned over so that its buses face the middle,
@@ -124,10 +143,6 @@ def fref2m_plan(design):
     for cell, drawn in cells.items():
         if drawn.bbox[:2] != (0, 0):
             raise ValueError(f"the {cell} plan does not start at the origin")
-    for cell in ("ptat", "cmp"):
-        tops = [p for p in cells[cell].placed if p.params.get("t_layer") in ("Metal5", "TopMetal1")]
-        if tops or cells[cell].shapes.get("Metal5") or cells[cell].shapes.get("TopMetal1"):
-            raise ValueError(f"{cell} has metal above Metal4, where the level above runs its lines")
     plan = Fref2mPlan()
     columns = {}  # net: [Column]
 
@@ -188,6 +203,9 @@ def fref2m_plan(design):
             plan.wire("Metal3", net, x - VIA_LONG, y - WIRE, core.point(box[0], 0)[0], y + WIRE)
         plan.cut("Via3", net, x, y)
         column(net, x, [y], True)
+    # The Metal5 lines below stay clear of the Metal5 that ptat and cmp draw themselves (ptat's start-up cap).
+    for instance in (ptat, comparator):
+        plan.keepout += [instance.box(box) for box in metal5_boxes(instance.plan)]
     tops = {}
     for index, (_, port, metal, box) in enumerate(sorted(right)):
         if metal != "Metal3":
@@ -220,7 +238,8 @@ def fref2m_plan(design):
             if not WIRE <= y <= height - WIRE and net not in tops:
                 continue
             if all(abs(y - other) >= TRACK_PITCH or span[1] + SPACE["Metal5"] <= lo or hi + SPACE["Metal5"] <= span[0]
-                   for other, (lo, hi) in links.values()):
+                   for other, (lo, hi) in links.values()) and clear_of((span[0], y - WIRE, span[1], y + WIRE),
+                                                                        plan.keepout, SPACE["Metal5"]):
                 break
         else:
             raise ValueError(f"no room for the Metal5 line of {net}")
@@ -264,6 +283,9 @@ def check_spacing(plan):
             for b, net_b in found[index + 1:]:
                 if net_a != net_b and a[0] < b[2] + space and b[0] < a[2] + space and a[1] < b[3] + space and b[1] < a[3] + space:
                     raise ValueError(f"{layer} of {net_a} {a} and of {net_b} {b} are closer than {space} nm")
+    for box, net in by_layer.get("Metal5", []):
+        if not clear_of(box, plan.keepout, SPACE["Metal5"]):
+            raise ValueError(f"Metal5 of {net} {box} comes closer than {SPACE['Metal5']} nm to a cell's own Metal5")
 
 
 def fref2m_area_um2(design):

@@ -1,10 +1,10 @@
 from dataclasses import dataclass, field
 
 from ..cells import PTAT_PORTS, ptat_devices
-from .floorplan import (BAR_SPACE, BUS_PITCH, COLUMN_PAD, FINGER_GAP, GRID, LAYERS, NTAP, NWELL_OVER, PAD,
-                        PAD_CHANNEL, PAD_M1, POLY_END, PSD_OVER, RING, SET_SPACE, STUB_MIN, TAP_PSD, TRACK_EDGE,
-                        TRACK_PITCH, VIA_LONG, VIA_SHORT, WIRE, Finger, Placed, Plan, finger_shape, finger_size, nm,
-                        snap, um_text)
+from .floorplan import (BAR_SPACE, BUS_PITCH, CAP_FEED, CAP_MARGIN, CAP_TM1_INSET, COLUMN_PAD, FINGER_GAP, GRID,
+                        LAYERS, NTAP, NWELL_OVER, PAD, PAD_CHANNEL, PAD_M1, POLY_END, PSD_OVER, RING, SET_SPACE,
+                        STRAP, STUB_MIN, TAP_PSD, TM1_HALF, TRACK_EDGE, TRACK_PITCH, VIA_LONG, VIA_SHORT, WIRE, Finger,
+                        Placed, Plan, finger_shape, finger_size, nm, snap, um_text)
 
 LAYERS = {**LAYERS, "EXTBlock": (111, 0)}
 
@@ -18,6 +18,7 @@ NTAP_EDGE = 240  # what ntap1 draws past its Activ
 WELL_CHANNEL = 1600  # NMOS or ptap Activ to PMOS Activ, with the NWell edge between
 REACH = 19000  # a gate's far edge to the nearest ptap strip, inside LU.b's 20 um
 BUS_MARGIN = 1000  # leftmost part to the first bus
+STACK_CLEAR = 600  # a via_stack on a bus to the nearest Via3 of that bus
 
 
 @dataclass
@@ -184,9 +185,10 @@ def ptat_rows(design):
                 raise ValueError(f"{name} should be {kind}")
 
     units11, feeds = named("M11"), named("MF")
-    check(["M10", *units11, "MC11", *feeds, "MFC", "MCB", "MCF", "MS1", "MD1", "MD2", "MD5", "MIN",
+    check(["M10", *units11, "MC11", *feeds, "MFC", "MCB", "MCF", "MD1", "MD2", "MD5", "MIN",
            *(f"MB{k}" for k in range(6))], "nmos")
     check(["MP1", "MP2", "MP3", "MR", "MS2", "MU", "MS3", "MS4", "MD3", "MD4", "MIP"], "pmos")
+    check(["MS1"], "cmim")
 
     # R AND ITS TRIM MATRIX
     r = chain({n: devices[n] for n in named("R")}, "rs", True, {"rs": "down", "rt6": "up"})
@@ -200,7 +202,7 @@ def ptat_rows(design):
     mirror = [None, *units11[:half], "M10", *units11[half:], None]
     down_sd = {net: "down" for net in ("rt1", "rt2", "rt3", "rt4", "rt5", "rt6", "vss")}
     switch_row = mos_parts(devices, switches, down_sd, "up")
-    small = ["MC11", "MFC", "MIN", "MD1", "MD2", "MD5", "MS1", "MCF"]
+    small = ["MC11", "MFC", "MIN", "MD1", "MD2", "MD5", "MCF"]
     up_sd = {net: "up" for net in ("pbias", "c11", "lbias", "cf", "enb", "vss", "xs", "nbias", "vcas")}
     small_parts = mos_parts(devices, small, up_sd, "down")
     rows = [
@@ -516,6 +518,7 @@ def ptat_plan(design):
     for net, x in buses.items():
         low, high = stretch(min(ys[net]) - VIA_LONG, max(ys[net]) + VIA_LONG, False)
         plan.add("Metal4", x - WIRE, low, x + WIRE, high)
+    draw_startup_cap(plan, design, buses, ys)
 
     # PORT LABELS
     for net in PTAT_PORTS:
@@ -525,8 +528,48 @@ def ptat_plan(design):
         y = router.track_y[key]
         x = buses[net] if net in buses else min(router.points[key])
         plan.label(net, "Metal3", (x - VIA_LONG, y - WIRE, x + VIA_LONG, y + WIRE))
-    plan.move(-plan.bbox[0], -plan.bbox[1])
+    dx = -plan.bbox[0]
+    plan.move(dx, -plan.bbox[1])
+    plan.buses = {net: x + dx for net, x in buses.items()}
     return plan
+
+
+def clear_y(wanted, low, high, taken):
+    """The y nearest wanted within low to high that keeps STACK_CLEAR from every y in taken."""
+    for step in range(0, 2 * (high - low) // GRID + 2):
+        y = wanted + (step + 1) // 2 * GRID * (1 if step % 2 else -1)
+        if low <= y <= high and all(abs(y - other) >= STACK_CLEAR for other in taken):
+            return y
+    raise ValueError(f"no y from {low} to {high} clear of the bus's vias")
+
+
+def draw_startup_cap(plan, design, buses, ys):
+    """MS1 over the buses, its MIM right of the xs bus. The xs bus rises to TopMetal1 as mvb's s1 bus does onto C,
+    turned a quarter, and the vss bus reaches the Metal5 plate by a via_stack under it. The cap sits as low as the
+    xs bus allows, so that it stays clear of the lines that the level above runs over the cell's middle."""
+    cap = ptat_devices(design)
+    cap = next(d for d in cap if d.name == "MS1")
+    side_w, side_l = nm(cap.w_um), nm(cap.l_um)
+    x_bus, y_low, y_high = buses["xs"], min(ys["xs"]) + TM1_HALF, max(ys["xs"]) - TM1_HALF
+    y_s = clear_y(y_low, y_low, y_high, ys["xs"])
+    x_m, y_m = x_bus + CAP_FEED, snap(y_s - side_l / 2)
+    plan.placed.append(Placed("cmim", {"w": um_text(side_w), "l": um_text(side_l)}, x_m, y_m, "MS1"))
+    plan.extents.append((x_m - CAP_MARGIN, y_m - CAP_MARGIN, x_m + side_w + CAP_MARGIN, y_m + side_l + CAP_MARGIN))
+    plan.placed.append(Placed("via_stack", {"b_layer": "Metal4", "t_layer": "TopMetal1", "vn_columns": 1, "vn_rows": 1,
+                                            "vt1_columns": 1, "vt1_rows": 1}, x_bus, y_s, "xs"))
+    plan.add("TopMetal1", x_bus - TM1_HALF, y_s - TM1_HALF, x_m + CAP_TM1_INSET + 2 * TM1_HALF, y_s + TM1_HALF)
+
+    # A cap narrower than the buses' span gets a Metal5 strap from its plate to the vss bus.
+    x_vss = buses["vss"]
+    if x_vss < x_m:
+        raise ValueError("the vss bus lies left of MS1")
+    y_vss = clear_y(snap(y_m + side_l / 2), y_m + TM1_HALF, y_m + side_l - TM1_HALF, ys["vss"])
+    if not min(ys["vss"]) <= y_vss <= max(ys["vss"]):
+        raise ValueError("the vss bus does not reach MS1's plate")
+    plan.placed.append(Placed("via_stack", {"b_layer": "Metal4", "t_layer": "Metal5", "vn_columns": 1, "vn_rows": 1},
+                              x_vss, y_vss, "vss"))
+    if x_vss > x_m + side_w + CAP_MARGIN - TM1_HALF:
+        plan.add("Metal5", x_m + side_w, y_vss - STRAP, x_vss + STRAP, y_vss + STRAP)
 
 
 def ptat_area_um2(design):
