@@ -43,7 +43,7 @@ def record():
 
 def corner(ng, pair_end, load_end, side_um):
     """A design at one corner of the sizing space, with the sizing tool's own fixed devices."""
-    pick = {key: span[load_end] for key, span in SPACE.items()}
+    pick = {key: SPACE[key][load_end] for key in ("load_w", "load_l", "clamp_w", "clamp_l")}
     pair = (ng * SPACE["pair_finger_w"][pair_end], SPACE["pair_l"][pair_end], ng)
     choice = {"pair": pair, "load": (pick["load_w"], pick["load_l"]), "clamp": (pick["clamp_w"], pick["clamp_l"])}
     return {**record(), "mvb": core_part(choice, side_um)}

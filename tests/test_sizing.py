@@ -29,15 +29,25 @@ def test_candidates_repeat_with_their_seed():
     assert block.candidates(3, 5) != block.candidates(4, 5)
 
 
+def assert_replica_follows_the_loads(choice):
+    """The replica has the loads' width and their length times a ratio inside the space, on the grid."""
+    low, high = block.SPACE["replica_ratio"]
+    assert choice["replica"][0] == choice["load"][0]
+    assert low * choice["load"][1] - 0.005 <= choice["replica"][1] <= high * choice["load"][1] + 0.005
+    assert round(choice["replica"][1] * 100) == pytest.approx(choice["replica"][1] * 100, abs=1e-6)
+
+
 def test_candidates_stay_in_the_space_and_on_the_grid():
     for choice in block.candidates(1, 40):
         w, l, ng = choice["pair"]
         assert ng in block.SPACE["pair_ng"]
         assert block.SPACE["pair_finger_w"][0] - 0.005 <= w / ng <= block.SPACE["pair_finger_w"][1] + 0.005
-        for key in ("load", "replica", "clamp"):
+        for key in ("load", "clamp"):
             low_w, high_w = block.SPACE[f"{key}_w"]
             assert low_w - 0.005 <= choice[key][0] <= high_w + 0.005
             assert round(choice[key][0] * 100) == pytest.approx(choice[key][0] * 100, abs=1e-6)
+        assert_replica_follows_the_loads(choice)
+        assert choice["feed"] == 1
 
 
 def test_local_candidates_hold_fingers_and_feed_and_stay_in_the_space():
@@ -46,9 +56,10 @@ def test_local_candidates_hold_fingers_and_feed_and_stay_in_the_space():
         assert choice["pair"][2] == centre["pair"][2]
         assert choice["feed"] == centre["feed"]
         assert choice["tail_units"] in block.SPACE["tail_units"]
-        for key in ("load", "replica", "clamp"):
+        for key in ("load", "clamp"):
             low, high = block.SPACE[f"{key}_w"]
             assert low <= choice[key][0] <= high
+        assert_replica_follows_the_loads(choice)
     assert block.candidates_near(5, 3, centre) == block.candidates_near(5, 3, centre)
 
 
@@ -135,7 +146,7 @@ def test_frequency_range_hand_value():
     (SPEC.format(f0=2e6, vdd=-1.2, i=1e-6), "vdd must be"),
     (SPEC.format(f0=2e6, vdd=1.2, i=1e-6).replace("ihp-sg13g2", "nokit"), "nokit"),
     (SPEC.format(f0=2e6, vdd=1.2, i=1e-6).replace("1e-06", '"1u"'), "i_tail_a must be"),
-    (SPEC.format(f0=2e3, vdd=1.2, i=1e-9), "too small: the loop gain"),
+    (SPEC.format(f0=2e3, vdd=1.2, i=1e-9), "too small for a loop gain above one"),
 ])
 def test_impossible_request_stops_and_writes_nothing(tmp_path, capsys, text, message):
     spec = tmp_path / "spec.toml"

@@ -10,7 +10,7 @@ from sentick import spice
 from sentick.benches import STARTUP_MAY_FAIL, startup_bench
 from sentick.sizing.block import locked_corners
 
-PATCH = ROOT / "tests" / "faults" / "quarter_start_charge.patch"
+PATCH = ROOT / "tests" / "faults" / "inverted_start_switch.patch"
 RECORD = ROOT / "designs" / "fref2m.json"
 LIMIT_US = 50  # the startup row
 NETLISTS = """import json, sys
@@ -34,20 +34,16 @@ def patched_cells(tmp_path):
     return written.stdout
 
 
-def test_patch_weakens_only_ms2(tmp_path):
+def test_patch_moves_only_the_gate_of_mu(tmp_path):
     cells = patched_cells(tmp_path)
-    ms2 = [line for line in cells.splitlines() if line.startswith("xMS2 ")]
-    design = json.loads(RECORD.read_text())
-    assert len(ms2) == 1
-    assert f"l='{4 * design['ptat']['devices']['MS2']['l_um']:g}u'" in ms2[0]
+    mu = [line for line in cells.splitlines() if line.startswith("xMU ")]
+    assert len(mu) == 1 and mu[0].split()[1:5] == ["su", "en", "vdd", "vdd"]
     healthy = subprocess.run([sys.executable, "-c", NETLISTS, str(ROOT), str(RECORD)], capture_output=True, text=True)
     changed = set(cells.splitlines()) ^ set(healthy.stdout.splitlines())
-    assert all(line.startswith("xMS2 ") for line in changed) and len(changed) == 2
+    assert all(line.startswith("xMU ") for line in changed) and len(changed) == 2
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="sentick:miss:startup_fault: the weakened MS2 starts within the 50 us row")
-def test_quarter_start_charge_fails_the_startup_row_at_ss_cold(tmp_path):
+def test_inverted_start_switch_fails_the_startup_row_at_ss_cold(tmp_path):
     corner = locked_corners()["ss_cold"]
     title, rest = startup_bench(json.loads(RECORD.read_text())).split("\n", 1)
     deck = (f"{title}\n{spice.corner_libs(corner['process'], corner['res'], corner['cap'])}"

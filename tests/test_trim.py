@@ -176,13 +176,19 @@ def corner_row(idd, follower, f_hz=2.0e6, saturation=None):
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
 def test_trimmed_lines_pick_the_worst_corner_in_both_orders(order):
-    rows = {"a": corner_row(2.0, 0.05), "b": corner_row(3.0, -0.01)}
+    rows = {"a": corner_row(2.0, 0.05), "b": corner_row(3.3, -0.01)}
     per_corner = {name: rows[name] for name in order}
     lines = {line.name: line for line in trim.trimmed_lines(per_corner, [0.002, 0.004], 2.0e6, 0.105)}
     supply = lines["supply current of core and bias at the trimmed code, worst corner"]
-    assert supply.value == 3.0 and supply.run.endswith("worst b") and not supply.holds
+    assert supply.value == 3.3 and supply.run.endswith("worst b") and not supply.holds
     follower = lines["follower VGS less vdsat less the drain swing at the trimmed code, worst corner"]
     assert follower.value == -0.01 and follower.run.endswith("worst b")
+
+
+@pytest.mark.parametrize("idd_ua, holds", [(3.19, True), (3.21, False)])
+def test_supply_line_edge(idd_ua, holds):
+    lines = {line.name: line for line in trim.trimmed_lines({"a": corner_row(idd_ua, 0.05)}, [0.001], 2e6, 0.1)}
+    assert lines["supply current of core and bias at the trimmed code, worst corner"].holds is holds
 
 
 @pytest.mark.parametrize("step, holds", [(0.0299, True), (0.0301, False)])
