@@ -9,7 +9,6 @@ def crossing(idd_ua, feed_v, highest_feed_v):
             "hot_low": {"feed_v": feed_v}, "hot_low_highest": {"feed_v": highest_feed_v}}
 
 
-
 def test_every_mos_corner_is_crossed_with_both_passive_corners():
     found = currents.crossings()
     assert len(found) == 4 * len(kit.MOS_CORNERS)
