@@ -25,7 +25,7 @@ views: venv
 update-views: views
 	cp build/cells/mvb.spice build/cells/ptat.spice build/cells/cmp.spice build/cells/fref2m.spice cells/
 	cp build/benches/core.sp build/benches/held.sp build/benches/trim.sp build/benches/bias.sp benches/
-	cp build/benches/clock.sp build/benches/startup.sp build/benches/supply.sp benches/
+	cp build/benches/clock.sp build/benches/startup.sp build/benches/supply.sp build/benches/release.sp benches/
 
 size: venv
 	$(PY) -m sentick size $(SPEC) --out $(DESIGN) --work build/size

@@ -53,12 +53,19 @@ The command `sentick` (or `python -m sentick`) has these subcommands.
 |---|---|
 | `size SPEC` | sizes core, bias and trim matrices, prints every budget line with its margin, writes the design record |
 | `netlist DESIGN` | writes cells/mvb.spice, ptat.spice, cmp.spice and fref2m.spice (`--writer plain` without Hdl21) |
-| `bench DESIGN` | writes benches/core.sp, held.sp, trim.sp, bias.sp, clock.sp, startup.sp and supply.sp |
+| `bench DESIGN` | writes benches/core.sp, held.sp, trim.sp, bias.sp, clock.sp, startup.sp, supply.sp and release.sp |
 | `layout DESIGN` | draws build/gds/mvb.gds, ptat.gds, cmp.gds and fref2m.gds |
 | `sim DESIGN --corner C` | the held-code points and the device margins on the schematics at one locked corner |
 | `trim DESIGN` | the spread and reach of the codes, and the codes that the search picks at every locked corner with the block's figures there |
 | `faults DESIGN` | the half-width tail fault at a held code at every locked corner, with the loop gain |
 | `block DESIGN --corner C` | the whole block's clock, startup and supply rows on the schematics at one locked corner, each at its worst point beside its limit, and the area of the layout plan |
+
+Two modules run on their own:
+
+| command | what it does |
+|---|---|
+| `python -m sentick.release benches/release.sp` | the release bench as signoff runs it: finds the start-up devices of ptat by their nets in `$SIGNOFF_NETLIST`, runs an operating point after start at both ends of the R code with `$SIGNOFF_HEADER`, and prints the largest start-up current as a share of M10 |
+| `python -m sentick.ramp DESIGN` | ptat alone on 1 ms and 10 ms supply ramps at ss_cold and ff_hot at both end codes, outside CI, with the start timed from vdd settled |
 
 ## Tools
 
