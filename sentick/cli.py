@@ -83,15 +83,16 @@ def cmd_layout(args):
 
 
 def cmd_sim(args):
-    from .sizing import block
+    from .sizing.decks import corner_drifts, corner_margins
+    from .sizing.facts import locked_corners
     design = records.read(args.design)
-    corners = block.locked_corners()
+    corners = locked_corners()
     if args.corner not in corners:
         raise ValueError(f"unknown corner {args.corner!r}, one of {', '.join(corners)}")
     corner = corners[args.corner]
     with tempfile.TemporaryDirectory(prefix="sentick-sim-") as work:
-        drift = block.corner_drifts(design, Path(args.work or work) / "drifts", corner)
-        margins = block.corner_margins(design, Path(args.work or work) / "margins", corner)
+        drift = corner_drifts(design, Path(args.work or work) / "drifts", corner)
+        margins = corner_margins(design, Path(args.work or work) / "margins", corner)
     print(f"held-code points, schematic netlists, corner {args.corner}")
     for name, value in drift["f_mhz"].items():
         print(f"f_{name}_mhz = {value:.6g}")
@@ -103,10 +104,11 @@ def cmd_sim(args):
 
 
 def cmd_trim(args):
-    from .sizing import block, trim
+    from .sizing import trim
     from .sizing.budget import table
+    from .sizing.facts import SWING_MARGIN, SWING_MIN_V, locked_corners
     design = records.read(args.design)
-    corners = block.locked_corners()
+    corners = locked_corners()
     with tempfile.TemporaryDirectory(prefix="sentick-trim-") as work:
         work = Path(args.work or work)
         held, codes = trim.reach_codes()
@@ -115,7 +117,7 @@ def cmd_trim(args):
         print(trim.reach_text(trim.spread_and_reach(found, design["spec"]["f0_hz"])))
         _, per_corner, lines = trim.codes_and_lines(design, found, work / "corners", corners,
                                                     design["trim"]["switches"]["r_ron_ohm"], args.workers,
-                                                    block.SWING_MIN_V * block.SWING_MARGIN)
+                                                    SWING_MIN_V * SWING_MARGIN)
     print("codes from the search at 27 C and 1.2 V, then each corner at its own point")
     print(trim.corner_text(per_corner))
     print(table(lines))
@@ -123,11 +125,11 @@ def cmd_trim(args):
 
 def cmd_block(args):
     from . import blocksim
-    from .sizing import block
+    from .sizing.facts import locked_corners
     design = records.read(args.design)
     if "cmp" not in design:
         raise ValueError(f"{args.design}: the record sizes no comparator, so there is no whole block to run")
-    corners = block.locked_corners()
+    corners = locked_corners()
     if args.corner not in corners:
         raise ValueError(f"unknown corner {args.corner!r}, one of {', '.join(corners)}")
     with tempfile.TemporaryDirectory(prefix="sentick-block-") as work:

@@ -92,7 +92,7 @@ def table(rows):
 
 
 def main(argv=None):
-    from .sizing.block import locked_corners
+    from .sizing.facts import locked_corners
     parser = argparse.ArgumentParser(prog="python -m sentick.ramp")
     parser.add_argument("design")
     parser.add_argument("--work", default="build/ramp")

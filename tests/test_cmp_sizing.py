@@ -6,7 +6,7 @@ import pytest
 from conftest import ROOT
 from sentick import gmid, spice
 from sentick.sizing import cmp
-from sentick.sizing.block import locked_corners
+from sentick.sizing.facts import locked_corners
 
 CASES = ROOT / "tests" / "cases"
 F0 = 2e6

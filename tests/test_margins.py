@@ -6,7 +6,7 @@ from conftest import ROOT
 from sentick import spice
 from sentick.benches import core_bench
 from sentick.netlist.plain import mvb_netlist, ptat_netlist
-from sentick.sizing import block
+from sentick.sizing import decks
 
 DESIGN = json.loads((ROOT / "designs" / "fref2m.json").read_text())
 TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
@@ -16,7 +16,7 @@ TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
 def both(tmp_path_factory):
     """The margin deck and the core bench, on the same schematics at tt: two ways to the same figures."""
     folder = tmp_path_factory.mktemp("margins")
-    margins = block.corner_margins(DESIGN, folder / "margins", TT)
+    margins = decks.corner_margins(DESIGN, folder / "margins", TT)
     deck = (f"core bench on the schematics\n{spice.corner_libs()}.param vdd=1.2\n.temp 27\n" + mvb_netlist(DESIGN)
             + ptat_netlist(DESIGN) + core_bench(DESIGN).split("\n", 1)[1])
     core = spice.values(spice.run(deck, folder / "core"), ["f_mhz", "swing_v", "m9_headroom_v"])
@@ -37,4 +37,4 @@ def test_tail_headroom_agrees_with_the_bench_replica(both):
 
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(ValueError):
-        block.corner_margins(DESIGN, tmp_path, {"name": "x", "process": "nokit", "vdd": 1.2, "temp": 27})
+        decks.corner_margins(DESIGN, tmp_path, {"name": "x", "process": "nokit", "vdd": 1.2, "temp": 27})

@@ -5,7 +5,7 @@ import pytest
 from sentick import spice
 from sentick.cells import PTAT_TOPOLOGY, ptat_devices
 from sentick.netlist import plain
-from sentick.sizing import ptat
+from sentick.sizing import passives, ptat
 
 TABLE = ptat.nmos_table()
 UNIT = {"w_um": 1.0, "l_um": 10.0}
@@ -47,23 +47,23 @@ def test_eq4_limit_edge(error, holds):
 
 def test_rppd_hand_value():
     # 260 ohm/sq over 10 / 0.512 squares, and 35 ohm um at each end
-    assert ptat.rppd_ohm(0.5, 10.0) == pytest.approx(5078.125 + 140.0)
+    assert passives.rppd_ohm(0.5, 10.0) == pytest.approx(5078.125 + 140.0)
 
 
 @pytest.mark.parametrize("r_ohm, count", [(353.3e3, 14), (20e3, 1)])
 def test_rppd_segments(r_ohm, count):
-    found, l_um = ptat.rppd_segments(r_ohm)
+    found, l_um = passives.rppd_segments(r_ohm)
     assert found == count
-    assert l_um <= ptat.RPPD_MAX_SEGMENT_UM
-    assert found * ptat.rppd_ohm(0.5, l_um) == pytest.approx(r_ohm, rel=1e-3)
+    assert l_um <= passives.RPPD_MAX_SEGMENT_UM
+    assert found * passives.rppd_ohm(0.5, l_um) == pytest.approx(r_ohm, rel=1e-3)
 
 
 def test_rppd_segment_against_ngspice(tmp_path):
-    count, l_um = ptat.rppd_segments(353.3e3)
+    count, l_um = passives.rppd_segments(353.3e3)
     deck = (f"rppd segment\n{spice.corner_libs()}.temp 27\nV1 a 0 0.05\nXR a 0 0 rppd w=0.5u l={l_um:g}u m=1\n"
             ".control\nop\nlet r_ohm = -v(a) / i(v1)\nprint r_ohm\n.endc\n.end\n")
     found = spice.values(spice.run(deck, tmp_path, timeout=60), ["r_ohm"])["r_ohm"]
-    assert ptat.rppd_ohm(0.5, l_um) == pytest.approx(found, rel=0.01)
+    assert passives.rppd_ohm(0.5, l_um) == pytest.approx(found, rel=0.01)
 
 
 def test_filter_pole_hand_value():
@@ -114,8 +114,8 @@ def test_tables_against_ngspice_operating_point(tmp_path):
     lambda: ptat.size_r(0.0, TABLE, 1.0, 10.0, 4),
     lambda: ptat.iref_tables(TABLE, 1.0, 10.0, 4, -1e5),
     lambda: ptat.iref_tables(TABLE, 1.0, 10.0, 1, 1e5),
-    lambda: ptat.rppd_segments(-1e5),
-    lambda: ptat.rppd_segments(1e5, w_um=0.3),
+    lambda: passives.rppd_segments(-1e5),
+    lambda: passives.rppd_segments(1e5, w_um=0.3),
     lambda: ptat.eq4_holds(math.nan),
 ])
 def test_bad_input_fails(call):

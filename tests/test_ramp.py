@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from sentick import ramp, spice
-from sentick.sizing.block import locked_corners
+from sentick.sizing.facts import locked_corners
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "designs" / "fref2m.json"

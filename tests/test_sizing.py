@@ -5,7 +5,7 @@ import pytest
 
 from conftest import ROOT, miss_marks
 from sentick import cli, design, kit
-from sentick.sizing import block, mvb
+from sentick.sizing import block, decks, facts, mvb
 
 CASE = json.loads((ROOT / "tests" / "cases" / "ptat_design.json").read_text())
 SPEC = 'name = "x"\nkit = "ihp-sg13g2"\nf0_hz = {f0}\nvdd = {vdd}\ni_tail_a = {i}\n'
@@ -13,14 +13,14 @@ SPEC = 'name = "x"\nkit = "ihp-sg13g2"\nf0_hz = {f0}\nvdd = {vdd}\ni_tail_a = {i
 
 def nine(values):
     """Nine points from {(temp, vdd): f}."""
-    return {name: {"f_mhz": values[(t, v)], "vc_v": 0.05, "i_ua": 2.0} for name, t, v in block.NINE}
+    return {name: {"f_mhz": values[(t, v)], "vc_v": 0.05, "i_ua": 2.0} for name, t, v in facts.NINE}
 
 
 def grid(cold=1.0, hot=1.0, low=1.0, high=1.0):
     """f(T, vdd) = 2 MHz times a factor of temperature times a factor of supply."""
     temperature = {-40: cold, 27: 1.0, 85: hot}
     supply = {1.08: low, 1.2: 1.0, 1.32: high}
-    return {(t, v): 2.0 * temperature[t] * supply[v] for t in block.TEMPS for v in block.SUPPLIES}
+    return {(t, v): 2.0 * temperature[t] * supply[v] for t in facts.TEMPS for v in facts.SUPPLIES}
 
 
 # CANDIDATES
@@ -72,45 +72,45 @@ def test_zero_width_is_refused_before_any_deck():
     broken = copy.deepcopy(CASE)
     broken["mvb"]["devices"]["M5"]["w_um"] = 0.0
     with pytest.raises(ValueError):
-        block.tt_deck(broken, block.NINE)
+        decks.tt_deck(broken, facts.NINE)
     broken = copy.deepcopy(CASE)
     broken["ptat"]["devices"]["MR"]["w_um"] = 0.0
     with pytest.raises(ValueError):
-        block.tt_deck(broken, block.NINE)
+        decks.tt_deck(broken, facts.NINE)
     with pytest.raises(ValueError):
         mvb.mos(0.0, 1.0)
 
 
 # DRIFT LINES
 def test_drift_hand_value():
-    lines = block.drifts(nine(grid(cold=0.9, hot=1.05, low=0.99, high=1.01)))
+    lines = decks.drifts(nine(grid(cold=0.9, hot=1.05, low=0.99, high=1.01)))
     assert lines["temperature"] == pytest.approx((-0.10, 0.05))
     assert lines["supply"] == pytest.approx((-0.01, 0.01))
 
 
 @pytest.mark.parametrize("cold, hot", [(1.9, 2.2), (2.2, 1.9)])
 def test_drift_picks_the_worst_in_both_orders(cold, hot):
-    lines = block.drifts(nine(grid(cold=cold / 2.0, hot=hot / 2.0)))
+    lines = decks.drifts(nine(grid(cold=cold / 2.0, hot=hot / 2.0)))
     assert lines["temperature"] == pytest.approx((-0.05, 0.10))
 
 
 @pytest.mark.parametrize("high, inside", [(1.0899, True), (1.0901, False)])
 def test_temperature_budget_edge(high, inside):
-    lines = block.drifts(nine(grid(hot=high)))
-    assert (block.drift_score(lines) <= 1.0) is inside
+    lines = decks.drifts(nine(grid(hot=high)))
+    assert (decks.drift_score(lines) <= 1.0) is inside
 
 
 @pytest.mark.parametrize("low, inside", [(0.9851, True), (0.9849, False)])
 def test_supply_budget_edge(low, inside):
-    lines = block.drifts(nine(grid(low=low)))
-    assert (block.drift_score(lines) <= 1.0) is inside
+    lines = decks.drifts(nine(grid(low=low)))
+    assert (decks.drift_score(lines) <= 1.0) is inside
 
 
 def test_missing_point_fails():
     points = nine(grid())
     del points["p6"]
     with pytest.raises(KeyError):
-        block.drifts(points)
+        decks.drifts(points)
 
 
 # RANKING

@@ -8,7 +8,7 @@ import pytest
 from conftest import ROOT
 from sentick import spice
 from sentick.benches import STARTUP_MAY_FAIL, startup_bench
-from sentick.sizing.block import locked_corners
+from sentick.sizing.facts import locked_corners
 
 PATCH = ROOT / "tests" / "faults" / "inverted_start_switch.patch"
 RECORD = ROOT / "designs" / "fref2m.json"

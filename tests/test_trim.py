@@ -6,7 +6,7 @@ import pytest
 
 from conftest import ROOT
 from sentick import gmid, kit
-from sentick.sizing import block, trim
+from sentick.sizing import block, decks, facts, passives, trim
 from sentick.sizing.budget import worst
 
 RECORD = json.loads((ROOT / "designs" / "fref2m.json").read_text())
@@ -15,27 +15,27 @@ TOP = 63
 
 # MATRICES
 def test_c_matrix_hand_value():
-    devices = trim.c_matrix(2.0e-12, step=0.2)
+    devices = passives.c_matrix(2.0e-12, step=0.2)
     fixed = 2.0e-12 / 1.2
-    assert trim.held_capacitance(devices) == pytest.approx(2.0e-12, rel=2e-3)
-    assert trim.held_capacitance(devices, 0) == pytest.approx(fixed, rel=2e-3)
-    assert trim.held_capacitance(devices, 3) == pytest.approx(fixed * 1.6, rel=2e-3)
+    assert passives.held_capacitance(devices) == pytest.approx(2.0e-12, rel=2e-3)
+    assert passives.held_capacitance(devices, 0) == pytest.approx(fixed, rel=2e-3)
+    assert passives.held_capacitance(devices, 3) == pytest.approx(fixed * 1.6, rel=2e-3)
     assert devices["MT1A"]["w_um"] == pytest.approx(2 * devices["MT0A"]["w_um"])
     assert {"MI0N", "MI0P", "MI1N", "MI1P"} <= set(devices)
 
 
 def test_nmos_matrix_has_no_inverter():
-    assert not any(name.startswith("MI") for name in trim.c_matrix(1e-12, switch="nmos"))
+    assert not any(name.startswith("MI") for name in passives.c_matrix(1e-12, switch="nmos"))
 
 
 @pytest.mark.parametrize("c, step", [(0.0, 0.2), (1e-12, 0.0), (-1e-12, 0.2)])
 def test_bad_c_matrix_request_fails(c, step):
     with pytest.raises(ValueError):
-        trim.c_matrix(c, step=step)
+        passives.c_matrix(c, step=step)
 
 
 def test_r_split_hand_value():
-    fixed, lsb = trim.r_split(360e3, ratio=1.6)
+    fixed, lsb = passives.r_split(360e3, ratio=1.6)
     # R(32) = fixed + 31 LSB, R(0) = fixed + 63 LSB
     assert fixed + 31 * lsb == pytest.approx(360e3)
     assert (fixed + 63 * lsb) / fixed == pytest.approx(1.6)
@@ -64,11 +64,10 @@ def test_code_steps_catch_a_switch_as_large_as_the_lsb():
 
 
 def test_rt_length_gives_the_lsb():
-    from sentick.sizing.ptat import rppd_ohm
-    length = trim.rt_length_um(2000.0)
-    assert rppd_ohm(0.5, length) == pytest.approx(2000.0, rel=0.01)
+    length = passives.rt_length_um(2000.0)
+    assert passives.rppd_ohm(0.5, length) == pytest.approx(2000.0, rel=0.01)
     with pytest.raises(ValueError):
-        trim.rt_length_um(100.0)
+        passives.rt_length_um(100.0)
 
 
 # C SWITCH TYPE
@@ -160,11 +159,11 @@ def test_missing_sweep_point_fails():
 
 def test_centred_scale_hand_value():
     design = copy.deepcopy(RECORD)
-    design["mvb"]["devices"].update(trim.c_matrix(2e-12, switch=design["mvb"]["switch"]))
+    design["mvb"]["devices"].update(passives.c_matrix(2e-12, switch=design["mvb"]["switch"]))
     changed, scale = trim.centred(design, {"high_margin": 1.2, "low_margin": 0.9}, 0.8)
     # k = sqrt(0.9 / 1.2) raises f by 1 / k, so C scales by k^(1 / 0.8)
     assert scale == pytest.approx(math.sqrt(0.75) ** 1.25)
-    assert trim.held_capacitance(changed["mvb"]["devices"]) == pytest.approx(2e-12 * scale, rel=3e-3)
+    assert passives.held_capacitance(changed["mvb"]["devices"]) == pytest.approx(2e-12 * scale, rel=3e-3)
 
 
 # LINES AT THE TRIMMED CODES
@@ -218,9 +217,9 @@ def test_missing_corner_figure_fails():
 # A TRIAL AGAINST THE HELD BENCH
 def test_trial_agrees_with_the_held_deck(tmp_path):
     # a second simulation of the same point: the short trial against the held deck's five periods after settling
-    corner = block.locked_corners()["tt"]
+    corner = facts.locked_corners()["tt"]
     found = trim.trial(RECORD, (1, 32), trim.first_stop(RECORD), corner, tmp_path / "trial")
-    held = block.run_points(RECORD, tmp_path / "held", points=(("p4", 27, 1.2),))["p4"]
+    held = decks.run_points(RECORD, tmp_path / "held", points=(("p4", 27, 1.2),))["p4"]
     assert found["f_hz"] / 1e6 == pytest.approx(held["f_mhz"], rel=0.003)
 
 

@@ -534,7 +534,7 @@ def size_cmp(design, folder, corners, workers=3, log=print):
 
 def main(argv=None):
     import argparse
-    from .block import locked_corners
+    from .facts import locked_corners
     from .budget import table
     parser = argparse.ArgumentParser(prog="python -m sentick.sizing.cmp")
     parser.add_argument("design", type=Path)

@@ -8,6 +8,7 @@ from ..cells import R_BITS
 from ..netlist.plain import ptat_netlist
 from .budget import Line
 from .codes import search
+from .decks import corner_margins
 from .trim import trial
 
 # CROSSINGS
@@ -30,8 +31,6 @@ def crossings():
 def crossing_job(args):
     """Trim search at 27 C and 1.2 V, then the margins at 85 C and 1.32 V and at 85 C and 1.08 V at the trimmed
     code, and at 85 C and 1.08 V at the highest-current code."""
-    from .block import corner_margins
-
     design, corner, folder = args
     found = search(lambda c, r, stop_s: trial(design, (c, r), stop_s, corner, f"{folder}/trial_c{c}_r{r}")["f_hz"],
                    design["spec"]["f0_hz"])

@@ -6,12 +6,11 @@ from pathlib import Path
 from .. import spice, theory
 from ..benches import held_circuit, held_timing
 from ..netlist.plain import mvb_netlist, ptat_netlist
-from . import block
 from .budget import Line, table, worst
-from .trim import held_capacitance
+from .decks import area_um2, check_sizes, corner_drifts, corner_margins, drifts, run_points
+from .facts import SUPPLY_BUDGET, SWING_MARGIN, SWING_MIN_V, TEMPERATURE_BUDGET, locked_corners
+from .passives import held_capacitance
 
-TEMPERATURE_BUDGET = block.TEMPERATURE_BUDGET
-SUPPLY_BUDGET = block.SUPPLY_BUDGET
 EQ3_LIMIT = 0.15
 EQ4_LIMIT = 0.10
 VC_MODEL_LIMIT = 0.03
@@ -29,7 +28,7 @@ def tail_point(design, folder):
                "let f_mhz = 5 / (tb - ta) / 1e6\nmeas tran vc_top max vc from=ta to=tb\n"
                "meas tran vc_bottom min vc from=ta to=tb\nlet vc_v = (vc_top - vc_bottom) / 2\n"
                f"meas tran itail avg {ids} from=ta to=tb\nlet i_ua = itail * 1e6\nprint f_mhz vc_v i_ua\n.endc\n.end\n")
-    block.check_sizes(design)
+    check_sizes(design)
     deck = (f"tail point\n{spice.corner_libs()}.param vdd=1.2\n.temp 27\n" + mvb_netlist(design)
             + ptat_netlist(design) + held_circuit(design) + control)
     return spice.values(spice.run(deck, folder), ["f_mhz", "vc_v", "i_ua"])
@@ -67,18 +66,18 @@ def eq3_ratio(point, c_f):
 def _job(args):
     kind, design, folder, extra = args
     if kind == "nine":
-        return kind, extra, block.run_points(design, folder)
+        return kind, extra, run_points(design, folder)
     if kind == "drifts":
-        return kind, extra["name"], block.corner_drifts(design, folder, extra)
+        return kind, extra["name"], corner_drifts(design, folder, extra)
     if kind == "margins":
-        return kind, extra["name"], block.corner_margins(design, folder, extra)
+        return kind, extra["name"], corner_margins(design, folder, extra)
     if kind == "tail":
         return kind, extra, tail_point(design, folder)
     raise ValueError(f"unknown job {kind}")
 
 
 def simulate(design, folder, workers=7):
-    corners = block.locked_corners()
+    corners = locked_corners()
     jobs = [("nine", design, folder / "nine", None)]
     for corner in corners.values():
         jobs.append(("drifts", design, folder / f"drifts_{corner['name']}", corner))
@@ -98,9 +97,9 @@ def simulate(design, folder, workers=7):
 
 # BUDGET LINES
 def budget_lines(design, sims, ptat_report, model=None, loop_gain=None):
-    corners = block.locked_corners()
+    corners = locked_corners()
     lines = []
-    nine = block.drifts(sims["nine"])
+    nine = drifts(sims["nine"])
     run_tt = "sentick size, nine points at tt (schematic)"
     lines.append(Line("drift over temperature at a held code, tt, low", 100 * nine["temperature"][0],
                       -100 * TEMPERATURE_BUDGET, 100 * TEMPERATURE_BUDGET, "%", run_tt))
@@ -121,7 +120,7 @@ def budget_lines(design, sims, ptat_report, model=None, loop_gain=None):
     lines.append(Line("follower VGS less vdsat less the drain swing, worst corner", follower[1],
                       0.0, None, "V", f"sentick size, margins at every locked corner (worst {follower[0]})"))
     swing = min(((name, m["swing_v"]) for name, m in sims["margins"].items()), key=lambda v: v[1])
-    lines.append(Line("drain swing, worst corner", swing[1], block.SWING_MIN_V * block.SWING_MARGIN, None, "V",
+    lines.append(Line("drain swing, worst corner", swing[1], SWING_MIN_V * SWING_MARGIN, None, "V",
                       f"sentick size, margins at every locked corner (worst {swing[0]})"))
     lines.append(Line("M9 and M9C headroom at ss_cold", sims["margins"]["ss_cold"]["tail_v"], 0.0, None, "V",
                       "sentick size, margins at ss_cold"))
@@ -152,7 +151,7 @@ def budget_lines(design, sims, ptat_report, model=None, loop_gain=None):
                           f"sentick size, VC model with own-size tables at the nine points ({where})"))
     lines.append(Line("VC at tt", sims["nine"]["p4"]["vc_v"], None, None, "V", run_tt))
     lines.append(Line("supply current of core and bias at tt", sims["nine"]["p4"]["i_ua"], None, None, "uA", run_tt))
-    lines.append(Line("area of mvb and ptat as drawn", block.area_um2(design), None, None, "um2",
+    lines.append(Line("area of mvb and ptat as drawn", area_um2(design), None, None, "um2",
                       "layout plans of mvb and ptat"))
     return lines
 
@@ -179,7 +178,7 @@ def characterise(design, folder, ptat_report, best, workers=7, log=print):
     model = loop_gain = None
     from . import vcmodel
     model = vc_model_check(design, folder / "model", log)
-    corners = block.locked_corners()
+    corners = locked_corners()
     loop_gain = {}
     for name in ("tt", "ss_cold"):
         corner = corners[name]
@@ -211,7 +210,7 @@ def _fault_job(args):
     from . import vcmodel
     found = {"f_mhz": None, "swing_v": None, "loop_gain": None}
     try:
-        margins = block.corner_margins(design, Path(folder) / "margins", corner)
+        margins = corner_margins(design, Path(folder) / "margins", corner)
         found.update(f_mhz=margins["f_mhz"], swing_v=margins["swing_v"])
     except (spice.SpiceError, ValueError) as err:
         found["error"] = str(err).splitlines()[0][:120]
@@ -223,7 +222,7 @@ def _fault_job(args):
 
 def fault_table(design, folder, workers=7):
     """f, drain swing and loop gain of the healthy and the faulted block at a held code, at every locked corner."""
-    corners = block.locked_corners()
+    corners = locked_corners()
     jobs = [(name, changed, corner, str(Path(folder) / name / corner["name"]))
             for name, changed in (("healthy", design), ("faulted", halved_tail(design))) for corner in corners.values()]
     table = {}

@@ -1,5 +1,5 @@
 from .. import kit
-from .trim import c_matrix
+from .passives import c_matrix
 
 # FIXED PARTS OF THE CORE AND ITS BIAS
 SWITCH = {"w_um": 2.0, "l_um": 0.5, "ng": 2}  # M3, M4

@@ -4,7 +4,8 @@ import math
 import numpy as np
 
 from .. import gmid, kit, theory
-from ..cells import PTAT_TOPOLOGY
+from ..cells import PTAT_TOPOLOGY, R_BITS
+from .passives import HELD, _positive, r_matrix, rppd_ohm, snap
 
 # UN COX FIT
 FIT_VDS_V = 0.6
@@ -14,15 +15,6 @@ FIT_OVERDRIVES_V = (0.2, 0.25, 0.3, 0.35, 0.4)
 M11_VDS_V = 0.2
 EQ4_LIMIT = 0.10
 STEPS = 60
-
-# RPPD AT RES_TYP
-RPPD_SHEET_OHM = 260.0
-RPPD_WIDTH_OFFSET_UM = 0.012  # 0.006 in the subckt's weff, plus xw of res_rppd
-RPPD_CONTACT_OHM_UM = 35.0  # rzspec per end
-RPPD_TC = (170e-6, 0.4e-6)
-RPPD_CONTACT_TC = -950e-6
-RPPD_MIN_UM = 0.5
-RPPD_MAX_SEGMENT_UM = 50.0
 
 # MOS CAPACITORS
 # PSP gives 15.4 fF/um2 from toxo, but a 10/10 NMOS with its gate at 0.4 V shows only
@@ -55,12 +47,6 @@ FIXED_SIZES = {
 }
 
 
-def _positive(**values):
-    for name, v in values.items():
-        if not v > 0:
-            raise ValueError(f"{name} must be positive, got {v!r}")
-
-
 def _count(name, value, least):
     if isinstance(value, bool) or int(value) != value or value < least:
         raise ValueError(f"{name} must be a whole number of at least {least}, got {value!r}")
@@ -77,10 +63,6 @@ def _bisect(f, lo, hi, steps=STEPS):
         else:
             b = mid
     return math.exp(0.5 * (a + b))
-
-
-def snap(value_um):
-    return round(round(value_um / kit.GRID_UM) * kit.GRID_UM, 3)
 
 
 @functools.lru_cache(maxsize=None)
@@ -232,29 +214,6 @@ def size_r(target_iref_a, table, unit_w_um, unit_l_um, k, temp=27.0):
     return r, report
 
 
-# RPPD
-def rppd_ohm(w_um, l_um, temp=27.0):
-    """Resistance of one rppd segment at res_typ, from the kit's subckt and r3_cmc."""
-    _positive(w_um=w_um, l_um=l_um)
-    dt = temp - 27.0
-    body = RPPD_SHEET_OHM * l_um / (w_um + RPPD_WIDTH_OFFSET_UM)
-    contacts = 2.0 * RPPD_CONTACT_OHM_UM / w_um
-    return body * (1.0 + dt * (RPPD_TC[0] + dt * RPPD_TC[1])) + contacts * (1.0 + dt * RPPD_CONTACT_TC)
-
-
-def rppd_segments(r_ohm, w_um=0.5, max_l_um=RPPD_MAX_SEGMENT_UM):
-    """Fewest equal segments of at most max_l_um in series for r_ohm, and the length of each."""
-    _positive(r_ohm=r_ohm, max_l_um=max_l_um)
-    if w_um < RPPD_MIN_UM:
-        raise ValueError(f"rppd width {w_um:g} um is below {RPPD_MIN_UM:g} um")
-    if r_ohm < rppd_ohm(w_um, RPPD_MIN_UM):
-        raise ValueError(f"R = {r_ohm:.4g} ohm is below one rppd of the least length")
-    count = math.ceil(r_ohm / rppd_ohm(w_um, max_l_um))
-    each = r_ohm / count - 2.0 * RPPD_CONTACT_OHM_UM / w_um
-    l_um = each * (w_um + RPPD_WIDTH_OFFSET_UM) / RPPD_SHEET_OHM
-    return count, max(snap(l_um), RPPD_MIN_UM)
-
-
 # FILTER ON NBIAS
 def nbias_conductance(table, unit_w_um, unit_l_um, k, r_ohm, iref, temp=27.0):
     """Small-signal conductance of nbias, gm of M10 less the degenerated gm of the K M11 units."""
@@ -328,7 +287,6 @@ def ptat_part(iref_a, k, unit, mirror, feed_count, replica, cascode, vcas_diode,
 
     table = nmos_table()
     r, report = size_r(iref_a, table, unit["w_um"], unit["l_um"], k, temp)
-    from .trim import HELD, R_BITS, r_matrix
     sizes.update(r_matrix(r))
     count, l_r = sizes["R"]["count"], sizes["R"]["l_um"]
     report["r_segments"] = (count, l_r)

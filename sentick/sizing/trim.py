@@ -2,82 +2,8 @@ import math
 
 from .. import kit
 from ..cells import C_BITS, HELD_CODES, R_BITS
-from .ptat import rppd_ohm, rppd_segments
-
-# MATRIX SHAPE
-HELD = HELD_CODES
-C_STEP = 0.20  # C0 as a share of the fixed C, C1 twice that
-R_RATIO = 1.6  # R at code 0 over R at the highest code
-RT_WIDTH_UM = 0.5
-
-# SWITCHES
-C_SWITCH = {"w_um": 1.0, "l_um": 0.13, "ng": 1}  # per unit of C0, widened with the switched C
-INVERTER_N = {"w_um": 0.5, "l_um": 0.13, "ng": 1}
-INVERTER_P = {"w_um": 1.0, "l_um": 0.13, "ng": 1}
-R_SWITCH = {"w_um": 12.0, "l_um": 0.13, "ng": 4}
-
-
-def _cap(c_farad):
-    side = kit.cmim_side_for(c_farad)
-    return {"w_um": side, "l_um": side}
-
-
-def c_matrix(c_held_f, step=C_STEP, switch="pmos", c_switch=C_SWITCH):
-    """Fixed C and the two switched parts, so that the held code gives c_held_f of plate-to-plate capacitance."""
-    if not c_held_f > 0 or not step > 0:
-        raise ValueError(f"bad C matrix request: C {c_held_f!r} F, step {step!r}")
-    fixed = c_held_f / (1 + step * HELD["c"])
-    devices = {"C": _cap(fixed)}
-    for k in range(C_BITS):
-        devices[f"CT{k}"] = _cap(fixed * step * 2 ** k)
-        size = dict(c_switch, w_um=round(c_switch["w_um"] * 2 ** k, 2))
-        for end in "AB":
-            if switch in ("nmos", "pmos"):
-                devices[f"MT{k}{end}"] = dict(size)
-            else:
-                devices[f"MT{k}{end}"] = dict(size)
-                devices[f"MQ{k}{end}"] = dict(size)
-        if switch in ("pmos", "tg"):
-            devices[f"MI{k}N"] = dict(INVERTER_N)
-            devices[f"MI{k}P"] = dict(INVERTER_P)
-    return devices
-
-
-def held_capacitance(devices, code=None):
-    """Plate-to-plate capacitance of the matrix at a C code (the held code by default), switches taken as shorts."""
-    code = HELD["c"] if code is None else code
-    total = kit.cmim_capacitance(devices["C"]["w_um"], devices["C"]["l_um"])
-    for k in range(C_BITS):
-        if code >> k & 1:
-            total += kit.cmim_capacitance(devices[f"CT{k}"]["w_um"], devices[f"CT{k}"]["l_um"])
-    return total
-
-
-def r_split(r_held_ohm, ratio=R_RATIO):
-    """Fixed part and LSB segment: R(held) = r_held_ohm and R(0) / R(63) = ratio, switches taken as shorts."""
-    if not r_held_ohm > 0 or not ratio > 1:
-        raise ValueError(f"bad R matrix request: R {r_held_ohm!r} ohm, ratio {ratio!r}")
-    top = 2 ** R_BITS - 1
-    below = top - HELD["r"]  # LSB segments left in at the held code
-    fixed = r_held_ohm / (1 + below * (ratio - 1) / top)
-    return fixed, fixed * (ratio - 1) / top
-
-
-def rt_length_um(lsb_ohm, w_um=RT_WIDTH_UM):
-    """Length of one RT unit of lsb_ohm, contacts included."""
-    count, length = rppd_segments(lsb_ohm, w_um)
-    if count != 1 or abs(rppd_ohm(w_um, length) / lsb_ohm - 1) > 0.02:
-        raise ValueError(f"an LSB of {lsb_ohm:.0f} ohm gives no rppd unit of width {w_um} um")
-    return length
-
-
-def r_matrix(r_held_ohm, ratio=R_RATIO, r_switch=R_SWITCH):
-    fixed, lsb = r_split(r_held_ohm, ratio)
-    count, length = rppd_segments(fixed)
-    return {"R": {"w_um": 0.5, "l_um": length, "count": count},
-            "RT": {"w_um": RT_WIDTH_UM, "l_um": rt_length_um(lsb)},
-            "MB": dict(r_switch)}
-
+from .decks import corner_margins
+from .passives import INVERTER_N, INVERTER_P, c_matrix, held_capacitance, rppd_ohm
 
 # C SWITCH TYPE
 # The plates of C sit high (0.68 to 0.75 V at ss_cold), so each type is judged from the tables at the plate
@@ -404,7 +330,6 @@ SLOPE_CODES = 8  # R codes either side of the trimmed one for the local slope s
 
 
 def _corner_job(args):
-    from . import block
     from .codes import search
     design, corner, folder = args
     runs = {}
@@ -419,7 +344,7 @@ def _corner_job(args):
     ends = {r: trial(design, (found.c, r), first_stop(design), corner, f"{folder}/slope_r{r}") for r in (low, high)}
     s = math.log(ends[high]["f_hz"] / ends[low]["f_hz"]) / math.log(ends[high]["i_tail_ua"] / ends[low]["i_tail_ua"])
     coded = dict(design, trim={**design.get("trim", {}), "held": {"c": found.c, "r": found.r}})
-    margins = block.corner_margins(coded, f"{folder}/margins", corner)
+    margins = corner_margins(coded, f"{folder}/margins", corner)
     return corner["name"], {"c": found.c, "r": found.r, "f_hz": found.f_hz, "saturation": found.saturation,
                             "trials": len(found.trials), "s": s, "margins": margins}
 

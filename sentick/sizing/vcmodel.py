@@ -12,7 +12,8 @@ from .. import gmid, kit, spice
 from ..benches import HELD_CIRCUIT, HELD_POINT, code_sources, held_circuit, held_timing
 from ..cells import C_BITS, HELD_CODES, MVB_PORTS, PTAT_PORTS, mvb_devices, ptat_devices
 from ..netlist.plain import subckt
-from .block import NINE, REFERENCE, TEMPS, check_sizes, locked_corners
+from .decks import check_sizes
+from .facts import NINE, REFERENCE, TEMPS, locked_corners
 
 LIMIT = 0.03
 VSB_TOP_V = 0.4  # last point of the shared NMOS table's VSB axis
@@ -473,7 +474,7 @@ def loop_gain_op(design, folder, process="tt", res="typ", cap="typ", temp=27, vd
 # DECK WITH THE TAIL AND REPLICA CURRENTS
 
 def current_deck(design, points, process="tt", res="typ", cap="typ", temp=27, vdd=1.2):
-    """The held deck of block.tt_deck, with the tail and replica currents of each point."""
+    """The held deck of decks.tt_deck, with the tail and replica currents of each point."""
     header = (f"core with tail and replica currents\n{spice.corner_libs(process, res, cap)}"
               f".param vdd={vdd:g}\n.temp {temp:g}\n")
     step, settle, stop = held_timing(design)
