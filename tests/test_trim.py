@@ -243,3 +243,14 @@ def test_spread_beyond_reach_stops_sentick_size(tmp_path, monkeypatch, capsys):
     assert cli.main(["size", str(spec), "--out", str(out), "--work", str(tmp_path / "work")]) == 1
     assert "untrimmed spread lies beyond the reach of the trim codes" in capsys.readouterr().err
     assert not out.exists()
+
+
+@pytest.mark.parametrize("w_um, ng", [(3.99, 1), (4.01, 2)])
+def test_r_switch_fingers_split_at_four_micrometres(w_um, ng):
+    assert trim._finger_grid(w_um)["ng"] == ng
+
+
+@pytest.mark.parametrize("w_um", [3.37, 6.72, 19.99])
+def test_c_switch_is_one_finger_up_to_its_largest_width(w_um):
+    size = trim._finger_grid(w_um, trim.SWITCH_MAX_W_UM)
+    assert size["ng"] == 1 and size["w_um"] >= w_um

@@ -10,7 +10,7 @@ MIRROR = (2.33, 7.8)  # MP1, MP2
 VCAS_FEED = (1.165, 7.8)  # MP3, half the mirror's width, so that the vcas branch runs at IREF/2
 CASCODE = (2.0, 1.0)  # MC11, MFC
 TAIL_CASCODE = (4.0, 1.0, 2)  # M9C
-VCAS_DIODE = (0.15, 10.0)  # MCB
+VCAS_DIODE = (0.15, 20.0)  # MCB, twice the length at half the current of the mirror, so vcas stays where the cascodes need it
 GRID_UM = 0.01  # sizes of the search, so that every finger is drawn with contacts
 
 

@@ -19,8 +19,8 @@ TEMPS = (-40.0, 85.0)
 R_NODE_CURRENT_A = 0.5e-6  # above IREF at every corner, for the highest node of the trim string
 
 
-def _finger_grid(w_um):
-    ng = max(1, math.ceil(w_um / FINGER_MAX_UM))
+def _finger_grid(w_um, finger_max_um=FINGER_MAX_UM):
+    ng = max(1, math.ceil(w_um / finger_max_um))
     finger = max(kit.MOS_MIN_W_UM, math.ceil(w_um / ng / 0.01 - 1e-9) * 0.01)
     return {"w_um": round(finger * ng, 2), "l_um": SWITCH_L_UM, "ng": ng}
 
@@ -140,16 +140,17 @@ def size_switches(design, plates, vdd, folder, log=print):
     c1 = kit.cmim_capacitance(mvb["CT1"]["w_um"], mvb["CT1"]["l_um"])
     kind, options = choose_c_switch(plates, vdd, c1, f0)
     ron_c_max = options[kind]["ron_max_ohm"]
-    size = _finger_grid(options[kind]["w_um"])
+    # one finger each, because the C matrix column of the mvb layout draws each switch as a single finger
+    size = _finger_grid(options[kind]["w_um"], SWITCH_MAX_W_UM)
     for attempt in range(4):
         ron = c_switch_ron(kind, size, plates, vdd, f"{folder}/c_switch{attempt}")
         if ron <= ron_c_max:
             break
-        size = _finger_grid(size["w_um"] * ron / ron_c_max * 1.05)
+        size = _finger_grid(size["w_um"] * ron / ron_c_max * 1.05, SWITCH_MAX_W_UM)
     else:
         raise ValueError(f"the {kind} switch of the C matrix keeps Ron {ron:.0f} ohm above {ron_c_max:.0f} ohm at ss")
     c0 = kit.cmim_capacitance(mvb["CT0"]["w_um"], mvb["CT0"]["l_um"])
-    half = _finger_grid(size["w_um"] * c0 / c1)
+    half = _finger_grid(size["w_um"] * c0 / c1, SWITCH_MAX_W_UM)
     for k, sized in ((0, half), (1, size)):
         for end in "AB":
             for name in (f"MT{k}{end}", f"MQ{k}{end}"):
