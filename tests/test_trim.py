@@ -1,6 +1,7 @@
 import copy
 import json
 import math
+from pathlib import Path
 
 import pytest
 
@@ -241,8 +242,39 @@ def test_spread_beyond_reach_stops_sentick_size(tmp_path, monkeypatch, capsys):
     spec = ROOT / "specs" / "fref2m.toml"
     out = tmp_path / "design.json"
     assert cli.main(["size", str(spec), "--out", str(out), "--work", str(tmp_path / "work")]) == 1
-    assert "untrimmed spread lies beyond the reach of the trim codes" in capsys.readouterr().err
+    printed = capsys.readouterr()
+    assert "untrimmed spread lies beyond the reach of the trim codes" in printed.out
+    assert "none of the first" in printed.err
     assert not out.exists()
+
+
+class Trimmed(Exception):
+    pass
+
+
+def test_a_candidate_that_cannot_be_trimmed_gives_way_to_the_next(tmp_path, monkeypatch):
+    from sentick import design as records
+
+    def candidate(index):
+        return {"index": index, "choice": RECORD["search"]["choice"], "score": 0.5, "area_um2": 1.0,
+                "mvb": copy.deepcopy(RECORD["mvb"]), "ptat": copy.deepcopy(RECORD["ptat"])}
+
+    tried = []
+
+    def stage(design, folder, *args, **kw):
+        tried.append(Path(folder).name)
+        if len(tried) == 1:
+            raise trim.ReachError("the R code does not span a C step")
+        raise Trimmed
+
+    monkeypatch.setattr(block, "search", lambda *args, **kw: [candidate(7), candidate(3)])
+    monkeypatch.setattr(block, "corner_stage", lambda results, *args, **kw: results)
+    monkeypatch.setattr(block, "fit_c", lambda *args, **kw: None)
+    monkeypatch.setattr(block, "trim_stage", stage)
+    spec = records.read_spec(ROOT / "specs" / "fref2m.toml")
+    with pytest.raises(Trimmed):
+        block.size(spec, tmp_path, log=lambda text: None)
+    assert tried == ["cand007", "cand003"]
 
 
 @pytest.mark.parametrize("w_um, ng", [(3.99, 1), (4.01, 2)])

@@ -14,7 +14,7 @@ from .figures import characterise
 from .mvb import CASCODE, K, MIRROR, TAIL_UNITS, UNIT, VCAS_DIODE, VCAS_FEED, core_part, grid, mos
 from .passives import c_matrix, held_capacitance
 from .ptat import ptat_part
-from .trim import trim_stage
+from .trim import ReachError, trim_stage
 from .vcmodel import loop_gain_tables
 
 # SEARCH SPACE
@@ -296,6 +296,7 @@ def corner_stage(ranked, spec, folder, workers=7, log=print, margin=DESIGN_MARGI
 # SIZING FLOW
 SEED = 12
 COUNT = 96
+TRIM_TRIES = 4
 FREQUENCY_TOLERANCE = 0.01
 
 
@@ -343,15 +344,22 @@ def size(spec, work, seed=SEED, count=COUNT, workers=7, log=print):
     local = search(core_spec, ptats, work / "search", candidates_near(LOCAL_SEED, LOCAL_COUNT, centre["choice"]),
                    first=1000, workers=workers, log=log)
     results = corner_stage(rank(results + local), core_spec, work / "corners", workers=workers, log=log)
-    best = results[0]
-    if "reject" in best:
-        raise RuntimeError(f"no candidate of the {count} oscillates at all nine points")
-    log(f"chosen: candidate {best['index']}, drift score {best['score']:.2f} at tt and "
-        f"{best.get('corner_score', math.inf):.2f} over the corners, area {best['area_um2']:.0f} um2")
-
-    design = {"block": spec["name"], "kit": spec["kit"], "spec": core_spec, "mvb": best["mvb"], "ptat": best["ptat"]}
-    fit_c(design, work / "fit", log)
-    design["trim"], trim_lines = trim_stage(design, work / "trim", locked_corners(), workers, log, SWING_MIN_V * SWING_MARGIN)
+    # a candidate whose codes cannot cover its spread gives way to the next one of the ranking
+    for best in results[:TRIM_TRIES]:
+        if "reject" in best:
+            raise RuntimeError(f"no candidate of the {count} oscillates at all nine points")
+        log(f"chosen: candidate {best['index']}, drift score {best['score']:.2f} at tt and "
+            f"{best.get('corner_score', math.inf):.2f} over the corners, area {best['area_um2']:.0f} um2")
+        design = {"block": spec["name"], "kit": spec["kit"], "spec": core_spec, "mvb": best["mvb"], "ptat": best["ptat"]}
+        fit_c(design, work / "fit" / f"cand{best['index']:03d}", log)
+        try:
+            design["trim"], trim_lines = trim_stage(design, work / "trim" / f"cand{best['index']:03d}",
+                                                    locked_corners(), workers, log, SWING_MIN_V * SWING_MARGIN)
+            break
+        except ReachError as err:
+            log(f"candidate {best['index']}: {err}, so the next candidate is trimmed")
+    else:
+        raise RuntimeError(f"none of the first {TRIM_TRIES} candidates of the ranking can be trimmed")
     ptat_report = reports[str(best["choice"]["tail_units"])]
     design["figures"] = characterise(design, work / "figures", ptat_report, best, workers=workers, log=log)
     log(table(trim_lines))

@@ -277,17 +277,21 @@ def spread_and_reach(found, f0_hz):
     return {"corners": table, "high_margin": high_margin, "low_margin": low_margin, "gap": gap}
 
 
+class ReachError(ValueError):
+    pass
+
+
 def check_reach(reach):
     """Stop, naming the shortfall, where the codes cannot cover the untrimmed spread."""
     sf, fs = reach["corners"]["sf_hot"], reach["corners"]["fs_cold"]
     if reach["high_margin"] * reach["low_margin"] < 1:
-        raise ValueError(
+        raise ReachError(
             f"the untrimmed spread lies beyond the reach of the trim codes: sf_hot runs at {sf['untrimmed']:.3f} of f0 "
             f"and its lowest code at {sf['low']:.3f}, fs_cold at {fs['untrimmed']:.3f} and its highest code at "
             f"{fs['high']:.3f}, where {1 - TRIM_MARGIN:.2f} and {(1 + TRIM_MARGIN) / (1 - EXTRACTION_SHARE):.3f} are "
             f"needed")
     if reach["gap"] * OVERLAP > 1:
-        raise ValueError(f"the R code does not span a C step: the R range at one C code ends {reach['gap'] - 1:+.1%} "
+        raise ReachError(f"the R code does not span a C step: the R range at one C code ends {reach['gap'] - 1:+.1%} "
                          f"from the next, where it must overlap it by {OVERLAP - 1:.0%}")
     return reach
 
@@ -470,7 +474,7 @@ def trim_stage(design, folder, corners, workers=7, log=print, swing_min_v=0.105)
         if min(reach["high_margin"], reach["low_margin"]) >= 1:
             break
         if attempt == 2:
-            raise ValueError("the reach could not be centred on the spread in three runs")
+            raise ReachError("the reach could not be centred on the spread in three runs")
         changed, scale = centred(design, reach, c_slope(design, found["tt"]))
         log(f"C scaled by {scale:.4f} to centre the reach on the spread")
         design["mvb"] = changed["mvb"]
