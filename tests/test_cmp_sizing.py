@@ -210,6 +210,22 @@ def test_pick_pair_with_no_steering_fails():
         cmp.pick_pair(options((1, 0.01, 0.85, 1.0)))
 
 
+def test_pick_pair_with_no_option_fails():
+    with pytest.raises(ValueError, match="carries its tail current"):
+        cmp.pick_pair([])
+
+
+def test_a_pair_that_cannot_carry_its_tail_is_no_option(monkeypatch):
+    def figures(t, pair, mirror, i1_a, corner, drains):
+        if pair["w_um"] == 0.5:
+            raise ValueError(f"the pair at L = {pair['l_um']:g} um cannot carry {i1_a:.3g} A in the tables")
+        return {"pair_headroom_v": 0.01, "steering": 0.95}
+
+    monkeypatch.setattr(cmp, "pair_figures", figures)
+    chosen = cmp.choose_pair({}, {"tt": {}}, {"tt": {}}, {"tt": 0.287e-6})
+    assert chosen["pair"]["w_um"] == 1.0
+
+
 # DECK
 DRAINS_TT = {"d_high": 1.199408, "d_low": 1.05215, "cm_v": 1.135724, "slope_v_per_ns": 0.010208, "f_mhz": 2.002896,
              "i_tail_ua": 0.942, "amplitude_v": 0.147258}

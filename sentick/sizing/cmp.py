@@ -290,8 +290,12 @@ def choose_pair(t, corners, drains, i1):
             for mw in MIRROR_W_UM:
                 for ml in MIRROR_L_UM:
                     pair, mirror = _mos(pw, pl), _mos(mw, ml)
-                    per = {name: pair_figures(t, pair, mirror, i1[name], corner, drains[name])
-                           for name, corner in corners.items()}
+                    try:
+                        per = {name: pair_figures(t, pair, mirror, i1[name], corner, drains[name])
+                               for name, corner in corners.items()}
+                    except ValueError:
+                        # a pair that cannot carry its tail current within the tables at some corner is no option
+                        continue
                     options.append({"pair": pair, "mirror": mirror, "corners": per,
                                     "headroom": min(p["pair_headroom_v"] for p in per.values()),
                                     "steering": min(p["steering"] for p in per.values()),
@@ -300,6 +304,8 @@ def choose_pair(t, corners, drains, i1):
 
 
 def pick_pair(options):
+    if not options:
+        raise ValueError("no pair of the grid carries its tail current within the tables at every corner")
     steering = [o for o in options if o["steering"] >= STEER_MIN]
     if not steering:
         best = max(options, key=lambda o: o["steering"])
