@@ -1,8 +1,10 @@
+import json
 import math
+from pathlib import Path
 
 import pytest
 
-from sentick import spice
+from sentick import kit, spice
 from sentick.cells import PTAT_TOPOLOGY, ptat_devices
 from sentick.netlist import plain
 from sentick.sizing import passives, ptat
@@ -121,3 +123,12 @@ def test_tables_against_ngspice_operating_point(tmp_path):
 def test_bad_input_fails(call):
     with pytest.raises(ValueError):
         call()
+
+
+def test_record_carries_the_start_up_of_the_sizing():
+    record = json.loads((Path(__file__).parent.parent / "designs" / "fref2m.json").read_text())
+    devices = record["ptat"]["devices"]
+    for name, (w, l) in ptat.FIXED_SIZES.items():
+        assert (devices[name]["w_um"], devices[name]["l_um"]) == (w, l), name
+    side = kit.cmim_side_for(ptat.STARTUP_CAP_F)
+    assert (devices["MS1"]["w_um"], devices["MS1"]["l_um"]) == (side, side)

@@ -184,6 +184,11 @@ BUDGET_MISSES = {
     "replica feed saturation margin at the trimmed code, worst corner": "sentick:miss:feed_margin",
     "drain swing at the trimmed code, worst corner": "sentick:miss:trimmed_swing",
     "input pair MN1 VDS less vdsat at the crossing, worst corner": "sentick:miss:cmp_pair_headroom",
+    "f over equation (3) with the simulated VC and tail current": "sentick:miss:eq3_ratio",
+    "M9 and M9C headroom at the trimmed code, worst corner": "sentick:miss:trimmed_tail_headroom",
+    "replica feed saturation margin at 85 C and 1.08 V, trimmed code, worst crossing":
+        "sentick:miss:feed_margin_crossings",
+    "replica feed saturation margin at 85 C and 1.08 V, R code 63, worst crossing": "sentick:miss:feed_margin_crossings",
 }
 
 

@@ -123,14 +123,21 @@ class Row:
 
 
 # DEVICES INTO PARTS
+DUMMY = "dummy of "
+
+
 def mos_parts(devices, names, routes, bar):
     """Fingers of the named devices, left to right, each device's ng fingers side by side. None is a dummy of the
-    next device's size."""
+    next device's size at the start of the row and of the previous one elsewhere, and DUMMY + name a dummy of that
+    device's size."""
     parts = []
     for index, name in enumerate(names):
-        if name is None:
-            model = devices[next(n for n in names[index:] if n is not None) if index == 0 else names[index - 1]]
-            size, nets = finger_size(model), (None, None, None)
+        if name is None or name.startswith(DUMMY):
+            if name is not None:
+                model = devices[name[len(DUMMY):]]
+            else:
+                model = devices[next(n for n in names[index:] if n is not None) if index == 0 else names[index - 1]]
+            name, size, nets = None, finger_size(model), (None, None, None)
             count = 1
         else:
             device = devices[name]
@@ -218,7 +225,8 @@ def ptat_rows(design):
     ]
 
     # PMOS ROW
-    pmos = ["MR", None, "MP1", "MP2", "MP3", None, "MS2", "MS3", "MS4", "MU", "MD3", "MD4", "MIP"]
+    # the mirror's left dummy has the mirror's size, not the long replica's beside it
+    pmos = ["MR", DUMMY + "MP1", "MP1", "MP2", "MP3", None, "MS2", "MS3", "MS4", "MU", "MD3", "MD4", "MIP"]
     routes = {net: "down" for net in ("nbias", "pbias", "vcas", "lbias", "xs", "su", "enb")} | {"vdd": "up", "rail": "up"}
     parts = mos_parts(devices, pmos, routes, "down")
     for part in parts:
