@@ -108,7 +108,9 @@ all on one new bias line vcas.
      - f -3 %/+3.5 % over supply
      - within +/-0.5 %
 
-vcas comes from MP3, a copy of the mirror device, into the diode MCB (0.15/10).
+vcas comes from MP3, a copy of the mirror device at half its width, into the
+diode MCB (0.15/20 um), so the vcas branch runs at IREF/2. MCB is twice as long
+as the unit so that vcas stays where the cascodes need it at half the current.
 The cascoded beta multiplier has a second zero-current state (vcas low, MC11
 off, pbias at vdd, MP3 off), so the start-up has a fourth device MS4 that pulls
 vcas up together with nbias through the power-up switch MU. MD5 holds vcas at
@@ -129,17 +131,25 @@ value, a kit other than ihp-sg13g2) and writes nothing then.
 Fixed parts:
 
 - The unit of M10, M11, MF and M9 is 0.5/10 um and K = 4. N is searched
-  (below), and the chosen N = 4 gives IREF = 0.25 uA for a tail of 1 uA.
+  (below), and the chosen N = 5 gives IREF = 0.2 uA for a tail of 1 uA.
 - R follows from equation (4) with un Cox taken from the gm/ID tables
-  (3.20e-4 A/V2 at L = 10 um). The tables place IREF within 0.9 % of the
-  equation at that R, so the equation's R is kept: 353 kOhm at the held trim
-  code, drawn as the fixed part and the trim string (section Trim). M10 runs at gm/ID of 10.5 S/A and M11 at
-  17.3 S/A, so the good agreement holds at this inversion level only.
-- MCF (14.1/10 um, two fingers of 7.05 um, about 1.5 pF) puts the nbias pole at
+  (3.20e-4 A/V2 at L = 10 um). The tables place IREF within 4.0 % of the
+  equation at that R, so the equation's R is kept: 395 kOhm at the held trim
+  code, drawn as the fixed part and the trim string (section Trim). M10 runs
+  at gm/ID of 11.2 S/A and M11 at 18.2 S/A, so the agreement holds at this
+  inversion level only.
+- MCF (13.21/10 um, two fingers, about 1.4 pF) puts the nbias pole at
   100 kHz. Its conductance is the node's own, which is about 2.4 times lower
   than gm of M10 because the mirror closes a positive loop through M11.
-- MP1 to MP3 are 2.33/7.8 um, MC11 and MFC 2/1 um, M9C 4/1 um with two
-  fingers, MCB 0.15/10 um, M3 and M4 2/0.5 um with two fingers.
+- MP1 and MP2 are 2.33/7.8 um, MP3 1.165/7.8 um, MC11 and MFC 2/1 um, M9C
+  8/1 um with two fingers, MCB 0.15/20 um, M3 and M4 2/0.5 um with two
+  fingers. M9C was 4/1 um until the first signoff run of this design, which
+  put M9 7.5 mV out of saturation at fs_cold after extraction (row
+  core_m9_headroom). In that run's extracted core deck at fs_cold a replica
+  M9C of 8 um gave +16.8 mV and one of 12 um +32.7 mV.
+- The start-up devices have fixed sizes (section Start-up): MS1 a cap_cmim of
+  0.1 pF (8.11 um square), MS2 0.15/10 um, MS3 and MS4 0.5/1 um, MU and MD1
+  0.5/0.13 um.
 
 The pair, loads, replica, clamps, the feed count m and C come from a seeded
 search (sentick/sizing/block.py). Each candidate gets C fitted to 2 MHz at tt,
@@ -153,15 +163,22 @@ extraction took 0.5 mV off such a swing. Among the rest the least area wins
 where every line holds at every corner, and the least worst-corner drift wins
 otherwise. The global candidates all have N = 4. A local search of 48
 candidates around the winner follows, which also draws N from 4, 5 and 6 (R is
-sized by equation (4) for each N: 353, 395 and 433 kOhm).
+sized by equation (4) for each N: 353, 395 and 433 kOhm). The replica feed is
+one unit of M10, and the replica MR is scaled by its length with it. The trim
+stage (section Trim) then takes the first candidate of this ranking whose
+codes cover its spread, and tries at most four.
 
-Of 96 candidates (seed 12) and 48 local ones (seed 21), 71 oscillate in the
-follower regime, 31 hold at tt within the design margin, and none holds at all
-corners with every follower saturated. The global winner, candidate 51 with
-N = 4, stayed ahead of the local search, whose best at N = 5 reached a worst
-corner drift of 5.2 to 5.9 times the budget with less swing. A run of
-``sentick size`` from an empty work folder took 15 minutes on eight cores and
-gave the committed record.
+Of 96 candidates (seed 12) and 48 local ones (seed 21), 74 oscillate in the
+follower regime, 25 hold at tt within the design margin, and none holds at all
+corners with every follower saturated. Most of the others are dropped with VC
+of 0.24 V to 0.26 V. The local candidate 1021 (N = 5) came first, with a worst
+corner drift of 0.83 of its budget, but its R range ended 0.8 % short of the
+next C step, so the trim passed on to candidate 1030 (N = 5), with the same
+worst drift of 0.83 and least swing 0.141 V. The first run of this search from
+an empty work folder reached the trim stage after 30 minutes with seven
+workers. The committed record came from a later run on the same kept work
+folder, which read the search and the corner stage from it and ran the trim
+and the comparator anew (18 minutes).
 
 .. list-table:: Chosen sizes (``sentick size specs/fref2m.toml``)
    :header-rows: 1
@@ -170,22 +187,25 @@ gave the committed record.
      - W/L (um)
      - fingers or count
    * - M1, M2
-     - 15.52/0.68
-     - 4 fingers
+     - 5.98/1.21
+     - 2 fingers
    * - M5, M6
-     - 0.87/3.66
+     - 0.8/3.71
      - 1
    * - M7, M8
-     - 0.43/8.31
+     - 0.39/6.48
      - 1
+   * - M9
+     - 2.5/10
+     - 5 fingers of the unit
    * - MR
-     - 0.78/5.94
+     - 0.8/21.32
      - 1
    * - MF
      - 0.5/10
-     - 3 units
+     - 1 unit
    * - C, CT0, CT1
-     - 33.5, 14.95 and 21.165 um square (1.69, 0.34 and 0.68 pF)
+     - 29.155, 13.01 and 18.42 um square (1.28, 0.26 and 0.51 pF)
      - C code 1 held
 
 .. list-table:: Budget lines of the chosen design (``sentick size specs/fref2m.toml``, schematic netlists)
@@ -195,63 +215,65 @@ gave the committed record.
      - figure
      - limit
    * - drift over temperature at a held code, tt
-     - -6.7 %/+6.3 %
+     - -7.4 %/+6.0 %
      - +/-9 %
    * - drift over supply at a held code, tt
-     - -0.15 %/+0.11 %
+     - -0.32 %/+0.05 %
      - +/-1.5 %
-   * - drift over temperature, worst corner (ff_hot)
-     - +16.4 % (unmet)
+   * - drift over temperature, worst corner (sf_hot)
+     - -7.4 %
      - +/-9 %
-   * - drift over supply, worst corner (ff_hot_low)
-     - +9.0 % (unmet)
+   * - drift over supply, worst corner (sf_hot)
+     - -1.16 %
      - +/-1.5 %
-   * - follower VGS less vdsat less the drain swing, worst corner (ff_hot)
-     - -0.106 V (unmet)
+   * - follower VGS less vdsat less the drain swing, worst corner (ff_hot_low)
+     - -0.096 V (unmet)
      - at least 0 V
    * - drain swing, worst corner (fs_cold)
-     - 0.106 V
+     - 0.136 V
      - at least 0.105 V
    * - M9 and M9C headroom at ss_cold
-     - 0.040 V
+     - 0.020 V
      - at least 0 V
    * - beta multiplier headroom at ss_cold
-     - 0.026 V
+     - 0.012 V
      - at least 0 V
    * - replica feed margin at sf_hot
-     - -0.124 V (unmet)
+     - -0.120 V (unmet)
      - at least 0 V
    * - replica feed margin at ff_hot_low
-     - 0.016 V
+     - 0.038 V
      - at least 0 V
    * - loop gain at ss_cold (operating point)
-     - 1.91
+     - 2.16
      - at least 1
    * - error of equation (4) against the tables
-     - +0.9 %
+     - -4.0 %
      - +/-10 %
    * - f over equation (3) with the simulated VC and tail current
-     - 1.127
+     - 1.171 (unmet)
      - 0.85 to 1.15
    * - slope s (R at 0.95 and 1.05)
-     - 0.24
+     - 0.29
      - reported
    * - tail-only sensitivity (M9 width at 0.95 and 1.05)
-     - -1.50
+     - -2.06
      - reported
    * - VC model against the transients, worst point
-     - +1.5 % at -40 C, 1.08 V
+     - +0.47 % (85 C, 1.2 V)
      - +/-3 %
    * - VC at tt
-     - 54 mV
+     - 78 mV
      - reported
    * - supply current of core and bias at tt
-     - 2.49 uA
+     - 1.78 uA
      - reported
 
-The four unmet lines are listed misses. The beta multiplier and the feed are
-also a few millivolts out of saturation at fs_cold (-2.7 mV and -2.8 mV),
-which no line asks.
+The three unmet lines are listed misses (follower_margin, feed_margin and
+eq3_ratio). The drift lines now hold at every corner on the schematic, where
+the first block's missed by up to +16.4 % at ff_hot. That change came with the
+start-up that lets go and the single feed unit, not with a new regime of the
+core.
 
 VC model and loop gain
 ----------------------
@@ -260,16 +282,16 @@ The model (sentick/sizing/vcmodel.py) builds the quasi-static switching point
 of the pair, its loads and the switches from tables of the design's own
 devices (ngspice sweeps at their own W, fingers and corner, with VSB up to
 1.2 V), and then follows the two drains through the flip as one node
-capacitance each. The node capacitance (47 fF) and k of f = k I / (4 C VC)
-(0.99) are fitted at 27 C and 1.2 V only. Against the nine transients at tt the
-worst frequency error is +1.5 % (-40 C, 1.08 V). With the shared W = 1 um
-tables the same model misses by up to 4 %, because the pair's sources sit at
-0.7 V to 1.0 V of VSB, past the tables' 0.4 V, and a fixed turn-on current
-misses by 22 %.
+capacitance each. The node capacitance (27 fF for the chosen design) and k of
+f = k I / (4 C VC) (0.98) are fitted at 27 C and 1.2 V only. Against the nine
+transients at tt the worst frequency error is +0.47 % (85 C, 1.2 V). For the
+first core, with the shared W = 1 um tables, the same model missed by up to
+4 %, because the pair's sources sit at 0.7 V to 1.0 V of VSB, past the tables'
+0.4 V, and a fixed turn-on current missed by 22 %.
 
 The loop gain is gm of M1 at I/2 over the conductance at its drain (load,
 clamp and the pair's gds) at the balanced point. The operating point gives
-2.01 at tt and 1.91 at ss_cold (``sentick faults designs/fref2m.json``).
+2.16 at ss_cold (``sentick size``).
 
 After extraction, at every locked corner
 ----------------------------------------
@@ -410,27 +432,27 @@ The part is trimmed once at 27 C and 1.2 V. A coarse capacitor code takes out
 most of the process spread, and a fine resistor code the rest, so the current
 stays near its nominal value.
 
-- C matrix (mvb). The fixed C (1.689 pF) is in parallel with CT0 (0.338 pF)
-  on ctrim0 and CT1 (0.675 pF) on ctrim1, each between two switches so that it
+- C matrix (mvb). The fixed C (1.280 pF) is in parallel with CT0 (0.256 pF)
+  on ctrim0 and CT1 (0.512 pF) on ctrim1, each between two switches so that it
   floats with the timing capacitor. The held code is C code 1.
-- R matrix (ptat). Under the fixed part of R (11 rppd segments of 48.555 um,
-  273 kOhm) sits the trim string: bit k is 2^k repeated units of 0.5/4.84 um
-  (2.6 kOhm each) between rt(k+1) and rtk, bypassed by the NMOS switch MBk.
+- R matrix (ptat). Under the fixed part of R (12 rppd segments of 49.77 um,
+  305 kOhm) sits the trim string: bit k is 2^k repeated units of 0.5/5.445 um
+  (2.9 kOhm each) between rt(k+1) and rtk, bypassed by the NMOS switch MBk.
   A high bit removes its segment, so f rises with the R code. R(0) is 1.6
-  times R(63), and the held code is R code 32, where R is 353 kOhm.
-- The capacitor's plates sit at 0.68 V to 0.75 V at ss_cold and 1.08 V. There
-  an NMOS switch is nearly off (it would need 5.6 mm of width), so the tool
-  picks the switch type of least gate area from the gm/ID tables at those
-  plate voltages at -40 C and 85 C, and then widens it until its simulated Ron
-  at ss holds. The choice is PMOS, with an inverter per bit in mvb. 2 Ron times
-  CT1 is held within 3 % of the half period, because the lag it adds moves f
-  by that share times Csw / C (under 0.4) and the trim takes most of it out.
-  The tables gave 1.89 um, and the simulated Ron at ss (twice the tables'
-  value at tt) needed 3.78 um for CT1 (5.24 kOhm against 5.55 kOhm) and half
-  of that for CT0.
-- The R switches are NMOS 8.58/0.13 um with three fingers: 128 Ohm at ss,
+  times R(63), and the held code is R code 32, where R is 395 kOhm.
+- The capacitor's plates sit at 0.64 V to 0.74 V at ss_cold and 1.08 V. There
+  an NMOS switch is nearly off, so the tool picks the switch type of least
+  gate area from the gm/ID tables at those plate voltages at -40 C and 85 C,
+  and then widens it until its simulated Ron at ss holds. The choice is PMOS,
+  with an inverter per bit in mvb. 2 Ron times CT1 is held within 3 % of the
+  half period, because the lag it adds moves f by that share times Csw / C
+  (under 0.4) and the trim takes most of it out. CT1's switch is 5.07/0.13 um
+  (6.86 kOhm at ss against 7.33 kOhm) and CT0's half of that. Each is one
+  finger, because the C matrix column of the mvb layout draws one finger a
+  switch.
+- The R switches are NMOS 7.84/0.13 um with two fingers: 140 Ohm at ss,
   1.08 V and the worse temperature end, against a twentieth of the LSB
-  (129 Ohm).
+  (144 Ohm).
 
 .. list-table:: Spread and reach at 27 C and 1.2 V, share of f0 (``sentick size``, schematic)
    :header-rows: 1
@@ -441,24 +463,26 @@ stays near its nominal value.
      - highest code (C 0, R 63)
    * - tt
      - 1.013
-     - 0.751
-     - 1.302
+     - 0.732
+     - 1.336
    * - sf_hot (passives bcs)
-     - 1.154
-     - 0.849
-     - 1.495
+     - 1.176
+     - 0.843
+     - 1.560
    * - fs_cold (passives wcs)
-     - 0.897
-     - 0.669
-     - 1.148
+     - 0.886
+     - 0.646
+     - 1.162
 
 The reach is judged with 3 % left at each end for mismatch and the models,
 and with 6 % more room at the low end for extraction, which took 4.7 % off f
-with the first mvb layout. Both margins hold (1.143 at the high end, 1.048 at
-the low end), and the R range at one C code reaches 5.4 % past the next C code
+with the first mvb layout. Both margins hold (1.151 at the high end, 1.060 at
+the low end), and the R range at one C code reaches 6.6 % past the next C code
 at the worst of the three corners. A spread beyond the reach, or an R range
-that does not span a C step, stops ``sentick size`` with a message that names
-it.
+that does not span a C step, passes the trim on to the next candidate of the
+search, and after four candidates stops ``sentick size`` with a message that
+names it. The first candidate of this search (1021) was passed over so, with
+an R range 0.8 % short of the next C step.
 
 The search (sentick/sizing/codes.py) runs each trial as a transient at 27 C
 and 1.2 V. It picks the C code whose f at R code 32 lies nearest the target in
@@ -484,81 +508,171 @@ supply with the codes found.
      - swing (V)
    * - tt
      - 1, 28
-     - 2.0027
-     - 0.24
-     - 0.942
-     - 0.052
-     - 2.38
-     - +49, +31, +26
-     - 0.147
+     - 1.9980
+     - 0.29
+     - 0.983
+     - 0.075
+     - 1.70
+     - +31, +21, +53
+     - 0.189
    * - ss_cold
-     - 0, 24
-     - 2.0017
-     - 0.26
-     - 0.547
-     - 0.034
-     - 1.39
-     - +37, +23, +22
-     - 0.101
+     - 0, 26
+     - 1.9977
+     - 0.31
+     - 0.581
+     - 0.052
+     - 1.01
+     - +18, +9, +35
+     - 0.133
    * - ff_hot
-     - 2, 23
-     - 1.9976
-     - 0.24
-     - 2.076
-     - 0.095
-     - 5.14
-     - +91, +72, +33
-     - 0.234
-   * - ff_hot_low
-     - 0, 14
-     - 2.0020
+     - 2, 21
+     - 1.9998
      - 0.28
-     - 0.996
-     - 0.051
-     - 2.50
-     - +37, +14, +9
-     - 0.161
+     - 1.391
+     - 0.094
+     - 2.40
+     - +47, +36, +73
+     - 0.237
+   * - ff_hot_low
+     - 0, 16
+     - 2.0013
+     - 0.26
+     - 0.954
+     - 0.072
+     - 1.65
+     - +19, +6, +43
+     - 0.199
    * - ss_cold_high
-     - 2, 30
-     - 1.9997
-     - 0.25
-     - 0.817
-     - 0.047
-     - 2.07
-     - +57, +43, +41
-     - 0.121
+     - 2, 28
+     - 2.0024
+     - 0.31
+     - 0.826
+     - 0.065
+     - 1.44
+     - +35, +28, +54
+     - 0.158
    * - sf_hot
-     - 2, 25
-     - 2.0012
-     - 0.24
-     - 1.433
-     - 0.073
-     - 3.59
-     - +93, +72, -100
-     - 0.197
+     - 2, 22
+     - 2.0025
+     - 0.29
+     - 1.434
+     - 0.099
+     - 2.46
+     - +69, +59, -93
+     - 0.244
    * - fs_cold
-     - 0, 22
-     - 2.0007
-     - 0.27
-     - 0.532
-     - 0.033
-     - 1.36
-     - +8, -6, -6
-     - 0.100
+     - 0, 24
+     - 1.9990
+     - 0.29
+     - 0.563
+     - 0.050
+     - 0.98
+     - -6, -14, +13
+     - 0.130
 
-The trim residual is 0.13 % at worst, against half of the largest step. The
+The trim residual is 0.12 % at worst, against half of the largest step. The
 model of R(code) with the switches' Ron at ss and the exponent of R at tt
-(f follows R to the power -0.386) gives steps of f from 0.22 % to 0.39 % over
+(f follows R to the power -0.46) gives steps of f from 0.26 % to 0.45 % over
 the R code, all rising.
 
-Several lines of the design budget fail at the trimmed codes and stand as
-listed misses with these figures: the tail current reaches 2.08 uA and core
-and bias 5.14 uA at ff_hot (the plan's worst cases are 1.45 uA and 2.5 uA),
-the beta multiplier is 6.4 mV out of saturation at fs_cold, where the trim
-lowers the current, and the drain swing there is 0.100 V against 0.105 V. The
-follower and feed margins at ff_hot and sf_hot fail as they do at the held
-code. Note that the trim moves the current by up to about 1.5 times across
-the R range, because s is only 0.24 to 0.28.
+At the trimmed codes the tail current is at most 1.434 uA (sf_hot, against
+the plan's 1.45 uA) and core and bias draw at most 2.46 uA at the corners' own
+points. Two lines fail by a few millivolts at fs_cold, where the trim lowers
+the current: M9 under M9C is 5.6 mV and the beta multiplier 14.1 mV out of
+saturation (listed misses trimmed_tail_headroom and trimmed_bias_headroom).
+The follower and feed margins fail at the ff corners and sf_hot as they do at
+the held code. Note that the trim moves the current by up to about 1.6 times
+across the R range, because s is only 0.26 to 0.31.
+
+Current of core and bias
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+In this regime f goes as sqrt(kp I) / C, so the current after trim goes as
+C^2 / kp, and a part whose C code leaves f a few percent off closes the gap
+with a much larger change of current. ``sentick size`` therefore runs the
+code search at 27 C and 1.2 V at every MOS corner crossed with both rppd and
+both cap_cmim corners (20 crossings), and then core and bias at 85 C and
+1.32 V at the code found, and the replica feed's margin at 85 C and 1.08 V at
+that code and at R code 63. The lines are at most 2.0 uA at tt, 27 C and
+1.2 V, and at most 3.2 uA at the highest crossing.
+
+.. list-table:: Current and feed lines over the crossings (``sentick size``, schematic; a selection of the 20 rows)
+   :header-rows: 1
+
+   * - MOS corner
+     - rppd, cap_cmim
+     - C, R
+     - core and bias at 85 C, 1.32 V (uA)
+     - feed margin at 85 C, 1.08 V (V)
+     - feed margin at R 63 (V)
+   * - tt
+     - rwcs, cwcs
+     - 0, 21
+     - 1.79
+     - -0.007
+     - -0.146
+   * - tt
+     - rbcs, cwcs
+     - 1, 38
+     - 2.98
+     - -0.141
+     - -0.230
+   * - ss
+     - rwcs, cbcs
+     - 1, 20
+     - 1.78
+     - -0.072
+     - -0.186
+   * - ss
+     - rbcs, cwcs
+     - 1, 40
+     - 3.10
+     - -0.187
+     - -0.279
+   * - ss
+     - rbcs, cbcs
+     - 2, 28
+     - 2.67
+     - -0.154
+     - -0.278
+   * - ff
+     - rwcs, cwcs
+     - 0, 16
+     - 1.66
+     - +0.043
+     - -0.098
+   * - ff
+     - rbcs, cwcs
+     - 1, 36
+     - 2.85
+     - -0.085
+     - -0.179
+   * - sf
+     - rbcs, cwcs
+     - 1, 36
+     - 2.94
+     - -0.130
+     - -0.228
+   * - fs
+     - rbcs, cwcs
+     - 1, 40
+     - 3.02
+     - -0.150
+     - -0.229
+   * - fs
+     - rwcs, cbcs
+     - 1, 17
+     - 1.70
+     - -0.006
+     - -0.149
+
+Core and bias draw 1.695 uA at tt at the trimmed code and 3.098 uA at the
+highest crossing (ss, rppd bcs, cap_cmim wcs), so both lines hold, and
+neither a third C bit nor a stronger R trim was needed. The highest crossings
+pair low rppd with high cap_cmim, where the C code runs one step lower and
+the R code high. The feed margin fails at 17 of the 20 crossings at the
+trimmed code and at all of them at R code 63, by up to 0.187 V and 0.279 V,
+and stands as the listed miss feed_margin_crossings.
 
 After extraction
 ~~~~~~~~~~~~~~~~
@@ -606,20 +720,128 @@ iterations, which the bench now allows.
      - 0.24 %
      - 9.3 %
 
+
+Start-up
+--------
+
+The start-up follows the paper. MS1 is a cap_cmim of 0.1 pF on node xs. While
+en is low MD1 holds xs at vss and MU, the PMOS in series with MS3 and MS4, is
+off, so the discharged MS1 does not fight the power-down switches MD2 to MD5.
+When en rises MU turns on, and MS3 and MS4 pull nbias and vcas up until MS2,
+a copy of the PMOS mirror, has charged MS1 to vdd. MS3 and MS4 are then cut
+off. Because MS2 is fed by the bias's own mirror, the start-up stays armed
+until the bias runs, however slowly the supply rises.
+
+In the first block MS1 was a MOS capacitor. At ff, 85 C and 1.32 V its gate
+current (16.2 nA at each of its two terminals, an operating point of the
+schematic at the held code) was more than MS2 could supply, so xs settled at
+1.14 V, 0.18 V under vdd. MS3 then fed 69 nA into M10, about 15 % of IREF,
+and every mirrored current followed it. The off-current of MD1 was only
+0.78 nA there. A cap_cmim draws no such current. MS3 and MS4 were also
+lengthened from 0.13 um to 1 um, because at 0.13 um they still carried 2 nA
+each at VSG = 0 in that corner (0.12 nA at 1 um).
+
+The row design_bias_release holds the largest current of any start-up device
+(MS2, MS3, MS4 and MU) after start at most 1 % of the current of M10. The
+release bench (benches/release.sp, run by ``python -m sentick.release``)
+takes an operating point of the extracted ptat, loaded as in the bias bench,
+from the started state at both ends of the R code, and prints each device's
+current. It finds the devices by their nets, because extraction renumbers
+them. signoff runs it at every corner at -40 C and 85 C on both supplies.
+A test holds the operating point against the end of a start-up transient at
+ff_hot, 85 C and 1.32 V. ``sentick size`` prints the same share from the
+schematic.
+
+{RELEASE_TABLE}
+
+At the hot corners the largest share is MS2's, which only carries the
+leakage of node xs, while MS3 and MS4 carry about a tenth of a nanoampere.
+
 The bias bench (benches/bias.sp) runs two extracted ptat cells, loaded by
 bench copies of the gates that they drive in mvb. The first is enabled at
-2 us, disabled for 10 us after 40 us and enabled again, and the second is
+2 us and again after 1 us and after 40 us of en low, and the second is
 enabled by its own supply as it ramps over 1 us or 100 us. A start ends where
 the cell's supply current last enters 1 % of its settled value, timed from en
-or from 90 % of the supply. Every start takes 4.9 us to 14.1 us after
-extraction, against the row's 20 us (doc/runs/bias_start.txt). At the hot
-corners the second enable starts exactly as the first. At the cold corners it
-starts up to 11.6 % sooner (ss_cold) or 11.7 % later (ss_cold_high) than the
-first, against the row's 10 %. MS1 is discharged in both cases, and the
-difference comes from a node that floats while en is low and keeps charge for
-tens of microseconds at -40 C (on the schematic at ss_cold the two starts are
-9.1 % apart after 10 us of en low and 1.0 % apart after 40 us). The row
-design_bias_restart stands on the pending list with these figures.
+or from 90 % of the supply. The bench integrates with Gear. With the
+trapezoidal rule the supply current alternates by a third of its value from
+one step to the next at the cold corners, and the 1 % measure read that
+ringing as the start. That, and not charge kept on a node while en is low,
+made the earlier restart figures of -11.6 % and +11.7 %. On the schematic at
+ss_cold two starts with the same node voltages read 9.1 % apart with the
+trapezoidal rule, 0.65 % apart with reltol 1e-5 and 0.009 % apart with Gear.
+
+{BIAS_TABLE}
+
+Slow supply ramps
+~~~~~~~~~~~~~~~~~
+
+``python -m sentick.ramp designs/fref2m.json`` runs ptat alone, with its trim
+inputs driven from the ramped supply, on 1 ms and 10 ms ramps at ss_cold and
+ff_hot at both end codes. It prints vdd where the bias current first reaches
+half its settled value, the time from vdd settled to the bias within 1 % of
+its settled value (negative where the bias settles before the supply does),
+and the settled current. These runs are outside CI (doc/runs/ramp.txt).
+
+.. list-table:: ptat alone on slow supply ramps (doc/runs/ramp.txt, schematic)
+   :header-rows: 1
+
+   * - corner
+     - ramp (ms)
+     - R code
+     - vdd at half the current (V)
+     - within 1 % after vdd settled (us)
+     - supply current (uA)
+   * - ss_cold
+     - 1
+     - 0
+     - 0.523
+     - -126.5
+     - 0.335
+   * - ss_cold
+     - 1
+     - 63
+     - 0.574
+     - -118.3
+     - 0.693
+   * - ss_cold
+     - 10
+     - 0
+     - 0.522
+     - -1229.6
+     - 0.335
+   * - ss_cold
+     - 10
+     - 63
+     - 0.574
+     - -1171.0
+     - 0.693
+   * - ff_hot
+     - 1
+     - 0
+     - 0.463
+     - -181.6
+     - 0.812
+   * - ff_hot
+     - 1
+     - 63
+     - 0.567
+     - -128.8
+     - 1.729
+   * - ff_hot
+     - 10
+     - 0
+     - 0.463
+     - -1793.5
+     - 0.812
+   * - ff_hot
+     - 10
+     - 63
+     - 0.567
+     - -1283.4
+     - 1.729
+
+The bias is running long before the supply settles on every ramp, at vdd of
+0.46 V to 0.57 V, so a slow ramp does not outlast the start-up.
 
 
 Layout
@@ -636,24 +858,29 @@ plans.
   sits below them. CT1 and CT0 stand in a column left of C, and their PMOS
   switches and inverters in a narrow column between them and C, with the
   switches' sources on C's plates (TopMetal1 and Metal5). The cell is
-  61.385 um by 58.595 um (3,597 um2).
+  66.655 um by 52.95 um (3,529 um2).
 - ptat. From the bottom: the fixed R segments along x, a ptap strip, the 63
   RT units as upright stripes with the MB switch row above them, a second
   ptap strip, the small NMOS row, the mirror row (dummy, M11, M11, M10, M11,
-  M11, dummy), the feed row (dummy, MF x 3, dummy, MCB), one PMOS row with
-  the mirror MP1 to MP3 between dummies in an NWell, and an ntap strip. The
-  cell is 88.405 um by 59.625 um (5,271 um2).
+  M11, dummy), the feed row (dummy, MF, dummy, MCB), one PMOS row with the
+  replica MR, then the mirror MP1 to MP3 between dummies of the mirror's size,
+  then the start-up and power-down PMOS devices, in an NWell, and an ntap
+  strip. MS1, the start-up cap_cmim, sits over the buses on the left, fed from
+  the xs bus on TopMetal1 and strapped to vss on Metal5. The cell is 99.66 um
+  by 61.265 um (6,106 um2).
 
-drc, lvs and pex pass for both cells (``signoff run signoff/fref2m.toml``).
-After extraction mvb has 132.8 fF of wiring (98.8 fF before the C matrix) and
-ptat 458.1 fF, most of it on the Metal3 tracks that run out to the buses on
-the left of ptat.
+drc, lvs and pex pass for both cells (``signoff run signoff/fref2m.toml``
+{SIGNOFF_RUN}). The left dummy of the PMOS mirror first took the size of
+the replica beside it (0.8/21.32 um), which made the PMOS row 102.5 um long
+and the whole block 12,489 um2, over the area row's 12,000 um2. At the
+mirror's size the block is 11,661 um2.
 
 Simulation cost
 ---------------
 
-One run of the held-code deck at tt (extracted mvb with the ptat schematic,
-six transients of 11 us) takes 17.3 s to 19.4 s of CPU on one core (three runs
+The figures of this section's first two paragraphs are from runs of the first
+block. One run of the held-code deck at tt (extracted mvb with the ptat schematic,
+six transients of 11 us) took 17.3 s to 19.4 s of CPU on one core (three runs
 with ``taskset -c 7 ngspice -b`` on the deck that signoff wrote), and one core
 bench run (one transient of 11 us) 3.3 s. Core and bias therefore cost 0.26 s
 to 0.30 s of CPU per simulated microsecond, about twice the first core's 0.13 s.
@@ -666,6 +893,25 @@ check took 1,232 s. That run still had the trim bench at each corner's own
 point. The trim bench is the larger part, about 12 minutes of wall time for
 its first eight runs side by side. One trim run at tt on the schematic with
 one thread took 142 s to 151 s (two runs), about 2.2 s a code.
+
+{SIGNOFF_CPU}
+
+Sizing modules
+--------------
+
+The modules of sentick/sizing/ import each other in layers, and every import
+points down: facts (locked corners, the nine points, budgets) at the bottom,
+then passives (rppd, the C and R matrices) and codes, then decks, mvb, ptat,
+cmp and drift, then trim and vcmodel, then figures and currents, and block on
+top. tests/test_sizing_layers.py reads the imports with ast and fails on an
+import that points up or on a circle. The layering moved code and changed no
+behaviour. To show it, the tree before the move (6407be6) and the tree after
+it, each with the same later fixes of the sizing (MCB length, one-finger
+C switches, the next candidate where the trim cannot cover, and the
+comparator pair grid), ran ``sentick size specs/fref2m.toml`` on the same kept
+work folder of search and corner results, and wrote records that ``cmp``
+found equal byte for byte (SHA-256 431465f1...). The trim, the figures, the
+current lines and the comparator ran anew in both.
 
 Rules for parts not built yet
 -----------------------------

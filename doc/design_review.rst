@@ -1,14 +1,20 @@
 Design review
 =============
 
-The design of fref2m was read against its requirements in four reviews. The
+The design of fref2m was read against its requirements in six reviews. The
 first gave findings R1 to R9, the second the cases S1 to S3, the third, of the
 plan's move to the follower regime, R10 to R13. The fourth read the change that
 added the cascodes and the searched core (design notes of the multivibrator
 core, section Changes to the plan) with only the requirements and the plan,
 by reading and hand calculation, and gave V1 to V8. It read the figures of an
 earlier candidate of the search (s = 0.19, least swing 0.100 V), and the
-table gives the chosen design's figures beside them. Each finding is kept
+table gives the chosen design's figures beside them. The plan's own review
+after the block landed gave B1 to B7. The sixth review read the new start-up
+of ptat against its requirements and the plan alone, by reading, hand
+calculation and schematic runs of ptat alone that were made for it and are
+not kept in the repository, and gave W1 to W10. It did not look at the
+extracted netlists, mismatch, the whole block, en at mid-rail or with slow
+edges, or supply dips with en high. Each finding is kept
 below with its failing case, its severity, the fix or the reason for none, and
 the test or run that covers it. Where that test is not built yet, the table
 says so. Figures are from the runs named in the design notes.
@@ -308,3 +314,184 @@ says so. Figures are from the runs named in the design notes.
        a ramp and from en, and the release on branch current, belong to the
        start-up bench of the next step.
      - Not built yet (the start-up bench at every corner, both ramps).
+   * - B1
+     - The bias start-up never let go at the fast hot corners. At ff, 85 C
+       and 1.32 V (held code, schematic) xs settled at 1.14 V, 0.18 V under
+       vdd, and MS3 fed 69 nA into M10 (about 15 % of IREF) and MS4 60 nA
+       into vcas, so core and bias rose 1.71 times from 27 C to 85 C. The
+       plan's review put the cause at the off-current of MD1. An operating
+       point of that netlist shows the gate current of the MOS capacitor MS1
+       instead (16.2 nA at each of its two terminals against 0.78 nA in MD1),
+       which MS2 (0.15/10 um, about 33 nA there) could not supply.
+     - high
+     - MS1 is a cap_cmim of 0.1 pF, which draws no gate current, and MS3 and
+       MS4 are 0.5/1 um, because at 0.13 um they still leaked 2 nA each at
+       VSG = 0 there (0.12 nA at 1 um). The new own row
+       design_bias_release holds the largest start-up current after start at
+       1 % of the current of M10 at every corner and at the ends of both
+       supplies, and sentick size prints the same line from the schematic.
+       {B1_FIGURES}
+     - Row design_bias_release of the release bench (benches/release.sp,
+       sentick/release.py) after extraction, tests/test_release.py (the
+       operating point against a start-up transient at ff_hot, the worst
+       pick in both orders, a share just past 1 %), and the release line of
+       sentick size.
+   * - B2
+     - Three replica feed units cost 0.75 of the tail current.
+     - medium
+     - The search takes one feed unit and scales the replica MR by its
+       length, and the vcas branch runs at IREF/2 (MP3 at half the mirror's
+       width, MCB at twice its length, so that vcas stays where the cascodes
+       need it). With one unit, core and bias draw 1.70 uA at
+       tt at the trimmed code (sentick size of the committed record), and
+       the tail current at the trimmed code is at most 1.434 uA (sf_hot).
+     - The current lines of sentick size, tests/test_currents.py and
+       tests/test_sizing.py.
+   * - B3
+     - The trimmed current goes as C^2/kp and the R code moves f only as
+       I^0.24, so a part whose C code leaves f 6 % off moves its current by
+       about 25 %. ss_cold_high and sf_hot read 8.90 and 8.86 uA at 85 C and
+       1.32 V after extraction, with little start-up leak there.
+     - high
+     - sentick size now holds core and bias at the highest trimmed current
+       at 85 C and 1.32 V over the MOS corners crossed with both rppd and
+       cap_cmim corners, at most 3.2 uA, and at tt, 27 C and 1.2 V at most
+       2.0 uA. The committed record gives 1.695 uA at tt
+       and 3.098 uA at the highest crossing (ss with rppd bcs and cap_cmim
+       wcs, C code 1, R code 40), so neither a third C bit nor a stronger R
+       trim was needed.
+     - The current lines of sentick size (tests/test_currents.py holds a
+       case just past each line and the worst pick in both orders), and the
+       idd row of the clock bench after extraction.
+   * - B4
+     - While en is low, MS1 is discharged and xs sits at vss, so MS3 and MS4
+       would fight the power-down switches without MU.
+     - none
+     - MU, the PMOS in series with MS3 and MS4, is off while en is low. The
+       plan names it. A run of ptat alone at the seven corners, both
+       temperature ends and both supplies with en low put every gate line
+       within 13 uV of its off rail, and MU's off-current (2.05 nA at ff,
+       85 C, 1.32 V) flows through MS3 and MS4 into MD2 and MD5 without a
+       fight (W7).
+     - tests/test_ptat_netlist.py (the en-low current at tt), the bias bench
+       after a short and a long en low. There is no power-down current row
+       yet (W8).
+   * - B5
+     - The sign-off cannot take the pnoise bench at its present CPU cost.
+     - high
+     - Not fixed here. This change added the release bench (14 operating
+       point runs) and a third enable to the bias bench, and the CI log now
+       prints the signoff run's wall and CPU time. {B5_FIGURES}
+     - Not built yet (the sign-off's CPU budget is its own later change).
+   * - B6
+     - The feed margin was checked only at the locked corners, where it is
+       not the least.
+     - medium
+     - sentick size prints the replica feed's margin at 85 C and 1.08 V over
+       the MOS corners crossed with both rppd and cap_cmim corners, at the
+       trimmed code and at the highest-current code. They fail: the feed is 0.187 V into triode
+       at the trimmed code and 0.279 V at R code 63, both at ss with rppd bcs
+       and cap_cmim wcs, listed as sentick:miss:feed_margin_crossings.
+     - The feed lines of sentick size, tests/test_currents.py.
+   * - B7
+     - Slow supply ramps were never tried.
+     - medium
+     - None to the design. ``python -m sentick.ramp designs/fref2m.json``
+       runs ptat alone on 1 ms and 10 ms ramps at ss_cold and ff_hot at both
+       end codes, outside CI, and times the start from vdd settled.
+       On the committed record the bias
+       reaches half its current at vdd of 0.46 V to 0.57 V and is within 1 %
+       of its settled current 118 us to 1.8 ms before vdd settles.
+     - doc/runs/ramp.txt, tests/test_ramp.py.
+   * - W1
+     - The bias bench in the committed views integrated with the
+       trapezoidal rule. At the cold corners the supply current then
+       alternates by 0.5 % to 3.3 % from one step to the next, and the 1 %
+       measure reads the ringing as the start (restart +19.1 % at ss_cold,
+       -13.2 % at ss_cold_high, -58.4 % at fs_cold on the schematic). With
+       Gear the restart is within 0.004 % at all seven corners. This, and
+       not a node that keeps charge while en is low, is what the earlier
+       row design_bias_restart read.
+     - high
+     - The bias bench runs with Gear, as the startup bench and the ramp
+       runs do, and the views are rebuilt from the generator. {W1_FIGURES}
+     - Row design_bias_restart after extraction at every corner,
+       tests/test_benches.py.
+   * - W2
+     - The committed record and views still carried the old start-up (MS3
+       and MS4 at 0.13 um, MS1 a MOS capacitor), and no test held the
+       record to the sizing's fixed start-up sizes. On that record the
+       release share is 2.1 % at ff_hot_low, 85 C, 1.32 V.
+     - medium
+     - The block is re-sized and the views rebuilt. A test holds the
+       record's start-up sizes and the side of MS1 to the sizing.
+     - tests/test_ptat_sizing.py, the rebuilt-view check of the sign-off.
+   * - W3
+     - Does the new start-up let go? Over 56 operating points (seven
+       corners, -40 and 85 C, 1.08 and 1.32 V, codes 0 and 63, schematic)
+       xs sits at most 4.1 mV under vdd, MS3 and MS4 carry 0.12 nA and MU
+       0.26 nA, 0.13 % of IREF. MS2 can supply about 10 nA, and an added
+       leak on xs keeps the share under 1 % up to 12 nA, about 14 times the
+       off-current of MD1.
+     - none
+     - None needed.
+     - Row design_bias_release.
+   * - W4
+     - The largest share is set by MS2, which carries only the leak on xs
+       (0.435 % at ff_hot_low, 85 C, 1.32 V, code 0), so the margin to 1 %
+       is 2.3 times and not the 7.7 times of MS3 and MS4.
+     - low
+     - MS2 stays in the row because the requirement names every start-up
+       device. The release bench prints the current of each device at each
+       point, so a failure can be traced to its device.
+     - Row design_bias_release, its printed currents.
+   * - W5
+     - The bench tries a 10 us en low only. Runs with en low for 2 ns to
+       100 us at ff_hot, ss_cold, fs_cold and ff_hot_low put every second
+       start within 0.3 % of the first. MD1 empties xs in about a
+       nanosecond.
+     - low
+     - The bias bench enables three times, after 1 us and after 40 us of en
+       low.
+     - Row design_bias_restart (both restarts).
+   * - W6
+     - The bias rows run at the held code only. At code 0 the start from en
+       takes 12.9 us at ff_hot_low and 12.6 us at ss_cold on the schematic
+       (Gear), against 11.2 us and 10.8 us at the held code and the row's
+       20 us.
+     - low
+     - Not added to the bias bench, to keep the sign-off's CPU time. The
+       startup row of the whole block starts both end codes at every
+       corner after extraction, and the release bench runs both end codes.
+     - Row startup of the clock's start-up bench, row design_bias_release.
+   * - W7
+     - Power-down: with en low every gate line sits within 13 uV of its off
+       rail at seven corners, both temperature ends and both supplies, and
+       MU's off-current passes through MS3 and MS4 into MD2 and MD5.
+     - none
+     - None needed.
+     - tests/test_ptat_netlist.py (en low at tt).
+   * - W8
+     - No row holds the power-down current. ptat draws 14.7 nA with en low
+       at ff, 85 C, 1.32 V on the schematic.
+     - low
+     - Not built. The specification has no power-down current row, and no
+       own row is set for it yet.
+     - Not built yet.
+   * - W9
+     - Slow ramps. On 1 ms and 10 ms ramps at all seven corners and both end
+       codes the bias reaches its operating-point current, half current at
+       vdd 0.42 V to 0.59 V, and a DC sweep of vdd ends in the same state.
+       At the hot corners the bias starts through its own loop and MS3's
+       weak current while xs stays within 0.12 V to 0.24 V of vdd.
+     - none
+     - None needed. The recorded ramp runs keep ss_cold and ff_hot.
+     - doc/runs/ramp.txt.
+   * - W10
+     - The ramped copy of the bias bench holds its trim inputs at the
+       final vdd while its supply rises, where a trim register would follow
+       the supply. No effect on the start was found.
+     - low
+     - Not changed. The ramp runs (sentick/ramp.py) drive the trim inputs
+       from the ramped supply.
+     - doc/runs/ramp.txt.

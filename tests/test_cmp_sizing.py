@@ -271,3 +271,8 @@ def test_a_kept_run_is_read_back_only_for_the_same_deck(tmp_path):
     # a figure missing from the kept run reruns the deck, which fails here
     with pytest.raises(spice.SpiceError):
         cmp.kept_values(deck, tmp_path, ["d_rise_ns", "d_fall_ns"])
+
+
+def test_the_sink_grows_with_the_first_tail():
+    assert all(units["MT2"] == units["MT1"] for units in cmp.TAIL_OPTIONS)
+    assert [units["MT1"] for units in cmp.TAIL_OPTIONS] == sorted(units["MT1"] for units in cmp.TAIL_OPTIONS)

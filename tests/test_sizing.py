@@ -3,7 +3,7 @@ import json
 
 import pytest
 
-from conftest import ROOT, miss_marks
+from conftest import ROOT, listed_miss, miss_marks
 from sentick import cli, design, kit
 from sentick.sizing import block, decks, facts, mvb
 
@@ -185,6 +185,9 @@ BUDGET_MISSES = {
     "drain swing at the trimmed code, worst corner": "sentick:miss:trimmed_swing",
     "input pair MN1 VDS less vdsat at the crossing, worst corner": "sentick:miss:cmp_pair_headroom",
     "f over equation (3) with the simulated VC and tail current": "sentick:miss:eq3_ratio",
+    "cmp delay mismatch (rise less fall) over the period, worst corner": "sentick:miss:cmp_delay_mismatch",
+    "cmp delay mismatch (rise less fall) over the period, nine points of every corner, worst":
+        "sentick:miss:cmp_delay_mismatch",
     "M9 and M9C headroom at the trimmed code, worst corner": "sentick:miss:trimmed_tail_headroom",
     "replica feed saturation margin at 85 C and 1.08 V, trimmed code, worst crossing":
         "sentick:miss:feed_margin_crossings",
@@ -211,3 +214,34 @@ def test_committed_record_has_every_budget_line_of_the_sizing():
                    "trim residual at 27 C and 1.2 V, worst corner", "corners where the trim saturates",
                    "M9 and M9C headroom at the trimmed code, worst corner", *BUDGET_MISSES):
         assert needed in names
+
+
+# KEPT RESULTS
+@listed_miss("sentick:miss:search_cache_key")
+def test_a_kept_candidate_is_run_again_when_a_fixed_part_of_the_core_changes(tmp_path, monkeypatch):
+    choice = RECORD["search"]["choice"]
+    ptats = {str(choice["tail_units"]): RECORD["ptat"]}
+    args = (0, choice, ptats, RECORD["spec"], str(tmp_path))
+
+    def run(*a, **kw):
+        raise ValueError("run again")
+
+    # a run writes its result with its key; a kept result under the same key is read back
+    monkeypatch.setattr(block, "run_points", run)
+    assert block.evaluate(args)["reject"] == "run again"
+    kept = json.loads((tmp_path / "result.json").read_text())
+    (tmp_path / "result.json").write_text(json.dumps({"key": kept["key"], "result": {"index": 0, "kept": True}}))
+    assert block.evaluate(args) == {"index": 0, "kept": True}
+
+    w, l, ng = mvb.TAIL_CASCODE
+    monkeypatch.setattr(mvb, "TAIL_CASCODE", (w * 2, l, ng))
+    assert block.evaluate(args).get("reject") == "run again"
+
+
+def test_a_kept_part_takes_the_present_fixed_devices():
+    kept = copy.deepcopy(RECORD["mvb"])
+    kept["devices"]["M9C"] = {"w_um": 1.0, "l_um": 1.0, "ng": 1}
+    part = mvb.with_fixed_parts(kept)
+    assert part["devices"]["M9C"] == mvb.mos(*mvb.TAIL_CASCODE)
+    assert part["devices"]["M1"] == RECORD["mvb"]["devices"]["M1"] and part["switch"] == RECORD["mvb"]["switch"]
+    assert kept["devices"]["M9C"]["w_um"] == 1.0

@@ -11,7 +11,8 @@ from .currents import currents_stage
 from .decks import area_um2, corner_drifts, corner_margins, drift_score, drifts, run_points
 from .facts import DESIGN_MARGIN, SWING_MARGIN, SWING_MIN_V, TEMPS, locked_corners
 from .figures import characterise
-from .mvb import CASCODE, K, MIRROR, TAIL_UNITS, UNIT, VCAS_DIODE, VCAS_FEED, core_part, grid, mos
+from .mvb import (CASCODE, K, MIRROR, TAIL_UNITS, UNIT, VCAS_DIODE, VCAS_FEED, core_part, grid, mos,
+                  with_fixed_parts)
 from .passives import c_matrix, held_capacitance
 from .ptat import ptat_part
 from .trim import ReachError, trim_stage
@@ -350,7 +351,9 @@ def size(spec, work, seed=SEED, count=COUNT, workers=7, log=print):
             raise RuntimeError(f"no candidate of the {count} oscillates at all nine points")
         log(f"chosen: candidate {best['index']}, drift score {best['score']:.2f} at tt and "
             f"{best.get('corner_score', math.inf):.2f} over the corners, area {best['area_um2']:.0f} um2")
-        design = {"block": spec["name"], "kit": spec["kit"], "spec": core_spec, "mvb": best["mvb"], "ptat": best["ptat"]}
+        # the search may have read the candidate from a work folder made with other fixed parts of the core
+        design = {"block": spec["name"], "kit": spec["kit"], "spec": core_spec, "mvb": with_fixed_parts(best["mvb"]),
+                  "ptat": best["ptat"]}
         fit_c(design, work / "fit" / f"cand{best['index']:03d}", log)
         try:
             design["trim"], trim_lines = trim_stage(design, work / "trim" / f"cand{best['index']:03d}",

@@ -1,0 +1,36 @@
+import importlib.util
+
+import pytest
+
+from conftest import ROOT
+
+SPEC = importlib.util.spec_from_file_location("collect", ROOT / "doc" / "runs" / "collect.py")
+collect = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(collect)
+
+
+def write(folder, name, text):
+    (folder / name).mkdir(parents=True)
+    (folder / name / "run.log").write_text(text)
+
+
+def test_release_share_hand_value(tmp_path):
+    write(tmp_path / "release", "tt_temp_85_vdd_1.32", "i_ms2_0 = 2e-9\ni_ms3_0 = 5e-10\ni_m10_0 = 2e-7\n")
+    line, = collect.release_lines(tmp_path)
+    assert "ms2 2.000 nA, 1.0000 %" in line
+
+
+@pytest.mark.parametrize("first, second", [("4.1", "7.2"), ("7.2", "4.1")])
+def test_clock_range_in_both_orders(tmp_path, first, second):
+    for k, idd in enumerate((first, second)):
+        write(tmp_path / "clock", f"tt_cload_1e-12_temp_{k}_vdd_1.2",
+              f"tran9.c_code_found = 1\ntran9.r_code_found = 30\nerror_pct = {k}\nidd_ua = {idd}\nduty_pct = 48\n")
+    line, = collect.clock_lines(tmp_path)
+    assert "idd_ua +4.10 to +7.20" in line and "C 1 R 30" in line
+
+
+@pytest.mark.parametrize("text", ["", "i_m10_0 = garbled\n"])
+def test_a_missing_or_garbled_log_fails(tmp_path, text):
+    write(tmp_path / "release", "tt", text)
+    with pytest.raises(ValueError):
+        collect.release_lines(tmp_path)
