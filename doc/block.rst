@@ -53,20 +53,29 @@ The tool sizes the cell (sentick/sizing/cmp.py) after the trim stage of
 
 - One transient of core and bias at each corner's trimmed codes gives the
   drains' levels, their common mode and the slope of d1 - d2 at the crossing.
-  It also gives the tail current, and IREF is that current over the four M10
+  It also gives the tail current, and IREF is that current over the five M10
   units of M9. This is done at the nine points of -40, 27 and 85 C by 1.08,
   1.2 and 1.32 V of every locked corner.
 - The pair and the mirror come from the gm/ID tables on a grid. The least gate
   area is kept that steers at least 90 % of the tail at the least amplitude
   and keeps VDS above vdsat at the crossing at every corner. Past the tables'
   VSB of 0.4 V the pair's VGS is carried on by the body law.
-- The tails are tried from one M10 unit each upward. MP3 (L = 0.5 um, because
-  at 0.13 um it could not lift o2 at ss_cold) is swept around a start width
-  from the tables. Every width runs the cell alone at all 63 points, and the
-  width of the least worst mismatch is kept, which must stay within 80 % of
-  its budget line. With one unit in each tail the best width left -32.5 ns to
-  +7.6 ns. With two units in MT1 and MP3 at 2.53 um it leaves -8.3 ns to
-  +8.0 ns.
+- The tails are tried from one M10 unit each upward, and grow together. MP3
+  (L = 0.5 um, because at 0.13 um it could not lift o2 at ss_cold) is swept
+  around a start width from the tables. Every width runs the cell alone at
+  all 63 points, and the width of the least worst mismatch is kept, which
+  should stay within 80 % of its budget line. With one unit in each tail the
+  best width left -13.6 ns to +17.4 ns. With two units in each tail and MP3 at
+  5.79 um it leaves -20.9 ns to +5.2 ns (fs_cold, -40 C, 1.08 V), past the
+  line, and the tool keeps this last option with the line unmet (listed miss
+  cmp_delay_mismatch). A sink MT2 of one unit under an MT1 of two held the
+  line on the schematic, but after extraction o2's wiring made its falling
+  edge so slow that the duty fell to 44.6 % at ff_hot_low, and at -40 C a
+  coupling of 1.5 fF from clk to o2 put double edges on clk (+130 % frequency
+  error at 1.32 V, and one sample of 20 at tt, -40 C in the mismatch run).
+  Both came from the first signoff run of this design. In that run's extracted
+  netlist at ff_hot_low, -40 C, 1.32 V, a second sink unit raised the duty from
+  43.6 % to 50.3 %, and removing the coupling alone to 45.1 %.
 - MB3 is sized from the tables for an edge of 1 % of the period into 1 pF,
   and MB2 is a quarter of it. MB1 is 0.15/0.5 um. At 1 um, MB1's gates on o2
   left 33 ns between the extreme mismatches.
@@ -88,9 +97,9 @@ out at vdd/2, in the fourth period.
    * - MT1
      - 1.0/10 (two M10 units)
    * - MT2
-     - 0.5/10 (one unit)
+     - 1.0/10 (two units)
    * - MP3
-     - 2.53/0.5
+     - 5.79/0.5
    * - MB1N, MB1P
      - 0.15/0.5, 0.61/0.5
    * - MB2N, MB2P
@@ -107,40 +116,40 @@ out at vdd/2, in the fourth period.
      - duty (%)
      - supply with the load (uA)
    * - tt
-     - 27.6, 25.7
-     - +1.9
-     - 49.62
-     - 3.39
+     - 32.5, 34.8
+     - -2.3
+     - 50.46
+     - 3.37
    * - ss_cold
-     - 38.9, 39.7
-     - -0.7
-     - 50.15
-     - 2.74
+     - 39.6, 54.6
+     - -15.1
+     - 53.01
+     - 2.76
    * - ff_hot
-     - 16.4, 14.2
-     - +2.1
-     - 49.57
-     - 4.66
+     - 29.2, 25.1
+     - +4.2
+     - 49.17
+     - 4.04
    * - ff_hot_low
-     - 26.4, 25.3
-     - +1.2
-     - 49.77
-     - 3.20
+     - 34.2, 33.3
+     - +0.8
+     - 49.83
+     - 3.12
    * - ss_cold_high
-     - 30.8, 27.0
-     - +3.8
-     - 49.23
-     - 3.55
+     - 34.6, 39.8
+     - -5.1
+     - 51.03
+     - 3.52
    * - sf_hot
-     - 21.1, 19.8
-     - +1.3
-     - 49.75
-     - 3.53
+     - 28.2, 26.4
+     - +1.9
+     - 49.63
+     - 3.45
    * - fs_cold
-     - 41.4, 41.0
-     - +0.4
-     - 49.92
-     - 3.43
+     - 43.9, 56.6
+     - -12.7
+     - 52.54
+     - 3.41
 
 .. list-table:: Budget lines of cmp (``sentick size specs/fref2m.toml``, schematic)
    :header-rows: 1
@@ -149,48 +158,46 @@ out at vdd/2, in the fourth period.
      - figure
      - limit
    * - delay mismatch over the period, nine points of every corner (fs_cold, -40 C, 1.08 V)
-     - -1.65 %
+     - -4.17 % (unmet)
      - +/-2.5 %
    * - output edge 10 % to 90 % over the period (ss_cold)
      - 1.37 %
      - at most 2 %
    * - cmp and buffer less the load's C V f, tt
-     - 0.99 uA
+     - 0.97 uA
      - at most 1 uA
    * - the same, highest (ff_hot)
-     - 2.02 uA
+     - 1.40 uA
      - reported
    * - tails MT1 and MT2, tt
-     - 0.645 uA
+     - 0.670 uA
      - reported
    * - buffer crowbar and internal, tt and highest (ff_hot)
-     - 0.35 uA, 0.69 uA
+     - 0.30 uA, 0.51 uA
      - reported
    * - load C V f at 1.2 V and 2 MHz
      - 2.4 uA
      - reported
    * - MN1 VDS less vdsat at the crossing (fs_cold)
-     - -0.032 V (unmet)
+     - -0.028 V (unmet)
      - at least 0 V
    * - MT1 VDS less vdsat at the crossing (sf_hot)
-     - 0.364 V
+     - 0.356 V
      - at least 0 V
    * - MT2 VDS less vdsat with o2 at vdd/2 (sf_hot)
-     - 0.279 V
+     - 0.293 V
      - at least 0 V
    * - pair VDS less vdsat at the crossing, tables (ss_cold)
-     - 0.005 V
+     - 0.016 V
      - at least 0 V
-   * - share of the tail that the pair steers, tables (fs_cold)
-     - 0.947
+   * - share of the tail that the pair steers, tables (ff_hot_low)
+     - 0.986
      - at least 0.9
 
 The duty row gives half of its +/-5 % window to the comparator's systematic
 delay mismatch. The rest is left to the core's mismatch and the comparator's
 random offset. The load's supply current is C V f (2.4 uA at 1.2 V and 2 MHz).
-The tails' current from the tables is 0.738 uA at tt against 0.645 uA
-simulated, and a test holds the two within 25 %. The pair misses its
-saturation line at fs_cold and ff_hot_low (listed as
+The pair misses its saturation line at fs_cold (listed as
 sentick:miss:cmp_pair_headroom). The tables hold tt models only and cannot see
 the fs skew. The pair is in weak inversion there, with VDS of about 3 UT, and
 the comparator still switches.
@@ -201,7 +208,7 @@ Top level and layout
 The cmp layout (sentick/layout/cmp_plan.py) places the kit's PCells in an
 NMOS and a PMOS row packed to the widest unit, with ntap strips where the
 latch-up rule needs them and a bus of its own over the rows for each port. It
-is 11.5 um wide and 26.1 um high (300 um2) at the committed sizes.
+is 11.5 um wide and 26.6 um high (306 um2) at the committed sizes.
 
 The fref2m layout (sentick/layout/fref2m_plan.py) draws mvb, ptat and cmp from
 their own plans in the same KLayout run and places them as subcells. ptat is
@@ -220,22 +227,25 @@ nets carry no label of the top cell.
      - size (um)
      - area (um2)
    * - mvb
-     - 61.4 x 58.6
-     - 3,597
+     - 66.7 x 54.6
+     - 3,641
    * - ptat
-     - 88.4 x 59.6
-     - 5,271
+     - 99.7 x 61.3
+     - 6,106
    * - cmp
-     - 11.5 x 26.1
-     - 300
+     - 11.5 x 26.6
+     - 306
    * - fref2m
-     - 173.8 x 59.6
-     - 10,363
+     - 190.3 x 61.3
+     - 11,661
 
-The top-level wiring loads the drains unevenly. On the case record used for
-the layout tests it added about 5.6 fF to d1 and 10.6 fF to d2, over mvb's own
-18.5 fF and 17.7 fF, mostly from the d2 route over mvb's top. The clock bench
-after extraction includes it in the duty figure.
+The top-level wiring loads the drains unevenly. In the extracted fref2m of the
+first signoff run of this design d1 carries 18.9 fF of wiring and d2 28.8 fF,
+mostly from the d2 route over mvb's top. In that run's netlist at ff_hot_low,
+-40 C and 1.32 V, 10 fF more on d1 moved the duty by less than 0.1 %, so the
+drains' imbalance is not what sets the duty there. The same netlist has
+1.5 fF between clk and o2 (0.4 fF inside cmp, the rest from the clk column,
+which runs down through cmp beside o2's bus to the bottom edge).
 
 Benches of the block
 --------------------
@@ -287,13 +297,13 @@ Results after extraction
 ------------------------
 
 The figures below come from ``signoff run signoff/fref2m.toml`` at commit
-226c987, on the extracted cells (doc/runs/signoff_block.md holds its table and
-doc/runs/clock_corners.txt the clock bench per corner). That run trimmed with
-250 steps a period in every trial. The committed benches use 100 steps a
-period in the trials and keep 250 at the point, which at tt on the schematic
-found the same codes (C 1, R 29) and an error of -0.088 % against -0.109 %.
+2c93785, on the extracted cells (doc/runs/signoff_block.md holds its table,
+doc/runs/clock_corners.txt the clock bench per corner, both written by
+doc/runs/collect.py from that run's logs). The run ended SIGNOFF FAIL on the
+mismatch row freq_error_mc alone, besides the open pnoise row and the held-code
+row at ff_hot_low (below).
 
-.. list-table:: Clock bench per corner over its nine points (signoff run at 226c987)
+.. list-table:: Clock bench per corner over its nine points (signoff run at 2c93785)
    :header-rows: 1
 
    * - corner
@@ -302,42 +312,42 @@ found the same codes (C 1, R 29) and an error of -0.088 % against -0.109 %.
      - idd_ua
      - duty_pct
    * - tt
-     - 1, 49
-     - -6.56 to +6.17
-     - 4.92 to 8.11
-     - 46.04 to 48.41
+     - 1, 41
+     - -8.41 to +6.14
+     - 3.87 to 6.57
+     - 48.54 to 50.17
    * - ss_cold
-     - 0, 48
-     - -6.25 to +5.85
-     - 4.39 to 7.36
-     - 45.43 to 48.25
+     - 0, 42
+     - -8.05 to +6.85
+     - 3.80 to 6.14
+     - 48.95 to 50.76
    * - ff_hot
-     - 2, 44
-     - -7.67 to +16.02
-     - 5.15 to 10.42
-     - 46.33 to 48.29
+     - 2, 34
+     - -8.44 to +7.98
+     - 4.11 to 6.94
+     - 48.16 to 49.43
    * - ff_hot_low
-     - 0, 43
-     - -9.56 to +24.78
-     - 4.42 to 9.92
-     - 45.12 to 47.66
+     - 0, 36
+     - -9.45 to +7.74
+     - 3.55 to 6.07
+     - 47.52 to 49.34
    * - ss_cold_high
-     - 1, 15
-     - -6.45 to +5.75
-     - 4.21 to 7.04
-     - 45.09 to 48.07
+     - 2, 38
+     - -7.48 to +5.50
+     - 4.29 to 7.21
+     - 49.20 to 50.59
    * - sf_hot
-     - 2, 45
-     - -6.44 to +5.90
-     - 5.29 to 8.81
-     - 46.02 to 48.37
+     - 2, 34
+     - -8.32 to +6.23
+     - 4.10 to 7.01
+     - 48.25 to 49.45
    * - fs_cold
-     - 0, 47
-     - -7.03 to +7.83
-     - 4.47 to 7.49
-     - 46.42 to 48.64
+     - 0, 41
+     - -8.52 to +6.90
+     - 3.76 to 6.07
+     - 48.88 to 51.26
 
-.. list-table:: Rows of the specification (signoff run at 226c987)
+.. list-table:: Rows of the specification (signoff run at 2c93785)
    :header-rows: 1
 
    * - row
@@ -345,84 +355,80 @@ found the same codes (C 1, R 29) and an error of -0.088 % against -0.109 %.
      - limit
      - status
    * - freq_error
-     - +24.78 % (ff_hot_low, 85 C, 1.32 V)
+     - -9.45 % (ff_hot_low, -40 C, 1.08 V)
      - +/-15 %
-     - missed at ff_hot and ff_hot_low at 85 C, 1.32 V
+     - met
    * - idd
-     - 10.42 uA (ff_hot, 85 C, 1.32 V)
+     - 7.21 uA (ss_cold_high, 85 C, 1.32 V)
      - at most 8 uA
-     - missed at 8 of 63 points, all at 85 C
+     - met
    * - duty
-     - 45.09 % (ss_cold_high, -40 C, 1.32 V)
+     - 47.52 % (ff_hot_low, 85 C, 1.32 V)
      - 45 % to 55 %
      - met
    * - startup
-     - 12.9 us (ss_cold, 1 us ramp) where measured
+     - 14.3 us (ss_cold, 1 us ramp)
      - at most 50 us
-     - missed at fs_cold, one run void at sf_hot
+     - met
    * - area
-     - 10,363 um2
+     - 11,661 um2
      - at most 12,000 um2
      - met
    * - freq_error_mc
-     - -10.66 % (tt, -40 C, mean less 3 sigma)
+     - -16.67 % (tt, -40 C, mean less 3 sigma)
      - +/-15 %
-     - met
+     - missed
    * - idd_mc
-     - 8.59 uA (tt, 85 C, mean plus 3 sigma)
+     - 7.24 uA (tt, 85 C, mean plus 3 sigma)
      - at most 8 uA
-     - missed
+     - met
    * - duty_mc
-     - 40.98 % (tt, -40 C, mean less 3 sigma)
+     - 47.89 % (tt, -40 C, mean less 3 sigma)
      - 45 % to 55 %
-     - missed
+     - met
    * - supply_sensitivity (stretch)
-     - 11.89 % (ff_hot_low)
+     - 1.50 % (sf_hot)
      - at most 2.5 %
-     - missed, gates nothing
+     - met
 
-Notes on the misses:
+Notes:
 
-- The frequency error follows the held-code drift at the ff corners, which
-  the design notes of the core record as corner_temperature_drift and
-  corner_supply_drift. The other five corners stay within -7.1 % and +7.8 %.
-- The supply current is over 8 uA only at 85 C, where core and bias draw up
-  to 5.1 uA (trimmed_core_supply) and the clock runs fast. The comparator and
-  buffer draw 0.99 uA less the load at tt and 2.0 uA at ff_hot on the
-  schematic.
-- The duty cycle is 49.6 % to 50.2 % for the comparator alone on the
-  schematic, about 50.0 % for the whole block on the schematic at tt, and 46 %
-  to 48.6 % after extraction. The top-level wiring loads d2 more than d1,
-  which is the likely cause and was not checked further. With mismatch the
-  sigma is 1.76 % at -40 C, so the mismatch row misses.
-- At fs_cold the lowest trim code puts 4 ns double edges on clk every few
-  periods after extraction (seen in the startup bench's edge list at the 1 us
-  ramp). The start-up search then never finds five periods within 1 %, and
-  the bench prints 1000 us. On the schematic the same code starts in 12.1 us.
-  nbias is 0.308 V in both the settled and the ramp run, and their counted
-  periods (516 ns and 387 ns) are four and three fifths of 645 ns, which is
-  what one or two double edges among six counted edges give. So the bias is
-  not in a second state, and the double edges are the cause.
-- At sf_hot on the 1 us ramp, the ramp run of the lowest code stopped at
-  48.5 us with a time step too small on a node of the rppd chain, after the
-  code had started at 10.5 us.
-- The startup fault (MS2 at a quarter of its W/L) starts in 30.4 us at
-  ss_cold on the schematic against 10.5 us healthy, inside the 50 us row, so
-  it cannot fail that row. It is our own strict expected failure
-  (tests/test_startup_fault.py) and not a signoff fault, and it is listed as
-  sentick:miss:startup_fault.
-- The half-width tail fault stops the trimmed block at most points (46 of 63
-  runs give no clk edge), and reads +12 % to +62 % at ff_hot. signoff cannot
-  credit this as a catch while freq_error fails without the fault.
-
-The codes that the deck finds after extraction lie 20 to 29 R steps above the
-codes of the tool's own search on the schematic (tt C 1 R 28, ss_cold C 0 R 24,
-ff_hot C 2 R 23), because extraction slows the block. The C code agrees at
-every corner but ss_cold_high, where the deck keeps C 1 R 15 and the tool C 2
-R 30.
+- The start-up of ptat now lets go at every corner, and with it the misses of
+  the first block at the ff corners are gone. freq_error lies within -9.5 %
+  and +8.0 % at all 63 points, and idd within 7.3 uA.
+- freq_error_mc misses. At tt and -40 C the 20 trimmed samples have a mean
+  error of -8.15 % and a sigma of 2.84 %, and the worst sample (17) reads
+  -17.3 % with codes C 0 R 40 and clean edges. The mean is the trimmed part's
+  drift to -40 C (-8.05 % at the held code at tt), which is larger than the
+  first block's, and the mismatch adds the rest. A rerun of that sample with
+  M9C at the earlier 4/1 um read -16.3 %, so the wider cascode is not the
+  cause. The locked pending list cannot hold this row, so the sign-off
+  fails on it, and the change that meets it (a sizing line for the trimmed
+  drift with mismatch at -40 C) is not built.
+- The comparator's tails now grow together. With MT1 at two units and the sink
+  MT2 at one, the first signoff run of this design (fe9f5f3) read duty down to
+  43.5 %, double edges on clk at ff_hot_low at -40 C and 1.32 V (+130 %
+  frequency error) and in one mismatch sample at tt and -40 C (+124 %), so
+  that freq_error_mc read -89 %. With two units in each tail the duty lies
+  within 47.5 % and 51.3 % at all points and 47.9 % to 51.7 % with mismatch.
+- The startup row holds at every corner and code on both ramps (at most
+  14.3 us). The fs_cold double edges and the void run at sf_hot of the first
+  block do not appear in this run.
+- The startup fault (the enable of the start-up switch MU inverted) stops the
+  start at ss_cold on the schematic, which tests/test_startup_fault.py holds.
+- The half-width tail fault is now credited by the sign-off. With M9 at half
+  width (tests/faults/half_width_tail.patch) 33 of the 63 clock runs give no
+  clk edge, so freq_error fails, while it holds without the fault.
 
 Simulation cost
 ---------------
+
+The whole ``signoff run`` of this design at 2c93785 took 1,991 s of wall time and 14,986 s of user and 69 s of system CPU on eight
+cores (the CI log prints the same line). The first run of this design, at
+fe9f5f3, took 2,052 s and 14,960 s of user CPU. The clean-clone run at c4e9ad4
+spent 17,250 s, so this change, which added the release bench and a third
+enable in the bias bench, did not grow the sign-off's CPU time. The figures
+below the table are from the first block.
 
 Measured for one run of each block bench, at tt on the extracted cells of
 226c987, one ngspice thread, with the committed decks, on an otherwise idle

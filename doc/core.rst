@@ -215,65 +215,66 @@ and the comparator anew (18 minutes).
      - figure
      - limit
    * - drift over temperature at a held code, tt
-     - -7.4 %/+6.0 %
+     - -8.0 %/+6.4 %
      - +/-9 %
    * - drift over supply at a held code, tt
-     - -0.32 %/+0.05 %
+     - -0.33 %/+0.07 %
      - +/-1.5 %
-   * - drift over temperature, worst corner (sf_hot)
-     - -7.4 %
+   * - drift over temperature, worst corner (ff_hot_low)
+     - -9.09 % (unmet)
      - +/-9 %
-   * - drift over supply, worst corner (sf_hot)
+   * - drift over supply, worst corner
      - -1.16 %
      - +/-1.5 %
    * - follower VGS less vdsat less the drain swing, worst corner (ff_hot_low)
-     - -0.096 V (unmet)
+     - -0.098 V (unmet)
      - at least 0 V
    * - drain swing, worst corner (fs_cold)
-     - 0.136 V
+     - 0.140 V
      - at least 0.105 V
    * - M9 and M9C headroom at ss_cold
-     - 0.020 V
+     - 0.046 V
      - at least 0 V
    * - beta multiplier headroom at ss_cold
-     - 0.012 V
+     - 0.011 V
      - at least 0 V
    * - replica feed margin at sf_hot
-     - -0.120 V (unmet)
+     - -0.121 V (unmet)
      - at least 0 V
    * - replica feed margin at ff_hot_low
-     - 0.038 V
+     - 0.037 V
      - at least 0 V
    * - loop gain at ss_cold (operating point)
-     - 2.16
+     - 2.19
      - at least 1
    * - error of equation (4) against the tables
      - -4.0 %
      - +/-10 %
    * - f over equation (3) with the simulated VC and tail current
-     - 1.171 (unmet)
+     - 1.172 (unmet)
      - 0.85 to 1.15
    * - slope s (R at 0.95 and 1.05)
-     - 0.29
+     - 0.31
      - reported
    * - tail-only sensitivity (M9 width at 0.95 and 1.05)
-     - -2.06
+     - -2.11
      - reported
    * - VC model against the transients, worst point
-     - +0.47 % (85 C, 1.2 V)
+     - +0.72 % (85 C, 1.08 V)
      - +/-3 %
    * - VC at tt
-     - 78 mV
+     - 80 mV
      - reported
    * - supply current of core and bias at tt
      - 1.78 uA
      - reported
 
-The three unmet lines are listed misses (follower_margin, feed_margin and
-eq3_ratio). The drift lines now hold at every corner on the schematic, where
-the first block's missed by up to +16.4 % at ff_hot. That change came with the
-start-up that lets go and the single feed unit, not with a new regime of the
-core.
+The four unmet lines are listed misses (corner_temperature_drift,
+follower_margin, feed_margin and eq3_ratio). The first block's drift missed by
+up to +16.4 % at ff_hot. With the start-up that lets go and the single feed
+unit, this candidate held every drift line at every corner in the search
+(worst -7.4 %, sf_hot). With M9C widened to 8/1 um after the search, the
+sizing's own corner runs give -9.09 % at ff_hot_low, just past the line.
 
 VC model and loop gain
 ----------------------
@@ -284,14 +285,14 @@ devices (ngspice sweeps at their own W, fingers and corner, with VSB up to
 1.2 V), and then follows the two drains through the flip as one node
 capacitance each. The node capacitance (27 fF for the chosen design) and k of
 f = k I / (4 C VC) (0.98) are fitted at 27 C and 1.2 V only. Against the nine
-transients at tt the worst frequency error is +0.47 % (85 C, 1.2 V). For the
+transients at tt the worst frequency error is +0.72 % (85 C, 1.08 V). For the
 first core, with the shared W = 1 um tables, the same model missed by up to
 4 %, because the pair's sources sit at 0.7 V to 1.0 V of VSB, past the tables'
 0.4 V, and a fixed turn-on current missed by 22 %.
 
 The loop gain is gm of M1 at I/2 over the conductance at its drain (load,
 clamp and the pair's gds) at the balanced point. The operating point gives
-2.16 at ss_cold (``sentick size``).
+2.19 at ss_cold (``sentick size``).
 
 After extraction, at every locked corner
 ----------------------------------------
@@ -302,49 +303,50 @@ held code (C code 1, R code 32) at -40, 27 and 85 C at the corner's supply and a
 1.2 V. Rows design_held_code_temp and design_held_code_supply judge them. The
 figures are in doc/runs/held_code.txt.
 
-.. list-table:: Drift at a held code after extraction (``signoff sim signoff/fref2m.toml held --corner ...``)
+.. list-table:: Drift at a held code after extraction (doc/runs/held_code.txt, signoff run at 2c93785)
    :header-rows: 1
 
    * - corner
      - f at 27 C (MHz)
-     - over temperature
-     - over supply
+     - at -40 C and 85 C
+     - at 1.08 V and 1.32 V
    * - tt
-     - 1.931
-     - -6.8 %/+6.4 %
-     - -0.12 %/+0.10 %
+     - 1.974
+     - -8.05 %, +6.46 %
+     - -0.09 %, +0.07 %
    * - ss_cold
-     - 1.693
-     - -6.3 %/+5.1 %
-     - -0.01 %/+0.11 %
+     - 1.708
+     - -7.82 %, +5.89 %
+     - +0.06 %, +0.04 %
    * - ff_hot
-     - 2.250
-     - -9.1 %/+16.9 %
-     - -1.25 %/+6.19 %
+     - 2.302
+     - -7.85 %, +6.34 %
+     - +0.62 %, -0.47 %
    * - ff_hot_low
-     - 1.721
-     - -9.6 %/+11.9 %
-     - -3.16 %/+10.19 %
+     - 1.750
+     - -9.22 %, +7.52 %
+     - +0.51 %, -0.32 %
    * - ss_cold_high
-     - 2.178
-     - -5.7 %/+5.4 %
-     - -0.01 %/+0.18 %
+     - 2.260
+     - -7.12 %, +6.17 %
+     - +0.16 %, +0.04 %
    * - sf_hot
-     - 2.207
-     - -6.8 %/+5.3 %
-     - -0.88 %/+0.12 %
+     - 2.301
+     - -7.96 %, +5.11 %
+     - -1.16 %, +0.16 %
    * - fs_cold
-     - 1.711
-     - -7.2 %/+8.3 %
-     - -0.41 %/+0.28 %
+     - 1.719
+     - -8.21 %, +6.63 %
+     - -0.27 %, +0.17 %
 
-At tt both drifts hold after extraction, so the misses of the first core
-(sentick:miss:held_code_drift, sentick:miss:held_bias_supply_drift) are
-dropped. Extraction lowers f at tt by 4.4 % (2.019 MHz on the schematic,
-1.931 MHz extracted, at the held code), which the trim takes out. At the two ff corners at 85 C
-both rows fail and stand on the pending list with these figures.
+Every drift holds after extraction but the cold end at ff_hot_low, -9.22 %
+against +/-9 %, which stands on the pending list (design_held_code_temp). The
+first block's misses at the ff corners (+16.9 % at ff_hot) are gone with the
+start-up that lets go. Extraction lowers f at tt by 2.2 % (2.017 MHz on the
+schematic at the held code in the sizing, 1.974 MHz extracted), which the
+trim takes out.
 
-.. list-table:: Core bench after extraction (``signoff sim signoff/fref2m.toml core --corner ...``, doc/runs/core_corners.txt)
+.. list-table:: Core bench after extraction (doc/runs/core_corners.txt, signoff run at 2c93785)
    :header-rows: 1
 
    * - corner
@@ -352,41 +354,46 @@ both rows fail and stand on the pending list with these figures.
      - tail headroom (V)
      - core and bias current (uA)
    * - tt
-     - 0.150
-     - 0.046
-     - 2.49
+     - 0.202
+     - +0.061
+     - 1.78
    * - ss_cold
-     - 0.105
-     - 0.040
-     - 1.52
+     - 0.144
+     - +0.048
+     - 1.09
    * - ff_hot
-     - 0.234
-     - 0.083
-     - 5.30
+     - 0.250
+     - +0.081
+     - 2.72
    * - ff_hot_low
-     - 0.173
-     - 0.042
-     - 2.94
+     - 0.216
+     - +0.059
+     - 1.97
    * - ss_cold_high
-     - 0.122
-     - 0.053
-     - 2.12
+     - 0.166
+     - +0.061
+     - 1.51
    * - sf_hot
-     - 0.204
-     - 0.098
-     - 3.90
+     - 0.262
+     - +0.116
+     - 2.78
    * - fs_cold
-     - 0.105
-     - 0.006
-     - 1.52
+     - 0.143
+     - +0.017
+     - 1.08
 
 The tail headroom is the lesser of VDS less vdsat of M9 and of M9C, taken from
-a copy of the tail stack in the bench at the same gate voltages. Note that core
-and bias draw 5.3 uA at ff_hot, which leaves little of the 8 uA supply row for
-the comparator and the buffer (case V3 of the design review).
+a copy of the tail stack in the bench at the same gate voltages. Core and bias
+draw at most 2.78 uA at the held code (sf_hot), where the first block drew
+5.3 uA at ff_hot (case V3 of the design review).
 
 Attempts at the ff corners
 --------------------------
+
+This section records the attempts made on the first block, before the
+start-up leak was found. The misses that it describes were caused by that
+leak, and the present design holds those rows at the ff corners (section
+After extraction, at every locked corner).
 
 The drift lines at ff_hot and ff_hot_low are out of reach of the present
 search. The cause is the same in every candidate: at fast NMOS and 85 C the
@@ -446,8 +453,8 @@ stays near its nominal value.
   and then widens it until its simulated Ron at ss holds. The choice is PMOS,
   with an inverter per bit in mvb. 2 Ron times CT1 is held within 3 % of the
   half period, because the lag it adds moves f by that share times Csw / C
-  (under 0.4) and the trim takes most of it out. CT1's switch is 5.07/0.13 um
-  (6.86 kOhm at ss against 7.33 kOhm) and CT0's half of that. Each is one
+  (under 0.4) and the trim takes most of it out. CT1's switch is 5.16/0.13 um
+  (6.99 kOhm at ss against 7.48 kOhm) and CT0's half of that. Each is one
   finger, because the C matrix column of the mvb layout draws one finger a
   switch.
 - The R switches are NMOS 7.84/0.13 um with two fingers: 140 Ohm at ss,
@@ -462,22 +469,22 @@ stays near its nominal value.
      - lowest code (C 3, R 0)
      - highest code (C 0, R 63)
    * - tt
-     - 1.013
-     - 0.732
-     - 1.336
+     - 1.018
+     - 0.731
+     - 1.350
    * - sf_hot (passives bcs)
-     - 1.176
-     - 0.843
-     - 1.560
+     - 1.185
+     - 0.845
+     - 1.582
    * - fs_cold (passives wcs)
-     - 0.886
-     - 0.646
-     - 1.162
+     - 0.887
+     - 0.640
+     - 1.170
 
 The reach is judged with 3 % left at each end for mismatch and the models,
 and with 6 % more room at the low end for extraction, which took 4.7 % off f
-with the first mvb layout. Both margins hold (1.151 at the high end, 1.060 at
-the low end), and the R range at one C code reaches 6.6 % past the next C code
+with the first mvb layout. Both margins hold (1.148 at the high end, 1.068 at
+the low end), and the R range at one C code reaches 8.1 % past the next C code
 at the worst of the three corners. A spread beyond the reach, or an R range
 that does not span a C step, passes the trim on to the next candidate of the
 search, and after four candidates stops ``sentick size`` with a message that
@@ -507,82 +514,80 @@ supply with the codes found.
      - M9, bias, feed headroom (mV)
      - swing (V)
    * - tt
-     - 1, 28
-     - 1.9980
-     - 0.29
-     - 0.983
-     - 0.075
-     - 1.70
-     - +31, +21, +53
-     - 0.189
+     - 1, 27
+     - 1.9993
+     - 0.31
+     - 0.980
+     - 0.076
+     - 1.68
+     - +61, +20, +51
+     - 0.192
    * - ss_cold
      - 0, 26
-     - 1.9977
-     - 0.31
-     - 0.581
-     - 0.052
-     - 1.01
-     - +18, +9, +35
-     - 0.133
+     - 2.0018
+     - 0.32
+     - 0.587
+     - 0.054
+     - 1.02
+     - +44, +9, +34
+     - 0.136
    * - ff_hot
-     - 2, 21
-     - 1.9998
-     - 0.28
-     - 1.391
-     - 0.094
-     - 2.40
-     - +47, +36, +73
-     - 0.237
+     - 2, 20
+     - 2.0002
+     - 0.30
+     - 1.386
+     - 0.096
+     - 2.38
+     - +79, +34, +71
+     - 0.239
    * - ff_hot_low
-     - 0, 16
-     - 2.0013
-     - 0.26
-     - 0.954
-     - 0.072
-     - 1.65
-     - +19, +6, +43
-     - 0.199
+     - 0, 17
+     - 1.9992
+     - 0.30
+     - 0.972
+     - 0.074
+     - 1.67
+     - +52, +6, +43
+     - 0.204
    * - ss_cold_high
-     - 2, 28
-     - 2.0024
-     - 0.31
-     - 0.826
-     - 0.065
-     - 1.44
-     - +35, +28, +54
-     - 0.158
+     - 2, 26
+     - 2.0008
+     - 0.32
+     - 0.815
+     - 0.066
+     - 1.41
+     - +61, +26, +52
+     - 0.160
    * - sf_hot
-     - 2, 22
-     - 2.0025
-     - 0.29
-     - 1.434
+     - 2, 20
+     - 2.0010
+     - 0.30
+     - 1.413
      - 0.099
-     - 2.46
-     - +69, +59, -93
-     - 0.244
+     - 2.42
+     - +104, +57, -88
+     - 0.246
    * - fs_cold
      - 0, 24
-     - 1.9990
-     - 0.29
-     - 0.563
-     - 0.050
-     - 0.98
-     - -6, -14, +13
-     - 0.130
+     - 1.9995
+     - 0.31
+     - 0.572
+     - 0.052
+     - 0.99
+     - +18, -15, +12
+     - 0.134
 
-The trim residual is 0.12 % at worst, against half of the largest step. The
+The trim residual is 0.09 % at worst, against half of the largest step. The
 model of R(code) with the switches' Ron at ss and the exponent of R at tt
-(f follows R to the power -0.46) gives steps of f from 0.26 % to 0.45 % over
-the R code, all rising.
+gives steps of f from 0.27 % to 0.47 % over the R code, all rising.
 
-At the trimmed codes the tail current is at most 1.434 uA (sf_hot, against
-the plan's 1.45 uA) and core and bias draw at most 2.46 uA at the corners' own
-points. Two lines fail by a few millivolts at fs_cold, where the trim lowers
-the current: M9 under M9C is 5.6 mV and the beta multiplier 14.1 mV out of
-saturation (listed misses trimmed_tail_headroom and trimmed_bias_headroom).
-The follower and feed margins fail at the ff corners and sf_hot as they do at
-the held code. Note that the trim moves the current by up to about 1.6 times
-across the R range, because s is only 0.26 to 0.31.
+At the trimmed codes the tail current is at most 1.413 uA (sf_hot, against
+the plan's 1.45 uA) and core and bias draw at most 2.42 uA at the corners' own
+points. The beta multiplier is 14.7 mV out of saturation at fs_cold, where the
+trim lowers the current (listed miss trimmed_bias_headroom), and M9 keeps
+18 mV there. The follower and feed margins fail at the ff corners and sf_hot
+as they do at the held code. Note that the trim moves the current by up to
+about 1.6 times across the R range, because s is only 0.30 to 0.32.
 
 Current of core and bias
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -609,69 +614,69 @@ that code and at R code 63. The lines are at most 2.0 uA at tt, 27 C and
      - rwcs, cwcs
      - 0, 21
      - 1.79
-     - -0.007
+     - -0.009
      - -0.146
    * - tt
      - rbcs, cwcs
-     - 1, 38
-     - 2.98
-     - -0.141
-     - -0.230
+     - 1, 36
+     - 2.92
+     - -0.137
+     - -0.232
    * - ss
      - rwcs, cbcs
-     - 1, 20
-     - 1.78
-     - -0.072
-     - -0.186
+     - 1, 19
+     - 1.77
+     - -0.070
+     - -0.187
    * - ss
      - rbcs, cwcs
-     - 1, 40
-     - 3.10
-     - -0.187
-     - -0.279
+     - 1, 38
+     - 3.03
+     - -0.181
+     - -0.286
    * - ss
      - rbcs, cbcs
-     - 2, 28
-     - 2.67
-     - -0.154
-     - -0.278
+     - 2, 26
+     - 2.62
+     - -0.150
+     - -0.286
    * - ff
      - rwcs, cwcs
-     - 0, 16
-     - 1.66
+     - 0, 17
+     - 1.69
      - +0.043
-     - -0.098
+     - -0.100
    * - ff
      - rbcs, cwcs
-     - 1, 36
-     - 2.85
-     - -0.085
-     - -0.179
+     - 1, 34
+     - 2.79
+     - -0.079
+     - -0.180
    * - sf
      - rbcs, cwcs
-     - 1, 36
-     - 2.94
-     - -0.130
-     - -0.228
+     - 1, 34
+     - 2.88
+     - -0.126
+     - -0.230
    * - fs
      - rbcs, cwcs
-     - 1, 40
-     - 3.02
-     - -0.150
-     - -0.229
+     - 1, 39
+     - 2.99
+     - -0.148
+     - -0.231
    * - fs
      - rwcs, cbcs
      - 1, 17
      - 1.70
-     - -0.006
-     - -0.149
+     - -0.007
+     - -0.150
 
-Core and bias draw 1.695 uA at tt at the trimmed code and 3.098 uA at the
+Core and bias draw 1.684 uA at tt at the trimmed code and 3.029 uA at the
 highest crossing (ss, rppd bcs, cap_cmim wcs), so both lines hold, and
 neither a third C bit nor a stronger R trim was needed. The highest crossings
 pair low rppd with high cap_cmim, where the C code runs one step lower and
 the R code high. The feed margin fails at 17 of the 20 crossings at the
-trimmed code and at all of them at R code 63, by up to 0.187 V and 0.279 V,
+trimmed code and at all of them at R code 63, by up to 0.181 V and 0.286 V,
 and stands as the listed miss feed_margin_crossings.
 
 After extraction
@@ -752,7 +757,37 @@ A test holds the operating point against the end of a start-up transient at
 ff_hot, 85 C and 1.32 V. ``sentick size`` prints the same share from the
 schematic.
 
-{RELEASE_TABLE}
+.. list-table:: Release after extraction, worst points (doc/runs/release.txt, signoff run at 2c93785)
+   :header-rows: 1
+
+   * - corner, temperature, supply
+     - R code
+     - M10 (nA)
+     - largest device, current (nA)
+     - share of M10
+   * - ff_hot_low, 85 C, 1.32 V
+     - 0
+     - 167.5
+     - MS2, 0.859
+     - 0.51 %
+   * - ff_hot_low, 85 C, 1.08 V
+     - 0
+     - 165.9
+     - MS2, 0.754
+     - 0.45 %
+   * - ff_hot, 85 C, 1.32 V
+     - 0
+     - 227.5
+     - MS2, 0.862
+     - 0.38 %
+   * - ff_hot, 85 C, 1.08 V
+     - 0
+     - 225.6
+     - MS2, 0.755
+     - 0.33 %
+
+The row holds at all 56 points (seven corners, -40 C and 85 C, 1.08 V and
+1.32 V, R codes 0 and 63). At -40 C every share is under 0.01 %.
 
 At the hot corners the largest share is MS2's, which only carries the
 leakage of node xs, while MS3 and MS4 carry about a tenth of a nanoampere.
@@ -770,7 +805,11 @@ made the earlier restart figures of -11.6 % and +11.7 %. On the schematic at
 ss_cold two starts with the same node voltages read 9.1 % apart with the
 trapezoidal rule, 0.65 % apart with reltol 1e-5 and 0.009 % apart with Gear.
 
-{BIAS_TABLE}
+The bias rows hold after extraction at every corner (doc/runs/bias_start.txt,
+signoff run at 2c93785). The start from en takes 9.9 us (ss_cold_high) to
+12.6 us (ss_cold) against the row's 20 us, the second and third enables
+differ from the first by at most 0.012 % (ss_cold), and the start from 90 %
+of a supply ramp takes at most 12.3 us (ss_cold, 1 us ramp).
 
 Slow supply ramps
 ~~~~~~~~~~~~~~~~~
@@ -831,13 +870,13 @@ and the settled current. These runs are outside CI (doc/runs/ramp.txt).
      - 10
      - 0
      - 0.463
-     - -1793.5
+     - -1793.1
      - 0.812
    * - ff_hot
      - 10
      - 63
      - 0.567
-     - -1283.4
+     - -1283.3
      - 1.729
 
 The bias is running long before the supply settles on every ramp, at vdd of
@@ -858,7 +897,7 @@ plans.
   sits below them. CT1 and CT0 stand in a column left of C, and their PMOS
   switches and inverters in a narrow column between them and C, with the
   switches' sources on C's plates (TopMetal1 and Metal5). The cell is
-  66.655 um by 52.95 um (3,529 um2).
+  66.655 um by 54.63 um (3,641 um2).
 - ptat. From the bottom: the fixed R segments along x, a ptap strip, the 63
   RT units as upright stripes with the MB switch row above them, a second
   ptap strip, the small NMOS row, the mirror row (dummy, M11, M11, M10, M11,
@@ -870,7 +909,7 @@ plans.
   by 61.265 um (6,106 um2).
 
 drc, lvs and pex pass for both cells (``signoff run signoff/fref2m.toml``
-{SIGNOFF_RUN}). The left dummy of the PMOS mirror first took the size of
+at 2c93785). The left dummy of the PMOS mirror first took the size of
 the replica beside it (0.8/21.32 um), which made the PMOS row 102.5 um long
 and the whole block 12,489 um2, over the area row's 12,000 um2. At the
 mirror's size the block is 11,661 um2.
@@ -894,7 +933,13 @@ point. The trim bench is the larger part, about 12 minutes of wall time for
 its first eight runs side by side. One trim run at tt on the schematic with
 one thread took 142 s to 151 s (two runs), about 2.2 s a code.
 
-{SIGNOFF_CPU}
+The whole ``signoff run signoff/fref2m.toml`` of this design at 2c93785 took
+1,991 s of wall time on eight cores and 14,986 s of CPU in user time and 69 s
+in system time of its children, as the CI log prints it. The first run of this
+design (fe9f5f3, M9C at 4/1 um) took 2,052 s and 14,960 s of user CPU. Both
+lie under the 17,250 CPU seconds of the clean-clone run at c4e9ad4, although
+this change added the release bench (56 operating points in 28 runs) and a
+third enable to each bias run.
 
 Sizing modules
 --------------

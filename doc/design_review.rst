@@ -330,7 +330,9 @@ says so. Figures are from the runs named in the design notes.
        design_bias_release holds the largest start-up current after start at
        1 % of the current of M10 at every corner and at the ends of both
        supplies, and sentick size prints the same line from the schematic.
-       {B1_FIGURES}
+       After extraction the largest share is 0.51 %
+       (MS2 at ff_hot_low, 85 C, 1.32 V, R code 0) over 56 points, and MS3
+       carries 0.12 nA there (signoff run at 2c93785).
      - Row design_bias_release of the release bench (benches/release.sp,
        sentick/release.py) after extraction, tests/test_release.py (the
        operating point against a start-up transient at ff_hot, the worst
@@ -342,9 +344,9 @@ says so. Figures are from the runs named in the design notes.
      - The search takes one feed unit and scales the replica MR by its
        length, and the vcas branch runs at IREF/2 (MP3 at half the mirror's
        width, MCB at twice its length, so that vcas stays where the cascodes
-       need it). With one unit, core and bias draw 1.70 uA at
+       need it). With one unit, core and bias draw 1.68 uA at
        tt at the trimmed code (sentick size of the committed record), and
-       the tail current at the trimmed code is at most 1.434 uA (sf_hot).
+       the tail current at the trimmed code is at most 1.413 uA (sf_hot).
      - The current lines of sentick size, tests/test_currents.py and
        tests/test_sizing.py.
    * - B3
@@ -356,9 +358,9 @@ says so. Figures are from the runs named in the design notes.
      - sentick size now holds core and bias at the highest trimmed current
        at 85 C and 1.32 V over the MOS corners crossed with both rppd and
        cap_cmim corners, at most 3.2 uA, and at tt, 27 C and 1.2 V at most
-       2.0 uA. The committed record gives 1.695 uA at tt
-       and 3.098 uA at the highest crossing (ss with rppd bcs and cap_cmim
-       wcs, C code 1, R code 40), so neither a third C bit nor a stronger R
+       2.0 uA. The committed record gives 1.684 uA at tt
+       and 3.029 uA at the highest crossing (ss with rppd bcs and cap_cmim
+       wcs, C code 1, R code 38), so neither a third C bit nor a stronger R
        trim was needed.
      - The current lines of sentick size (tests/test_currents.py holds a
        case just past each line and the worst pick in both orders), and the
@@ -381,7 +383,8 @@ says so. Figures are from the runs named in the design notes.
      - high
      - Not fixed here. This change added the release bench (14 operating
        point runs) and a third enable to the bias bench, and the CI log now
-       prints the signoff run's wall and CPU time. {B5_FIGURES}
+       prints the signoff run's wall and CPU time. The signoff run at 2c93785 took 1,991 s of wall time and 14,986 s of user and 69 s of system CPU,
+       against 17,250 s of user CPU at c4e9ad4.
      - Not built yet (the sign-off's CPU budget is its own later change).
    * - B6
      - The feed margin was checked only at the locked corners, where it is
@@ -389,8 +392,8 @@ says so. Figures are from the runs named in the design notes.
      - medium
      - sentick size prints the replica feed's margin at 85 C and 1.08 V over
        the MOS corners crossed with both rppd and cap_cmim corners, at the
-       trimmed code and at the highest-current code. They fail: the feed is 0.187 V into triode
-       at the trimmed code and 0.279 V at R code 63, both at ss with rppd bcs
+       trimmed code and at the highest-current code. They fail: the feed is 0.181 V into triode
+       at the trimmed code and 0.286 V at R code 63, both at ss with rppd bcs
        and cap_cmim wcs, listed as sentick:miss:feed_margin_crossings.
      - The feed lines of sentick size, tests/test_currents.py.
    * - B7
@@ -414,7 +417,9 @@ says so. Figures are from the runs named in the design notes.
        row design_bias_restart read.
      - high
      - The bias bench runs with Gear, as the startup bench and the ramp
-       runs do, and the views are rebuilt from the generator. {W1_FIGURES}
+       runs do, and the views are rebuilt from the generator. After extraction the second and third enables
+       differ from the first by at most 0.012 % (ss_cold), and the row
+       design_bias_restart holds at every corner (signoff run at 2c93785).
      - Row design_bias_restart after extraction at every corner,
        tests/test_benches.py.
    * - W2

@@ -34,3 +34,9 @@ def test_a_missing_or_garbled_log_fails(tmp_path, text):
     write(tmp_path / "release", "tt", text)
     with pytest.raises(ValueError):
         collect.release_lines(tmp_path)
+
+
+def test_core_line_reads_the_last_printed_figures(tmp_path):
+    write(tmp_path / "core", "tt", "f_mhz = 1.9\nswing_v = 0.15\nm9_headroom_v = -0.0075\nm9_headroom_v = 0.02\ni_ua = 1.7\n")
+    line, = collect.core_lines(tmp_path)
+    assert "M9 headroom +0.0200 V" in line and "1.700 uA" in line

@@ -59,6 +59,15 @@ def held_lines(spec):
     return lines
 
 
+def core_lines(spec):
+    lines = []
+    for p in runs(spec, "core"):
+        found = printed(p / "run.log")
+        lines.append(f"core {p.name}: f {last(found, 'f_mhz'):.4f} MHz, swing {last(found, 'swing_v'):.4f} V, "
+                     f"M9 headroom {last(found, 'm9_headroom_v'):+.4f} V, core and bias {last(found, 'i_ua'):.3f} uA")
+    return lines
+
+
 def bias_lines(spec):
     lines = []
     for p in runs(spec, "bias"):
@@ -97,7 +106,7 @@ def main(argv=None):
     spec = Path(args.spec)
     head = f"# collected by doc/runs/collect.py from {spec}/*/run.log of signoff run signoff/fref2m.toml at {args.commit}"
     try:
-        files = {"clock_corners.txt": clock_lines(spec), "held_code.txt": held_lines(spec),
+        files = {"clock_corners.txt": clock_lines(spec), "held_code.txt": held_lines(spec), "core_corners.txt": core_lines(spec),
                  "bias_start.txt": bias_lines(spec), "release.txt": release_lines(spec)}
         table = (spec / "table.md").read_text()
     except (OSError, ValueError) as err:
