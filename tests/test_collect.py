@@ -36,7 +36,7 @@ def test_a_missing_or_garbled_log_fails(tmp_path, text):
         collect.release_lines(tmp_path)
 
 
-def test_core_line_reads_the_last_printed_figures(tmp_path):
-    write(tmp_path / "core", "tt", "f_mhz = 1.9\nswing_v = 0.15\nm9_headroom_v = -0.0075\nm9_headroom_v = 0.02\ni_ua = 1.7\n")
+def test_core_line_gives_the_range_of_a_figure_printed_twice(tmp_path):
+    write(tmp_path / "core", "tt", "f_mhz = 1.9\nm9_headroom_v = -0.0075\nm9_headroom_v = 0.02\ni_ua = 1.7\n")
     line, = collect.core_lines(tmp_path)
-    assert "M9 headroom +0.0200 V" in line and "1.700 uA" in line
+    assert line == "core tt: f_mhz=1.9, m9_headroom_v=-0.0075..0.02, i_ua=1.7"

@@ -49,23 +49,21 @@ def clock_lines(spec):
     return lines
 
 
+def figure_text(found):
+    """name=value for a figure printed once and name=least..greatest for one printed more often, in print order."""
+    values = {}
+    for name, value in found:
+        values.setdefault(name, []).append(value)
+    return ", ".join(f"{name}={v[0]:.5g}" if len(v) == 1 else f"{name}={min(v):.5g}..{max(v):.5g}"
+                     for name, v in values.items())
+
+
 def held_lines(spec):
-    lines = []
-    for p in runs(spec, "held"):
-        found = printed(p / "run.log")
-        temp, supply = every(found, "temp_drift_pct")[-2:], every(found, "supply_drift_pct")[-2:]
-        lines.append(f"held {p.name}: f at 27 C {last(found, 'f_t_room'):.4f} MHz, at -40 C {temp[0]:+.2f} %, at 85 C "
-                     f"{temp[1]:+.2f} %, at 1.08 V {supply[0]:+.2f} %, at 1.32 V {supply[1]:+.2f} %")
-    return lines
+    return [f"held {p.name}: {figure_text(printed(p / 'run.log'))}" for p in runs(spec, "held")]
 
 
 def core_lines(spec):
-    lines = []
-    for p in runs(spec, "core"):
-        found = printed(p / "run.log")
-        lines.append(f"core {p.name}: f {last(found, 'f_mhz'):.4f} MHz, swing {last(found, 'swing_v'):.4f} V, "
-                     f"M9 headroom {last(found, 'm9_headroom_v'):+.4f} V, core and bias {last(found, 'i_ua'):.3f} uA")
-    return lines
+    return [f"core {p.name}: {figure_text(printed(p / 'run.log'))}" for p in runs(spec, "core")]
 
 
 def bias_lines(spec):
