@@ -80,3 +80,8 @@ def test_held_bench_drifts_against_known_slopes(tmp_path):
     drifts = [float(line.split("=")[1]) for line in log.splitlines() if line.startswith(("temp_drift_pct", "supply_drift_pct"))]
     # -67 K and +58 K at 0.1 %/K; -0.12 V and +0.12 V at 5 %/V
     assert drifts == pytest.approx([-6.7, 5.8, -0.6, 0.6], abs=0.03)
+
+
+def test_bias_bench_integrates_with_gear():
+    # the trapezoidal rule rang on the supply current at the cold corners and the 1 % measure read the ringing
+    assert ".option method=gear" in bias_bench(DESIGN).splitlines()
