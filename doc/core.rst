@@ -130,7 +130,9 @@ value, a kit other than ihp-sg13g2) and writes nothing then.
 
 Fixed parts:
 
-- The unit of M10, M11, MF and M9 is 0.5/10 um and K = 4. N is searched
+- The unit of M10, M11 and M9 is 0.5/10 um and K = 4. The feed MF starts as
+  one unit and is grown by the mismatch stage (section Mismatch line) to
+  0.75/15 um. N is searched
   (below), and the chosen N = 5 gives IREF = 0.2 uA for a tail of 1 uA.
 - R follows from equation (4) with un Cox taken from the gm/ID tables
   (3.20e-4 A/V2 at L = 10 um). The tables place IREF within 4.0 % of the
@@ -166,7 +168,8 @@ candidates around the winner follows, which also draws N from 4, 5 and 6 (R is
 sized by equation (4) for each N: 353, 395 and 433 kOhm). The replica feed is
 one unit of M10, and the replica MR is scaled by its length with it. The trim
 stage (section Trim) then takes the first candidate of this ranking whose
-codes cover its spread, and tries at most four.
+codes cover its spread, and tries at most four. Before its C fit and trim,
+each candidate passes through the mismatch stage (section Mismatch line).
 
 Of 96 candidates (seed 12) and 48 local ones (seed 21), 74 oscillate in the
 follower regime, 25 hold at tt within the design margin, and none holds at all
@@ -202,10 +205,10 @@ and the comparator anew (18 minutes).
      - 0.8/21.32
      - 1
    * - MF
-     - 0.5/10
-     - 1 unit
+     - 0.75/15
+     - 1
    * - C, CT0, CT1
-     - 29.155, 13.01 and 18.42 um square (1.28, 0.26 and 0.51 pF)
+     - 30.27, 13.51 and 19.125 um square (1.38, 0.27 and 0.55 pF)
      - C code 1 held
 
 .. list-table:: Budget lines of the chosen design (``sentick size specs/fref2m.toml``, schematic netlists)
@@ -215,66 +218,150 @@ and the comparator anew (18 minutes).
      - figure
      - limit
    * - drift over temperature at a held code, tt
-     - -8.0 %/+6.4 %
+     - 0.0 %/+1.43 %
      - +/-9 %
    * - drift over supply at a held code, tt
-     - -0.33 %/+0.07 %
+     - -0.31 %/+0.02 %
      - +/-1.5 %
    * - drift over temperature, worst corner (ff_hot_low)
-     - -9.09 % (unmet)
+     - +7.90 %
      - +/-9 %
-   * - drift over supply, worst corner
-     - -1.16 %
+   * - drift over supply, worst corner (sf_hot)
+     - -1.18 %
      - +/-1.5 %
    * - follower VGS less vdsat less the drain swing, worst corner (ff_hot_low)
-     - -0.098 V (unmet)
+     - -0.104 V (unmet)
      - at least 0 V
-   * - drain swing, worst corner (fs_cold)
-     - 0.140 V
+   * - drain swing, worst corner (ss_cold)
+     - 0.107 V
      - at least 0.105 V
    * - M9 and M9C headroom at ss_cold
-     - 0.046 V
+     - 0.047 V
      - at least 0 V
    * - beta multiplier headroom at ss_cold
      - 0.011 V
      - at least 0 V
    * - replica feed margin at sf_hot
-     - -0.121 V (unmet)
+     - -0.127 V (unmet)
      - at least 0 V
    * - replica feed margin at ff_hot_low
-     - 0.037 V
+     - 0.041 V
      - at least 0 V
    * - loop gain at ss_cold (operating point)
-     - 2.19
+     - 1.84
      - at least 1
    * - error of equation (4) against the tables
      - -4.0 %
      - +/-10 %
    * - f over equation (3) with the simulated VC and tail current
-     - 1.172 (unmet)
+     - 1.164 (unmet)
      - 0.85 to 1.15
    * - slope s (R at 0.95 and 1.05)
-     - 0.31
+     - 0.24
      - reported
    * - tail-only sensitivity (M9 width at 0.95 and 1.05)
-     - -2.11
+     - -1.81
      - reported
    * - VC model against the transients, worst point
-     - +0.72 % (85 C, 1.08 V)
+     - +1.22 % (-40 C, 1.08 V)
      - +/-3 %
    * - VC at tt
-     - 80 mV
+     - 69 mV
      - reported
    * - supply current of core and bias at tt
-     - 1.78 uA
+     - 1.80 uA
      - reported
+   * - held-code drift to -40 C less 3 sigma of threshold mismatch, tt
+     - -3.43 %
+     - at least -12.75 %
+   * - held-code drift to 85 C plus 3 sigma of threshold mismatch, tt
+     - +4.02 %
+     - at most 12.75 %
+   * - 3 sigma of the held-code drift from threshold mismatch, worse end
+     - 3.77 % (unmet)
+     - at most 1.5 %
 
-The four unmet lines are listed misses (corner_temperature_drift,
-follower_margin, feed_margin and eq3_ratio). The first block's drift missed by
+The four unmet lines are listed misses (follower_margin, feed_margin,
+eq3_ratio and mismatch_window). The figures in this table are from the
+sizing run with the feed of 0.75/15 um. The paragraphs below it tell the
+history of the drift lines. The first block's drift missed by
 up to +16.4 % at ff_hot. With the start-up that lets go and the single feed
 unit, this candidate held every drift line at every corner in the search
 (worst -7.4 %, sf_hot). With M9C widened to 8/1 um after the search, the
 sizing's own corner runs give -9.09 % at ff_hot_low, just past the line.
+
+Mismatch line
+-------------
+
+Each part is trimmed on its own at 27 C, so what threshold mismatch leaves
+after the trim is its change of the drift to -40 C and to 85 C. The first
+block of candidate 1030 missed the row freq_error_mc by that spread: -16.67 %
+at -40 C (mean -8.15 %, sigma 2.84 % over 20 samples, signoff run at
+2c93785). Gate-offset runs of that block traced it to the feed. MF, a single
+0.5/10 um unit against M10, sets the replica's current and so the loads'
+drive against the tail, and near the knee of the loads f follows that current
+about as its square. One sigma of MF's threshold moved the drift to -40 C by
+2.5 %, against 0.8 % for M9, 0.7 % for M10 and at most 0.4 % for any other
+device. Sample 17 of that run (-17.3 %) had MF about 6 mV above M10.
+
+The mismatch stage of ``sentick size`` (sentick/sizing/mismatch.py) runs the
+held-code bench at tt and 1.2 V at -40, 27 and 85 C, once as drawn and once
+with each group's gate moved by one sigma up and down. Sigma is the kit's
+A_VT (3.9 mV um for NMOS, 2.2 mV um for PMOS) over the square root of W L,
+and a group of several units gets the sigma of their mean. The groups are MF,
+M10, M11, MP1, MP2, MR, M9, M5 and M6. The drift's change per sigma is half
+the difference, and the spread is the root sum of squares. The line asks
+the drift less (at -40 C) or plus (at 85 C) three times the spread to stay
+within 0.85 of the row's +/-15 %. Where it fails, MF grows at its W/L (1.5
+and 2 times W and L) as long as it is no longer than MCB beside it in the
+feed row, so the row and the block keep their height. A step whose drain
+swing at the held code at fs_cold or ss_cold falls under 0.105 V is not kept.
+
+.. list-table:: Feed ladder of candidate 1030 (``sentick size``, schematic, held code at tt and 1.2 V)
+   :header-rows: 1
+
+   * - feed MF (um)
+     - drift to -40 C and 85 C
+     - 3 sigma at -40 C and 85 C
+     - least margin of the two lines
+     - cold swing (V)
+   * - 0.5/10
+     - -8.02 %, +6.64 %
+     - 7.68 %, 5.06 %
+     - -2.95 %
+     - 0.140
+   * - 0.75/15 (kept)
+     - +0.34 %, +1.52 %
+     - 3.77 %, 2.50 %
+     - +8.73 %
+     - 0.106
+
+The larger feed does more than halve its own offset. Its wider and longer
+channel carries more than the 0.5/10 um unit of M10 at the same gate voltage,
+so the loads drive harder, f at the held code rises by 12.6 % (2.014 to
+2.268 MHz, and C was refitted to 1.74 pF at the held code) and the drift over
+temperature nearly vanishes at tt. The same shift costs drain swing at the
+cold corners (0.140 V to 0.106 V) and VC (80 mV to 69 mV at tt). The ladder
+stops at the first feed that holds. For candidate 1021, which ran first and
+then failed its trim, 1/20 um gave +5.23 % at -40 C and a cold swing of
+0.075 V. Per sigma at the kept feed, MF moves the drift to -40 C by -0.94 %,
+M9 by +0.54 %, M10 by +0.47 %, M5 and M6 by -0.22 % each, and the rest by
+less than 0.2 %.
+
+The plan's share of the frequency window for mismatch after trim (3 sigma,
++/-1.5 %) is reported as its own line. At 3.77 % it is unmet and listed
+(sentick:miss:mismatch_window). The row itself is held with the room that
+the smaller drift leaves.
+
+Two other ways were tried first and dropped. A narrower replica MR (0.8 um
+down to 0.69 um in steps of 5 %) held the line at 0.69 um, but raised f at
+the held code by about 29 %, took the cold swing to 0.115 V, and made f
+follow the current so weakly (s about 0.3 where it was 0.48) that the R range
+of each of the first four candidates no longer spanned a C step. With the R
+range widened to R(0)/R(63) = 1.91, that sizing chose candidate 1021, with
+10,510 um2 of mvb and ptat and a trimmed swing of 0.093 V at fs_cold. A feed
+of 1/20 um in two fingers held the line but added 1,036 um2 to ptat (12,697
+um2 for the block).
 
 VC model and loop gain
 ----------------------
@@ -439,22 +526,22 @@ The part is trimmed once at 27 C and 1.2 V. A coarse capacitor code takes out
 most of the process spread, and a fine resistor code the rest, so the current
 stays near its nominal value.
 
-- C matrix (mvb). The fixed C (1.280 pF) is in parallel with CT0 (0.256 pF)
-  on ctrim0 and CT1 (0.512 pF) on ctrim1, each between two switches so that it
+- C matrix (mvb). The fixed C (1.379 pF) is in parallel with CT0 (0.276 pF)
+  on ctrim0 and CT1 (0.552 pF) on ctrim1, each between two switches so that it
   floats with the timing capacitor. The held code is C code 1.
 - R matrix (ptat). Under the fixed part of R (12 rppd segments of 49.77 um,
   305 kOhm) sits the trim string: bit k is 2^k repeated units of 0.5/5.445 um
   (2.9 kOhm each) between rt(k+1) and rtk, bypassed by the NMOS switch MBk.
   A high bit removes its segment, so f rises with the R code. R(0) is 1.6
   times R(63), and the held code is R code 32, where R is 395 kOhm.
-- The capacitor's plates sit at 0.64 V to 0.74 V at ss_cold and 1.08 V. There
+- The capacitor's plates sit at 0.66 V to 0.73 V at ss_cold and 1.08 V. There
   an NMOS switch is nearly off, so the tool picks the switch type of least
   gate area from the gm/ID tables at those plate voltages at -40 C and 85 C,
   and then widens it until its simulated Ron at ss holds. The choice is PMOS,
   with an inverter per bit in mvb. 2 Ron times CT1 is held within 3 % of the
   half period, because the lag it adds moves f by that share times Csw / C
-  (under 0.4) and the trim takes most of it out. CT1's switch is 5.16/0.13 um
-  (6.99 kOhm at ss against 7.48 kOhm) and CT0's half of that. Each is one
+  (under 0.4) and the trim takes most of it out. CT1's switch is 4.09/0.13 um
+  (6.08 kOhm at ss against 6.47 kOhm) and CT0's half of that. Each is one
   finger, because the C matrix column of the mvb layout draws one finger a
   switch.
 - The R switches are NMOS 7.84/0.13 um with two fingers: 140 Ohm at ss,
@@ -469,27 +556,31 @@ stays near its nominal value.
      - lowest code (C 3, R 0)
      - highest code (C 0, R 63)
    * - tt
-     - 1.018
-     - 0.731
-     - 1.350
+     - 1.052
+     - 0.775
+     - 1.360
    * - sf_hot (passives bcs)
-     - 1.185
-     - 0.845
-     - 1.582
+     - 1.288
+     - 0.955
+     - 1.653
    * - fs_cold (passives wcs)
-     - 0.887
-     - 0.640
-     - 1.170
+     - 0.853
+     - 0.620
+     - 1.116
 
 The reach is judged with 3 % left at each end for mismatch and the models,
 and with 6 % more room at the low end for extraction, which took 4.7 % off f
-with the first mvb layout. Both margins hold (1.148 at the high end, 1.068 at
-the low end), and the R range at one C code reaches 8.1 % past the next C code
-at the worst of the three corners. A spread beyond the reach, or an R range
-that does not span a C step, passes the trim on to the next candidate of the
-search, and after four candidates stops ``sentick size`` with a message that
-names it. The first candidate of this search (1021) was passed over so, with
-an R range 0.8 % short of the next C step.
+with the first mvb layout. Both margins hold (1.015 at the high end, 1.019 at
+the low end) after C was scaled once by 0.9512 to centre the reach, and the R
+range at one C code reaches 2.6 % past the next C code at the worst of the
+three corners. With the feed of 0.75/15 um f follows the current less
+steeply (s 0.23 at tt where it was 0.31), so the reach is narrower than with
+the first feed, and ss_cold_high saturates at its lowest code, 0.5 % above f0
+(listed as sentick:miss:trim_saturation). A spread beyond the reach, or an R
+range that does not span a C step, passes the trim on to the next candidate of
+the search, and after four candidates stops ``sentick size`` with a message
+that names it. The first candidate of this search (1021) was passed over so,
+with an R range 0.4 % short of the 2 % overlap past the next C step.
 
 The search (sentick/sizing/codes.py) runs each trial as a transient at 27 C
 and 1.2 V. It picks the C code whose f at R code 32 lies nearest the target in
@@ -514,68 +605,68 @@ supply with the codes found.
      - M9, bias, feed headroom (mV)
      - swing (V)
    * - tt
-     - 1, 27
-     - 1.9993
-     - 0.31
-     - 0.980
-     - 0.076
-     - 1.68
-     - +61, +20, +51
-     - 0.192
+     - 1, 12
+     - 1.9996
+     - 0.23
+     - 0.837
+     - 0.058
+     - 1.45
+     - +54, +13, +41
+     - 0.163
    * - ss_cold
-     - 0, 26
-     - 2.0018
-     - 0.32
-     - 0.587
-     - 0.054
-     - 1.02
-     - +44, +9, +34
-     - 0.136
+     - 2, 57
+     - 1.9976
+     - 0.17
+     - 0.868
+     - 0.045
+     - 1.54
+     - +59, +23, +36
+     - 0.128
    * - ff_hot
-     - 2, 20
-     - 2.0002
-     - 0.30
-     - 1.386
-     - 0.096
-     - 2.38
-     - +79, +34, +71
-     - 0.239
+     - 1, 21
+     - 2.0003
+     - 0.34
+     - 1.401
+     - 0.103
+     - 2.40
+     - +80, +35, +75
+     - 0.249
    * - ff_hot_low
-     - 0, 17
-     - 1.9992
-     - 0.30
-     - 0.972
-     - 0.074
-     - 1.67
-     - +52, +6, +43
-     - 0.204
+     - 0, 52
+     - 1.9978
+     - 0.34
+     - 1.472
+     - 0.104
+     - 2.52
+     - +76, +30, -45
+     - 0.254
    * - ss_cold_high
-     - 2, 26
-     - 2.0008
-     - 0.32
-     - 0.815
-     - 0.066
-     - 1.41
-     - +61, +26, +52
-     - 0.160
+     - 3, 0 (saturated low)
+     - 2.0095
+     - 0.14
+     - 0.623
+     - 0.033
+     - 1.11
+     - +52, +16, +32
+     - 0.109
    * - sf_hot
-     - 2, 20
-     - 2.0010
-     - 0.30
-     - 1.413
-     - 0.099
-     - 2.42
-     - +104, +57, -88
-     - 0.246
+     - 3, 25
+     - 2.0005
+     - 0.19
+     - 1.494
+     - 0.089
+     - 2.58
+     - +108, +61, -110
+     - 0.236
    * - fs_cold
-     - 0, 24
+     - 0, 35
      - 1.9995
-     - 0.31
-     - 0.572
-     - 0.052
-     - 0.99
-     - +18, -15, +12
-     - 0.134
+     - 0.29
+     - 0.648
+     - 0.050
+     - 1.13
+     - +22, -11, +14
+     - 0.132
 
 The trim residual is 0.09 % at worst, against half of the largest step. The
 model of R(code) with the switches' Ron at ss and the exponent of R at tt
@@ -947,8 +1038,8 @@ Sizing modules
 The modules of sentick/sizing/ import each other in layers, and every import
 points down: facts (locked corners, the nine points, budgets) at the bottom,
 then passives (rppd, the C and R matrices) and codes, then decks, mvb, ptat,
-cmp and drift, then trim and vcmodel, then figures and currents, and block on
-top. tests/test_sizing_layers.py reads the imports with ast and fails on an
+cmp and drift, then trim, vcmodel and mismatch, then figures and currents, and
+block on top. tests/test_sizing_layers.py reads the imports with ast and fails on an
 import that points up or on a circle. The layering moved code and changed no
 behaviour. To show it, the tree before the move (6407be6) and the tree after
 it, each with the same later fixes of the sizing (MCB length, one-finger

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design of fref2m was read against its requirements in six reviews. The
+The design of fref2m was read against its requirements in seven reviews. The
 first gave findings R1 to R9, the second the cases S1 to S3, the third, of the
 plan's move to the follower regime, R10 to R13. The fourth read the change that
 added the cascodes and the searched core (design notes of the multivibrator
@@ -14,7 +14,14 @@ of ptat against its requirements and the plan alone, by reading, hand
 calculation and schematic runs of ptat alone that were made for it and are
 not kept in the repository, and gave W1 to W10. It did not look at the
 extracted netlists, mismatch, the whole block, en at mid-rail or with slow
-edges, or supply dips with en high. Each finding is kept
+edges, or supply dips with en high. The seventh review read the mismatch
+line of the sizing (sentick/sizing/mismatch.py) against the freq_error_mc row
+and the plan alone, by reading, hand calculation and about 170 schematic runs
+made for it and not kept in the repository, and gave M1 to M12. It read a
+first version of the stage that narrowed the replica MR in steps of 5 %. Its
+finding M7 (the narrower replica cost swing, C area and trim reach) led to the
+present stage, which grows the feed MF at its W/L instead and holds the cold
+swing in every step. That version was not given to a fresh reviewer. Each finding is kept
 below with its failing case, its severity, the fix or the reason for none, and
 the test or run that covers it. Where that test is not built yet, the table
 says so. Figures are from the runs named in the design notes.
@@ -500,3 +507,91 @@ says so. Figures are from the runs named in the design notes.
      - Not changed. The ramp runs (sentick/ramp.py) drive the trim inputs
        from the ramped supply.
      - doc/runs/ramp.txt.
+   * - M1
+     - Devices outside the groups (M1 to M4, M7, M8, M9C, MC11, MFC, MP3,
+       MCB) moved by one sigma each add 0.095 % root sum of squares at
+       -40 C against 2.53 % from the groups (MR at 0.8 um).
+     - none
+     - The groups are kept.
+     - The review's schematic runs.
+   * - M2
+     - Sigma, fingers and sign: the kit scales delvto by the square root of
+       the total W times L, M9 gets 0.78 mV and MR 0.533 mV, NMOS gates are
+       lowered and PMOS gates raised.
+     - none
+     - None needed.
+     - tests/test_mismatch.py (hand values of M10, M11, M9 and MR).
+   * - M3
+     - The held code stands in for each sample's trimmed code. At the
+       trimmed code the per-sigma changes are about 24 % smaller (MF -1.74
+       against -2.16 %), and the nominal drift 0.18 % lower (MR at 0.69 um).
+     - medium
+     - Kept at the held code, which overstates the spread. The signoff
+       run's Monte Carlo of the trimmed parts is compared with the line in
+       the design notes of the core, section Mismatch line.
+     - signoff row freq_error_mc.
+   * - M4
+     - MF is nonlinear: 2.16, 2.26 and 2.49 %/sigma at one, two and three
+       sigma, so one-sigma differences are about 0.5 % optimistic.
+     - low
+     - Not changed. The kept feed (0.75/15 um) has less than half of that
+       slope.
+     - signoff row freq_error_mc.
+   * - M5
+     - Width, length and mobility mismatch add 0.18 % to the drift at
+       -40 C, but spread f at 27 C (MF 1.7 %/sigma), which the trim takes
+       out.
+     - none
+     - Threshold alone is kept for the line.
+     - The review's schematic runs.
+   * - M6
+     - With MR at 0.8 um the line gives -15.55 %, where the signoff run's
+       Monte Carlo gave -16.67 %, so the line's sigma was 11 % low.
+     - medium
+     - Compared again with the signoff run of the present design (design
+       notes of the core, section Mismatch line).
+     - signoff row freq_error_mc.
+   * - M7
+     - The narrower replica raised f at the held code from 2.04 to 2.64 MHz
+       (C from 1.53 to 2.07 pF), took the cold swing from 0.140 to 0.115 V
+       and the feed margin at ff_hot_low from 0.037 to 0.012 V, and the
+       stage checked none of it. A step that stops oscillating raised out of
+       the sizing.
+     - medium
+     - The replica ladder was dropped (a sizing run with it chose candidate
+       1021 with the R range widened, 10,510 um2 of mvb and ptat and a
+       trimmed swing of 0.093 V). The feed ladder runs the held-code swing
+       at fs_cold and ss_cold in every step and keeps no step under
+       0.105 V, and a step whose runs fail is passed over.
+     - tests/test_mismatch.py (swing and failed-step cases).
+   * - M8
+     - The replica no longer had the loads' width.
+     - low
+     - Gone with the replica ladder. The feed's W per finger (0.75 um) now
+       differs from M10's (0.5 um), which the held-code runs include.
+     - sentick size.
+   * - M9
+     - The line is run before the C fit, at a higher f.
+     - low
+     - Kept. The drift moved by 0.04 % after the fit in the review's run.
+     - The review's schematic runs.
+   * - M10
+     - The step was 1/1.05 rather than 0.95.
+     - low
+     - Gone with the replica ladder. The feed's scales are 1, 1.5 and 2.
+     - tests/test_mismatch.py (pinned sizes).
+   * - M11
+     - Only the kept step was stored, the lines said trimmed where the runs
+       hold the code, and the plan's window line (mismatch after trim,
+       3 sigma, +/-1.5 %) was not reported.
+     - medium
+     - Every step is stored with its figures, the lines name the held code,
+       and the window line is reported. It is unmet and listed
+       (sentick:miss:mismatch_window).
+     - tests/test_sizing.py (budget lines of the record).
+   * - M12
+     - Tests that pass on a wrong implementation: no sigma with fingers or
+       of a PMOS, widths built from the step itself, no failed run.
+     - low
+     - Added: M9 and MR sigma, pinned feed sizes, failed and swing steps.
+     - tests/test_mismatch.py.

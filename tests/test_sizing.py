@@ -185,13 +185,15 @@ BUDGET_MISSES = {
     "drain swing at the trimmed code, worst corner": "sentick:miss:trimmed_swing",
     "input pair MN1 VDS less vdsat at the crossing, worst corner": "sentick:miss:cmp_pair_headroom",
     "f over equation (3) with the simulated VC and tail current": "sentick:miss:eq3_ratio",
-    "cmp delay mismatch (rise less fall) over the period, worst corner": "sentick:miss:cmp_delay_mismatch",
     "cmp delay mismatch (rise less fall) over the period, nine points of every corner, worst":
         "sentick:miss:cmp_delay_mismatch",
     "M9 and M9C headroom at the trimmed code, worst corner": "sentick:miss:trimmed_tail_headroom",
     "replica feed saturation margin at 85 C and 1.08 V, trimmed code, worst crossing":
         "sentick:miss:feed_margin_crossings",
     "replica feed saturation margin at 85 C and 1.08 V, R code 63, worst crossing": "sentick:miss:feed_margin_crossings",
+    "corners where the trim saturates": "sentick:miss:trim_saturation",
+    "supply current of core and bias at 85 C and 1.32 V, trimmed code, highest crossing": "sentick:miss:current_crossings",
+    "3 sigma of the held-code drift from threshold mismatch, worse end, tt": "sentick:miss:mismatch_window",
 }
 
 

@@ -21,6 +21,7 @@ LAYERS = {
     "trim": 4,
     "vcmodel": 4,
     "drift": 4,
+    "mismatch": 4,
     "figures": 5,
     "currents": 5,
     "cmp": 5,

@@ -14,6 +14,7 @@ from .figures import characterise
 from .mvb import (CASCODE, K, MIRROR, TAIL_UNITS, UNIT, VCAS_DIODE, VCAS_FEED, core_part, grid, mos,
                   with_fixed_parts)
 from .passives import c_matrix, held_capacitance
+from .mismatch import feed_stage
 from .ptat import ptat_part
 from .trim import ReachError, trim_stage
 from .vcmodel import loop_gain_tables
@@ -354,6 +355,10 @@ def size(spec, work, seed=SEED, count=COUNT, workers=7, log=print):
         # the search may have read the candidate from a work folder made with other fixed parts of the core
         design = {"block": spec["name"], "kit": spec["kit"], "spec": core_spec, "mvb": with_fixed_parts(best["mvb"]),
                   "ptat": best["ptat"]}
+        # the feed's size against the spread that threshold mismatch leaves in the trimmed drift
+        design, mismatch_lines, mismatch_record = feed_stage(design, work / "mismatch" / f"cand{best['index']:03d}",
+                                                             locked_corners(), workers, log)
+        log(table(mismatch_lines))
         fit_c(design, work / "fit" / f"cand{best['index']:03d}", log)
         try:
             design["trim"], trim_lines = trim_stage(design, work / "trim" / f"cand{best['index']:03d}",
@@ -367,6 +372,8 @@ def size(spec, work, seed=SEED, count=COUNT, workers=7, log=print):
     design["figures"] = characterise(design, work / "figures", ptat_report, best, workers=workers, log=log)
     log(table(trim_lines))
     design["figures"]["budget"].update({line.name: line.as_record() for line in trim_lines})
+    design["figures"]["budget"].update({line.name: line.as_record() for line in mismatch_lines})
+    design["figures"]["mismatch"] = mismatch_record
 
     design["currents"], current_lines = currents_stage(design, work / "currents", locked_corners(), workers, log)
     log(table(current_lines))
