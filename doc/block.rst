@@ -297,13 +297,15 @@ Results after extraction
 ------------------------
 
 The figures below come from ``signoff run signoff/fref2m.toml`` at commit
-2c93785, on the extracted cells (doc/runs/signoff_block.md holds its table,
+6ce1502, on the extracted cells (doc/runs/signoff_block.md holds its table,
 doc/runs/clock_corners.txt the clock bench per corner, both written by
-doc/runs/collect.py from that run's logs). The run ended SIGNOFF FAIL on the
-mismatch row freq_error_mc alone, besides the open pnoise row and the held-code
-row at ff_hot_low (below).
+doc/runs/collect.py from that run's logs). Every row that is built holds. The
+run ended SIGNOFF FAIL only because the pending list still held the row
+design_held_code_temp, under which nothing failed any more, and the row has
+been removed since. The pnoise row is open, and the stretch row
+supply_sensitivity misses (below).
 
-.. list-table:: Clock bench per corner over its nine points (signoff run at 2c93785)
+.. list-table:: Clock bench per corner over its nine points (signoff run at 6ce1502)
    :header-rows: 1
 
    * - corner
@@ -312,42 +314,42 @@ row at ff_hot_low (below).
      - idd_ua
      - duty_pct
    * - tt
-     - 1, 41
-     - -8.41 to +6.14
-     - 3.87 to 6.57
-     - 48.54 to 50.17
+     - 1, 35
+     - -0.70 to +1.77
+     - 4.05 to 6.15
+     - 48.71 to 50.35
    * - ss_cold
-     - 0, 42
-     - -8.05 to +6.85
-     - 3.80 to 6.14
-     - 48.95 to 50.76
+     - 1, 35
+     - -2.48 to +5.24
+     - 3.83 to 5.64
+     - 49.15 to 51.31
    * - ff_hot
-     - 2, 34
-     - -8.44 to +7.98
-     - 4.11 to 6.94
-     - 48.16 to 49.43
+     - 1, 33
+     - -6.34 to +8.47
+     - 4.24 to 6.78
+     - 48.17 to 49.52
    * - ff_hot_low
-     - 0, 36
-     - -9.45 to +7.74
-     - 3.55 to 6.07
-     - 47.52 to 49.34
+     - 0, 62
+     - -5.91 to +9.45
+     - 4.26 to 7.23
+     - 48.31 to 49.60
    * - ss_cold_high
-     - 2, 38
-     - -7.48 to +5.50
-     - 4.29 to 7.21
-     - 49.20 to 50.59
+     - 3, 32
+     - -7.46 to +5.22
+     - 4.40 to 6.51
+     - 49.42 to 50.97
    * - sf_hot
-     - 2, 34
-     - -8.32 to +6.23
-     - 4.10 to 7.01
-     - 48.25 to 49.45
+     - 3, 45
+     - -2.90 to +1.32
+     - 4.65 to 7.35
+     - 48.63 to 49.62
    * - fs_cold
-     - 0, 41
-     - -8.52 to +6.90
-     - 3.76 to 6.07
-     - 48.88 to 51.26
+     - 0, 50
+     - -3.21 to +3.63
+     - 4.00 to 6.33
+     - 49.18 to 51.31
 
-.. list-table:: Rows of the specification (signoff run at 2c93785)
+.. list-table:: Rows of the specification (signoff run at 6ce1502)
    :header-rows: 1
 
    * - row
@@ -355,76 +357,82 @@ row at ff_hot_low (below).
      - limit
      - status
    * - freq_error
-     - -9.45 % (ff_hot_low, -40 C, 1.08 V)
+     - +9.45 % (ff_hot_low, 85 C, 1.08 V)
      - +/-15 %
      - met
    * - idd
-     - 7.21 uA (ss_cold_high, 85 C, 1.32 V)
+     - 7.35 uA (sf_hot, 85 C, 1.32 V)
      - at most 8 uA
      - met
    * - duty
-     - 47.52 % (ff_hot_low, 85 C, 1.32 V)
+     - 48.17 % (ff_hot, -40 C, 1.32 V)
      - 45 % to 55 %
      - met
    * - startup
-     - 14.3 us (ss_cold, 1 us ramp)
+     - 14.0 us (ff_hot_low, 1 us ramp)
      - at most 50 us
      - met
    * - area
-     - 11,661 um2
+     - 11,708 um2
      - at most 12,000 um2
      - met
    * - freq_error_mc
-     - -16.67 % (tt, -40 C, mean less 3 sigma)
+     - +5.25 % (tt, 85 C, mean plus 3 sigma); -4.53 % at -40 C
      - +/-15 %
-     - missed
+     - met
    * - idd_mc
-     - 7.24 uA (tt, 85 C, mean plus 3 sigma)
+     - 7.83 uA (tt, 85 C, mean plus 3 sigma)
      - at most 8 uA
      - met
    * - duty_mc
-     - 47.89 % (tt, -40 C, mean less 3 sigma)
+     - 46.66 % (tt, -40 C, mean less 3 sigma)
      - 45 % to 55 %
      - met
    * - supply_sensitivity (stretch)
-     - 1.50 % (sf_hot)
+     - 3.07 % (sf_hot)
      - at most 2.5 %
-     - met
+     - missed
 
 Notes:
 
-- The start-up of ptat now lets go at every corner, and with it the misses of
-  the first block at the ff corners are gone. freq_error lies within -9.5 %
-  and +8.0 % at all 63 points, and idd within 7.3 uA.
-- freq_error_mc misses. At tt and -40 C the 20 trimmed samples have a mean
-  error of -8.15 % and a sigma of 2.84 %, and the worst sample (17) reads
-  -17.3 % with codes C 0 R 40 and clean edges. The mean is the trimmed part's
-  drift to -40 C (-8.05 % at the held code at tt), which is larger than the
-  first block's, and the mismatch adds the rest. A rerun of that sample with
-  M9C at the earlier 4/1 um read -16.3 %, so the wider cascode is not the
-  cause. The locked pending list cannot hold this row, so the sign-off
-  fails on it, and the change that meets it (a sizing line for the trimmed
-  drift with mismatch at -40 C) is not built.
-- The comparator's tails now grow together. With MT1 at two units and the sink
-  MT2 at one, the first signoff run of this design (fe9f5f3) read duty down to
-  43.5 %, double edges on clk at ff_hot_low at -40 C and 1.32 V (+130 %
-  frequency error) and in one mismatch sample at tt and -40 C (+124 %), so
-  that freq_error_mc read -89 %. With two units in each tail the duty lies
-  within 47.5 % and 51.3 % at all points and 47.9 % to 51.7 % with mismatch.
+- freq_error_mc now holds. At tt and -40 C the 20 trimmed samples have a
+  mean error of -0.70 % and a sigma of 1.28 % (-3.83 % to +1.26 %), and at
+  85 C +1.92 % and 1.11 %. In the signoff run at 2c93785 the same row read
+  -16.67 % (mean -8.15 %, sigma 2.84 %). The feed MF, grown from 0.5/10 um to
+  0.75/15 um by the sizing's mismatch line, both halved the drift's
+  sensitivity to its offset and took most of the drift over temperature out
+  (design notes of the core, section Mismatch line).
+- freq_error lies within -7.5 % and +9.5 % at all 63 points. The largest
+  errors are now at 85 C and 1.08 V (+9.45 % at ff_hot_low, -7.46 % at
+  ss_cold_high), where the first feed gave its worst at -40 C. idd reaches 7.35 uA (sf_hot) and idd_mc 7.83 uA, against 8 uA,
+  because the trim sets more current at the slow-C corners now that f rises
+  with the feed.
+- The stretch row supply_sensitivity misses, 3.07 % at sf_hot against 2.5 %
+  (it read 1.50 % at 2c93785). It gates nothing and is not on the pending
+  list.
+- The row design_held_code_temp holds (-7.09 % and +7.44 % at ff_hot_low), so
+  its pending row has been removed. The run itself still read the row from
+  the pending list and failed on the rule that a row with nothing failing
+  under it must go.
+- The comparator's tails grow together. With MT1 at two units and the sink
+  MT2 at one, the first signoff run of the earlier feed (fe9f5f3) read duty
+  down to 43.5 % and double edges on clk. With two units in each tail the
+  duty lies within 48.2 % and 51.3 % at all points and 46.7 % to 52.4 % with
+  mismatch (mean less and plus 3 sigma).
 - The startup row holds at every corner and code on both ramps (at most
-  14.3 us). The fs_cold double edges and the void run at sf_hot of the first
-  block do not appear in this run.
+  14.0 us).
 - The startup fault (the enable of the start-up switch MU inverted) stops the
   start at ss_cold on the schematic, which tests/test_startup_fault.py holds.
-- The half-width tail fault is now credited by the sign-off. With M9 at half
-  width (tests/faults/half_width_tail.patch) 33 of the 63 clock runs give no
+- The half-width tail fault is credited by the sign-off. With M9 at half
+  width (tests/faults/half_width_tail.patch) 34 of the 63 clock runs give no
   clk edge, so freq_error fails, while it holds without the fault.
 
 Simulation cost
 ---------------
 
-The whole ``signoff run`` of this design at 2c93785 took 1,991 s of wall time and 14,986 s of user and 69 s of system CPU on eight
-cores (the CI log prints the same line). The first run of this design, at
+The whole ``signoff run`` of the earlier feed at 2c93785 took 1,991 s of wall time and 14,986 s of user and 69 s of system CPU on eight
+cores (the CI log prints the same line). At 6ce1502 the spec check alone took
+1,557 s of wall time and the fault check 256 s (signoff's own printout). The first run of this design, at
 fe9f5f3, took 2,052 s and 14,960 s of user CPU. The clean-clone run at c4e9ad4
 spent 17,250 s, so this change, which added the release bench and a third
 enable in the bias bench, did not grow the sign-off's CPU time. The figures

@@ -348,10 +348,41 @@ then failed its trim, 1/20 um gave +5.23 % at -40 C and a cold swing of
 M9 by +0.54 %, M10 by +0.47 %, M5 and M6 by -0.22 % each, and the rest by
 less than 0.2 %.
 
+The line is compared with the second simulation that signoff makes, the
+row freq_error_mc on the extracted block, where every sample is trimmed on
+its own (signoff run at 6ce1502, 20 samples at tt).
+
+.. list-table:: Mismatch line against the signoff run's Monte Carlo
+   :header-rows: 1
+
+   * - end
+     - line: held-code drift, schematic
+     - line: sigma
+     - signoff: mean error of the trimmed samples
+     - signoff: sigma
+     - signoff: mean less or plus 3 sigma
+   * - -40 C
+     - +0.34 %
+     - 1.26 %
+     - -0.70 %
+     - 1.28 %
+     - -4.53 %
+   * - 85 C
+     - +1.52 %
+     - 0.83 %
+     - +1.92 %
+     - 1.11 %
+     - +5.25 %
+
+The sigma agrees within 2 % at -40 C and is 25 % low at 85 C. The means differ
+by about 1 %, which is the part of the drift that extraction and the trimmed
+codes (R 35 at tt after extraction against the held R 32) move. The row holds
+with 10.5 % to spare.
+
 The plan's share of the frequency window for mismatch after trim (3 sigma,
 +/-1.5 %) is reported as its own line. At 3.77 % it is unmet and listed
-(sentick:miss:mismatch_window). The row itself is held with the room that
-the smaller drift leaves.
+(sentick:miss:mismatch_window). The row itself holds with the room that the
+smaller drift leaves.
 
 Two other ways were tried first and dropped. A narrower replica MR (0.8 um
 down to 0.69 um in steps of 5 %) held the line at 0.69 um, but raised f at
@@ -390,7 +421,7 @@ held code (C code 1, R code 32) at -40, 27 and 85 C at the corner's supply and a
 1.2 V. Rows design_held_code_temp and design_held_code_supply judge them. The
 figures are in doc/runs/held_code.txt.
 
-.. list-table:: Drift at a held code after extraction (doc/runs/held_code.txt, signoff run at 2c93785)
+.. list-table:: Drift at a held code after extraction (doc/runs/held_code.txt, signoff run at 6ce1502)
    :header-rows: 1
 
    * - corner
@@ -398,42 +429,43 @@ figures are in doc/runs/held_code.txt.
      - at -40 C and 85 C
      - at 1.08 V and 1.32 V
    * - tt
-     - 1.974
-     - -8.05 %, +6.46 %
-     - -0.09 %, +0.07 %
+     - 2.036
+     - -0.04 %, +1.69 %
+     - -0.02 %, +0.02 %
    * - ss_cold
-     - 1.708
-     - -7.82 %, +5.89 %
-     - +0.06 %, +0.04 %
+     - 2.059
+     - +5.79 %, -2.56 %
+     - +0.29 %, -0.11 %
    * - ff_hot
-     - 2.302
-     - -7.85 %, +6.34 %
-     - +0.62 %, -0.47 %
+     - 2.040
+     - -5.76 %, +6.15 %
+     - +0.92 %, -0.69 %
    * - ff_hot_low
-     - 1.750
-     - -9.22 %, +7.52 %
-     - +0.51 %, -0.32 %
+     - 1.534
+     - -7.09 %, +7.44 %
+     - +0.74 %, -0.49 %
    * - ss_cold_high
-     - 2.260
-     - -7.12 %, +6.17 %
-     - +0.16 %, +0.04 %
+     - 2.590
+     - +4.56 %, -0.89 %
+     - +0.39 %, -0.10 %
    * - sf_hot
-     - 2.301
-     - -7.96 %, +5.11 %
-     - -1.16 %, +0.16 %
+     - 2.492
+     - +1.56 %, -0.68 %
+     - -1.15 %, +0.10 %
    * - fs_cold
-     - 1.719
-     - -8.21 %, +6.63 %
-     - -0.27 %, +0.17 %
+     - 1.654
+     - -2.46 %, +3.41 %
+     - -0.19 %, +0.12 %
 
-Every drift holds after extraction but the cold end at ff_hot_low, -9.22 %
-against +/-9 %, which stands on the pending list (design_held_code_temp). The
-first block's misses at the ff corners (+16.9 % at ff_hot) are gone with the
-start-up that lets go. Extraction lowers f at tt by 2.2 % (2.017 MHz on the
-schematic at the held code in the sizing, 1.974 MHz extracted), which the
-trim takes out.
+Every drift holds after extraction, the largest being +7.44 % and -7.09 %
+at ff_hot_low over temperature and -1.15 % at sf_hot over supply. With the
+feed of 0.75/15 um the drift at tt nearly vanishes (-0.04 %, +1.69 %), and
+the slow NMOS corners now rise towards the cold end (+5.79 % at ss_cold).
+Extraction lowers f at tt by 3.2 % (2.104 MHz on the schematic at the held
+code after the trim stage centred C, 2.036 MHz extracted), which the trim
+takes out.
 
-.. list-table:: Core bench after extraction (doc/runs/core_corners.txt, signoff run at 2c93785)
+.. list-table:: Core bench after extraction (doc/runs/core_corners.txt, signoff run at 6ce1502)
    :header-rows: 1
 
    * - corner
@@ -441,38 +473,39 @@ trim takes out.
      - tail headroom (V)
      - core and bias current (uA)
    * - tt
-     - 0.202
+     - 0.186
      - +0.061
-     - 1.78
+     - 1.79
    * - ss_cold
-     - 0.144
+     - 0.109
      - +0.048
-     - 1.09
+     - 1.12
    * - ff_hot
-     - 0.250
+     - 0.258
      - +0.081
-     - 2.72
+     - 2.71
    * - ff_hot_low
-     - 0.216
+     - 0.226
      - +0.059
-     - 1.97
+     - 1.96
    * - ss_cold_high
-     - 0.166
+     - 0.131
      - +0.061
-     - 1.51
+     - 1.55
    * - sf_hot
-     - 0.262
+     - 0.246
      - +0.116
-     - 2.78
+     - 2.79
    * - fs_cold
-     - 0.143
+     - 0.133
      - +0.017
-     - 1.08
+     - 1.09
 
 The tail headroom is the lesser of VDS less vdsat of M9 and of M9C, taken from
 a copy of the tail stack in the bench at the same gate voltages. Core and bias
-draw at most 2.78 uA at the held code (sf_hot), where the first block drew
-5.3 uA at ff_hot (case V3 of the design review).
+draw at most 2.79 uA at the held code (sf_hot), where the first block drew
+5.3 uA at ff_hot (case V3 of the design review). The least swing is 0.109 V at
+ss_cold against the row's 0.1 V, which the larger feed took from 0.144 V.
 
 Attempts at the ff corners
 --------------------------
@@ -848,7 +881,7 @@ A test holds the operating point against the end of a start-up transient at
 ff_hot, 85 C and 1.32 V. ``sentick size`` prints the same share from the
 schematic.
 
-.. list-table:: Release after extraction, worst points (doc/runs/release.txt, signoff run at 2c93785)
+.. list-table:: Release after extraction, worst points (doc/runs/release.txt, signoff run at 6ce1502)
    :header-rows: 1
 
    * - corner, temperature, supply
@@ -897,10 +930,10 @@ ss_cold two starts with the same node voltages read 9.1 % apart with the
 trapezoidal rule, 0.65 % apart with reltol 1e-5 and 0.009 % apart with Gear.
 
 The bias rows hold after extraction at every corner (doc/runs/bias_start.txt,
-signoff run at 2c93785). The start from en takes 9.9 us (ss_cold_high) to
-12.6 us (ss_cold) against the row's 20 us, the second and third enables
-differ from the first by at most 0.012 % (ss_cold), and the start from 90 %
-of a supply ramp takes at most 12.3 us (ss_cold, 1 us ramp).
+signoff run at 6ce1502). The start from en takes 10.1 us (ss_cold_high) to
+12.7 us (ss_cold) against the row's 20 us, the second and third enables
+differ from the first by at most 0.011 % (ss_cold), and the start from 90 %
+of a supply ramp takes at most 12.4 us (ss_cold, 1 us ramp).
 
 Slow supply ramps
 ~~~~~~~~~~~~~~~~~
@@ -997,13 +1030,15 @@ plans.
   then the start-up and power-down PMOS devices, in an NWell, and an ntap
   strip. MS1, the start-up cap_cmim, sits over the buses on the left, fed from
   the xs bus on TopMetal1 and strapped to vss on Metal5. The cell is 99.66 um
-  by 61.265 um (6,106 um2).
+  by 61.515 um (6,131 um2) with the feed MF at 0.75/15 um, 0.25 um taller
+  than with the 0.5/10 um unit.
 
 drc, lvs and pex pass for both cells (``signoff run signoff/fref2m.toml``
-at 2c93785). The left dummy of the PMOS mirror first took the size of
+at 2c93785, and again at 6ce1502). The left dummy of the PMOS mirror first took the size of
 the replica beside it (0.8/21.32 um), which made the PMOS row 102.5 um long
 and the whole block 12,489 um2, over the area row's 12,000 um2. At the
-mirror's size the block is 11,661 um2.
+mirror's size the block was 11,661 um2, and with the larger feed and the
+refitted C it is 11,708 um2 (190.33 um by 61.515 um, signoff run at 6ce1502).
 
 Simulation cost
 ---------------
