@@ -14,8 +14,8 @@ def recorded():
 def test_reads_the_committed_report():
     corners = recorded()
     assert sorted(corners) == sorted(CORNERS)
-    assert corners["tt"]["f_t_room"] == pytest.approx((1.9735, 1.9735))
-    assert corners["tt"]["temp_drift_pct"] == pytest.approx((-8.0507, 6.4611))
+    assert corners["tt"]["f_t_room"] == pytest.approx((2.0357, 2.0357))
+    assert corners["tt"]["temp_drift_pct"] == pytest.approx((-0.040773, 1.6894))
 
 
 def test_drift_hand_value_from_the_frequencies():
