@@ -227,17 +227,17 @@ nets carry no label of the top cell.
      - size (um)
      - area (um2)
    * - mvb
-     - 66.7 x 54.6
-     - 3,641
+     - 66.7 x 56.2
+     - 3,743
    * - ptat
-     - 99.7 x 61.3
-     - 6,106
+     - 99.7 x 61.5
+     - 6,131
    * - cmp
      - 11.5 x 26.6
      - 306
    * - fref2m
-     - 190.3 x 61.3
-     - 11,661
+     - 190.3 x 61.5
+     - 11,708
 
 The top-level wiring loads the drains unevenly. In the extracted fref2m of the
 first signoff run of this design d1 carries 18.9 fF of wiring and d2 28.8 fF,
