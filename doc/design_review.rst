@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design of fref2m was read against its requirements in seven reviews. The
+The design of fref2m was read against its requirements in eight reviews. The
 first gave findings R1 to R9, the second the cases S1 to S3, the third, of the
 plan's move to the follower regime, R10 to R13. The fourth read the change that
 added the cascodes and the searched core (design notes of the multivibrator
@@ -21,7 +21,9 @@ made for it and not kept in the repository, and gave M1 to M12. It read a
 first version of the stage that narrowed the replica MR in steps of 5 %. Its
 finding M7 (the narrower replica cost swing, C area and trim reach) led to the
 present stage, which grows the feed MF at its W/L instead and holds the cold
-swing in every step. That version was not given to a fresh reviewer. Each finding is kept
+swing in every step. An eighth review read that feed ladder against the same
+requirements and the plan, by reading, hand calculation and schematic runs not
+kept in the repository, and gave F1 to F11. Each finding is kept
 below with its failing case, its severity, the fix or the reason for none, and
 the test or run that covers it. Where that test is not built yet, the table
 says so. Figures are from the runs named in the design notes.
@@ -568,7 +570,8 @@ says so. Figures are from the runs named in the design notes.
      - The replica no longer had the loads' width.
      - low
      - Gone with the replica ladder. The feed's W per finger (0.75 um) now
-       differs from M10's (0.5 um), which the held-code runs include.
+       differs from M10's (0.5 um), which the held-code runs include (see
+       F1).
      - sentick size.
    * - M9
      - The line is run before the C fit, at a higher f.
@@ -595,3 +598,91 @@ says so. Figures are from the runs named in the design notes.
      - low
      - Added: M9 and MR sigma, pinned feed sizes, failed and swing steps.
      - tests/test_mismatch.py.
+   * - F1
+     - The feed of 0.75/15 um carries 1.087, 1.056 and 1.037 times the
+       current of the 0.5/10 um unit at -40, 27 and 85 C, so most of the
+       line's gain (-8.02 % to +0.34 % at -40 C, against 3 sigma falling from
+       7.7 % to 3.8 %) is a shift of the operating point that the stage
+       checks only by the cold swing. Rerun by the review: feed margin at
+       sf_hot -0.121 to -0.127 V, follower margin at sf_hot -0.076 to
+       -0.060 V, drift at ff_hot_low -9.1/+8.2 % to -6.9/+7.9 %.
+     - medium
+     - Not changed. The sizing's later stages and the signoff run judge every
+       corner with the kept feed, and the corner drift line now holds
+       (+7.90 %). A step that moves the nominal while breaking a corner
+       margin is not yet caught inside the stage.
+     - sentick size (figures and trim lines); signoff run at 6ce1502. The
+       stage test with such a runner is not built.
+   * - F2
+     - The plan's window line (3 sigma, +/-1.5 %) reads 3.77 % and no feed of
+       the ladder can hold it, because the other groups alone give 2.5 %.
+     - medium
+     - Reported and listed (sentick:miss:mismatch_window). The ladder judges
+       the two lines that carry the row's limit.
+     - tests/test_mismatch.py (window line just past 1.5 %).
+   * - F3
+     - The held code (R 32) stands in for the trimmed code at tt (R 12). At
+       R 12 the spread at -40 C is 1.36 % against 1.26 %. At the first feed
+       the line gave -15.70 % against the Monte Carlo's -16.67 %.
+     - low
+     - Not changed. At the kept feed the line's sigma at -40 C (1.26 %)
+       agrees with the signoff Monte Carlo's (1.28 %) within 2 %.
+     - signoff row freq_error_mc (design notes of the core, section
+       Mismatch line).
+   * - F4
+     - At three sigma of MF the cold tail is 8 % past the linear value at the
+       kept feed (23 % at the first feed).
+     - low
+     - Not changed. The kept step has 9.3 % of margin.
+     - Not built (a stand-in runner with a quadratic response).
+   * - F5
+     - Devices outside the groups add 0.072 % root sum of squares at -40 C
+       (1.258 % to 1.260 %).
+     - none
+     - The groups are kept.
+     - The review's schematic runs.
+   * - F6
+     - Sigma, sign and the omitted width, length and mobility terms: dw moves
+       the feed current almost equally at every temperature, so the trim
+       takes it out and about 0.05 %/sigma of drift is left.
+     - none
+     - None needed.
+     - The review's schematic runs.
+   * - F7
+     - A 0 V source on M1 moved the cold drift by 0.11 %, the size of the
+       smallest groups' per-sigma figures (0.13 % to 0.18 %).
+     - low
+     - Not changed. The noise enlarges the root sum of squares, which is the
+       safe side.
+     - Not built (a noise-floor run of the stage).
+   * - F8
+     - The stage runs before the C fit. After the fit the nominal drift is
+       +0.50 %/+1.43 % against the record's +0.34 %/+1.52 %.
+     - low
+     - Not changed. The figures stage reports the final drift at tt
+       (0.0 %/+1.43 %).
+     - sentick size (drift lines at tt).
+   * - F9
+     - The record keeps no f at 27 C per sigma (MF -3.0 %, M9 +1.7 %, M10
+       +1.15 %, about 3.8 % together), which the trim must take out, and no
+       allowance for a sigma read from 20 samples (up to about 1.31 times
+       the true value).
+     - medium
+     - Not built. The present margin (9.3 %) covers the sample allowance.
+     - Not built (record keys and a sample-size line).
+   * - F10
+     - The record holds failing lines (feed margin, current crossings, trim
+       saturation at ss_cold_high, follower margin), and the area line has no
+       limit.
+     - medium
+     - Each failing line is a listed miss. Trim saturation and the current
+       line are new with the kept feed. The area is judged by the area row
+       (11,708 um2). A limit on the sizing's own area line is not built.
+     - tests/test_sizing.py (budget lines of the record).
+   * - F11
+     - Test gaps: no case of a swing of exactly 0.105 V, of a nominal that
+       moves while a margin breaks, or of a nonlinear response.
+     - low
+     - Not built.
+     - Not built.
+
