@@ -55,7 +55,7 @@ def test_an_unknown_group_fails():
 
 # NETLIST
 def test_an_nmos_gate_is_lowered_and_a_pmos_gate_raised():
-    deck = mismatch.offset_deck(DESIGN, {("ptat", "MF_1"): 0.001, ("mvb", "M5"): 0.002})
+    deck = mismatch.offset_cells(DESIGN, {("ptat", "MF_1"): 0.001, ("mvb", "M5"): 0.002})
     lines = deck.splitlines()
     assert "Vmm_MF_1 g_mm_mf_1 nbias -0.001" in lines
     assert "Vmm_M5 g_mm_m5 lbias 0.002" in lines
@@ -67,21 +67,20 @@ def test_an_nmos_gate_is_lowered_and_a_pmos_gate_raised():
 
 def test_an_offset_on_a_device_that_is_not_there_fails():
     with pytest.raises(ValueError):
-        mismatch.offset_deck(DESIGN, {("ptat", "M99"): 0.001})
+        mismatch.offset_cells(DESIGN, {("ptat", "M99"): 0.001})
 
 
 def test_every_group_runs_up_and_down_once():
-    found = mismatch.jobs(DESIGN, A_VT)
-    assert found[0][0] == "nominal" and found[0][1] == {}
-    assert len(found) == 1 + 2 * len(mismatch.GROUPS)
-    up = dict((label, offsets) for label, offsets, _ in found)["MF_up"]
-    down = dict((label, offsets) for label, offsets, _ in found)["MF_down"]
+    found, sigmas = mismatch.jobs(DESIGN, A_VT)
+    assert found[0] == ("nominal", {})
+    assert len(found) == 1 + 2 * len(mismatch.GROUPS) and len(sigmas) == len(mismatch.GROUPS)
+    up, down = dict(found)["MF_up"], dict(found)["MF_down"]
     assert up == {key: -value for key, value in down.items()} and list(up.values())[0] > 0
 
 
 def test_a_run_without_a_frequency_at_27_c_fails():
     with pytest.raises(ValueError):
-        mismatch.drifts_of({"f_t_cold": 1.9, "f_t_room": 0.0, "f_t_hot": 2.1})
+        mismatch.drifts_of({"t_cold": 1.9, "t_room": 0.0, "t_hot": 2.1})
 
 
 # SPREAD AND LINES

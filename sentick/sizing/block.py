@@ -11,10 +11,10 @@ from .currents import currents_stage
 from .decks import area_um2, corner_drifts, corner_margins, drift_score, drifts, run_points
 from .facts import DESIGN_MARGIN, SWING_MARGIN, SWING_MIN_V, TEMPS, locked_corners
 from .figures import characterise
+from .mismatch import feed_stage
 from .mvb import (CASCODE, K, MIRROR, TAIL_UNITS, UNIT, VCAS_DIODE, VCAS_FEED, core_part, grid, mos,
                   with_fixed_parts)
 from .passives import c_matrix, held_capacitance
-from .mismatch import feed_stage
 from .ptat import ptat_part
 from .trim import ReachError, trim_stage
 from .vcmodel import loop_gain_tables

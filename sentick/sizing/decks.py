@@ -17,15 +17,17 @@ def check_sizes(design):
     return design
 
 
-def tt_deck(design, points, process="tt", res="typ", cap="typ", temp=27, vdd=1.2):
+def tt_deck(design, points, process="tt", res="typ", cap="typ", temp=27, vdd=1.2, cells=None):
+    """The held bench at the points; cells is the netlist text of mvb and ptat where it is not the design's own."""
     check_sizes(design)
     header = (f"held-code points of a sized design\n{spice.corner_libs(process, res, cap)}"
               f".param vdd={vdd:g}\n.temp {temp:g}\n")
-    return header + mvb_netlist(design) + ptat_netlist(design) + held_circuit(design) + held_control(design, points)
+    cells = mvb_netlist(design) + ptat_netlist(design) if cells is None else cells
+    return header + cells + held_circuit(design) + held_control(design, points)
 
 
-def run_points(design, folder, points=NINE, **corner):
-    log = spice.run(tt_deck(design, points, **corner), folder)
+def run_points(design, folder, points=NINE, cells=None, **corner):
+    log = spice.run(tt_deck(design, points, cells=cells, **corner), folder)
     names = [f"{q}_{name}" for name, _, _ in points for q in ("f", "vc", "i")]
     values = spice.values(log, names)
     return {name: {"f_mhz": values[f"f_{name}"], "vc_v": values[f"vc_{name}"], "i_ua": values[f"i_{name}"]}

@@ -17,6 +17,15 @@ SWING_MARGIN = 1.05  # on the schematic, because extraction took 0.5 mV off a sw
 CORNER_FILE = Path(__file__).resolve().parents[2] / "signoff" / "fref2m.limits.toml"
 
 
+def locked_row(name, path=CORNER_FILE):
+    import tomllib
+    with open(path, "rb") as handle:
+        rows = [r for r in tomllib.load(handle).get("spec", []) if r.get("name") == name]
+    if len(rows) != 1:
+        raise ValueError(f"{path}: {len(rows)} rows named {name}")
+    return rows[0]
+
+
 def locked_corners(path=CORNER_FILE):
     import tomllib
     with open(path, "rb") as handle:

@@ -1,17 +1,15 @@
 import copy
 import math
 import re
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import kit, spice
-from ..benches import held_circuit, held_control
 from ..cells import mvb_devices, ptat_devices
 from ..netlist.plain import mvb_netlist, ptat_netlist
 from .budget import Line
-from .decks import check_sizes, corner_margins
-from .facts import CORNER_FILE, DESIGN_MARGIN, SWING_MARGIN, SWING_MIN_V
+from .decks import corner_margins, run_points
+from .facts import CORNER_FILE, DESIGN_MARGIN, SWING_MARGIN, SWING_MIN_V, locked_row
 from .mvb import grid
 
 # GROUPS
@@ -93,41 +91,41 @@ def with_offsets(netlist, devices, volts):
     return "\n".join(lines) + "\n"
 
 
-def offset_deck(design, offsets):
-    """Held-code deck at tt and 1.2 V: -40, 27 and 85 C, with offsets {(cell, device): volts}."""
-    check_sizes(design)
-    cells = {"mvb": (mvb_netlist(design), mvb_devices(design)), "ptat": (ptat_netlist(design), ptat_devices(design))}
+def offset_cells(design, offsets):
+    """The netlists of mvb and ptat with offsets {(cell, device): volts} on the gates."""
     text = ""
-    for cell, (netlist, devices) in cells.items():
+    for cell, netlist, devices in (("mvb", mvb_netlist(design), mvb_devices(design)),
+                                   ("ptat", ptat_netlist(design), ptat_devices(design))):
         volts = {name: v for (c, name), v in offsets.items() if c == cell}
         text += with_offsets(netlist, devices, volts) if volts else netlist
-    header = f"held-code drift with gate offsets\n{spice.corner_libs('tt', 'typ', 'typ')}.param vdd=1.2\n.temp 27\n"
-    return header + text + held_circuit(design) + held_control(design, POINTS)
+    return text
 
 
-def drifts_of(values):
-    room = values["f_t_room"]
+def drifts_of(f_mhz):
+    room = f_mhz["t_room"]
     if not room > 0:
         raise ValueError(f"no frequency at 27 C ({room})")
-    return {"cold": values["f_t_cold"] / room - 1.0, "hot": values["f_t_hot"] / room - 1.0, "f_mhz": room}
+    return {"cold": f_mhz["t_cold"] / room - 1.0, "hot": f_mhz["t_hot"] / room - 1.0, "f_mhz": room}
 
 
 def run_offsets(design, folder, offsets):
-    log = spice.run(offset_deck(design, offsets), folder)
-    return drifts_of(spice.values(log, [f"f_{name}" for name, _, _ in POINTS]))
+    """The held bench at tt and 1.2 V at -40, 27 and 85 C with the offsets."""
+    points = run_points(design, folder, POINTS, cells=offset_cells(design, offsets))
+    return drifts_of({name: point["f_mhz"] for name, point in points.items()})
 
 
 # THE SPREAD
 def jobs(design, a_vt):
-    """(label, offsets) of every run: the nominal one, then each group up and down by one sigma."""
+    """(label, offsets) of every run, the nominal one and then each group up and down by one sigma, and each
+    group's sigma."""
     cells = {"mvb": mvb_devices(design), "ptat": ptat_devices(design)}
-    found = [("nominal", {}, None)]
+    found, sigmas = [("nominal", {})], {}
     for cell, prefix in GROUPS:
         devices = group_devices(cells[cell], prefix)
-        sigma = group_sigma_v(devices, a_vt)
+        sigmas[prefix] = group_sigma_v(devices, a_vt)
         for sign, tag in ((1, "up"), (-1, "down")):
-            found.append((f"{prefix}_{tag}", {(cell, d.name): sign * sigma for d in devices}, sigma))
-    return found
+            found.append((f"{prefix}_{tag}", {(cell, d.name): sign * sigmas[prefix] for d in devices}))
+    return found, sigmas
 
 
 def spread(results, sigmas):
@@ -147,12 +145,9 @@ def spread(results, sigmas):
 
 def row_limits(path=CORNER_FILE, row=ROW):
     """The specification's limits of the mismatch row, as fractions."""
-    with open(path, "rb") as handle:
-        rows = [r for r in tomllib.load(handle).get("spec", []) if r.get("name") == row]
-    if len(rows) != 1:
-        raise ValueError(f"{path}: {len(rows)} rows named {row}")
-    low, high = rows[0].get("min"), rows[0].get("max")
-    if low is None or high is None or rows[0].get("unit") != "%" or not low < 0 < high:
+    found = locked_row(row, path)
+    low, high = found.get("min"), found.get("max")
+    if low is None or high is None or found.get("unit") != "%" or not low < 0 < high:
         raise ValueError(f"{path}: row {row} has no two-sided percentage limit")
     return low / 100.0, high / 100.0
 
@@ -171,12 +166,11 @@ def mismatch_lines(nominal, total, limits, margin=DESIGN_MARGIN, run=RUN, window
 
 def evaluate(design, folder, workers, a_vt, runner=run_offsets):
     """Run every job of the design (in parallel) and return the nominal drifts, the per-group table and the totals."""
-    todo = jobs(design, a_vt)
+    todo, sigmas = jobs(design, a_vt)
     folder = Path(folder)
     with ThreadPoolExecutor(max(1, workers)) as pool:
         done = list(pool.map(lambda job: runner(design, folder / job[0], job[1]), todo))
-    results = {label: result for (label, _, _), result in zip(todo, done)}
-    sigmas = {label[:-3]: sigma for label, _, sigma in todo if label.endswith("_up")}
+    results = dict(zip((label for label, _ in todo), done))
     table, total = spread(results, sigmas)
     return results["nominal"], table, total
 
