@@ -23,13 +23,14 @@ def spiceinit():
     return kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
 
 
-def corner_libs(process="tt", res="typ", cap="typ"):
+def corner_libs(process="tt", res="typ", cap="typ", mismatch=False):
+    """The kit's corner sections; with mismatch, the MOS section whose devices draw their own offsets from the seed."""
     if process not in kit.MOS_CORNERS:
         raise ValueError(f"unknown MOS corner {process!r}")
     for name in (res, cap):
         if name not in kit.PASSIVE_CORNERS:
             raise ValueError(f"unknown passive corner {name!r}")
-    return (f".lib cornerMOSlv.lib mos_{process}\n"
+    return (f".lib cornerMOSlv.lib mos_{process}{'_mismatch' if mismatch else ''}\n"
             f".lib cornerRES.lib res_{res}\n"
             f".lib cornerCAP.lib cap_{cap}\n")
 

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, listed_miss
 from sentick import spice
 from sentick.benches import STARTUP_MAY_FAIL, STARTUP_NEVER_US, TRIAL_MAY_FAIL, clock_bench, startup_bench, supply_bench
 from sentick.cells import C_BITS, R_BITS
@@ -62,6 +62,19 @@ def python_codes(**law_values):
 def test_deck_search_finds_the_codes_of_the_python_search(scale, tmp_path):
     found = run(clock_bench(DESIGN), ideal(scale=scale), tmp_path, ["c_code_found", "r_code_found", "trials"])
     assert (found["c_code_found"], found["r_code_found"]) == python_codes(scale=scale)
+
+
+@listed_miss("sentick:miss:trim_trial_length")
+def test_deck_search_with_a_large_c_step_and_a_late_phase(tmp_path):
+    # each trial is sized from the trial before with 15 % spare, so a C step that lengthens the period by more
+    # loses the trial whose phase puts its first edge late
+    step = 0.15
+    scale = 1 / ((1 - 2 * step) * (LAW["low"] + 30 * LAW["slope"]))
+    expected = python_codes(scale=scale, step=step)
+    assert expected == (2, 30)
+    found = run(clock_bench(DESIGN), ideal(scale=scale, step=step, lag="- 4.71"), tmp_path,
+                ["c_code_found", "r_code_found"])
+    assert (found["c_code_found"], found["r_code_found"]) == expected
 
 
 def nearest_scale(upper_nearer):

@@ -134,7 +134,7 @@ def test_figures_without_tt_fail():
 # INPUTS
 def test_drains_missing_or_garbled_fail():
     good = {"d_high": 1.2, "d_low": 1.05, "cm_v": 1.13, "slope_v_per_ns": 0.01, "f_mhz": 2.0, "i_tail_ua": 0.94,
-            "amplitude_v": 0.15}
+            "core_duty_pct": 50.1, "amplitude_v": 0.15}
     cmp.check_drains({"tt": good})
     for key, value in (("cm_v", None), ("slope_v_per_ns", "fast"), ("d_high", float("nan"))):
         broken = dict(good, **{key: value})
@@ -276,3 +276,164 @@ def test_a_kept_run_is_read_back_only_for_the_same_deck(tmp_path):
 def test_the_sink_grows_with_the_first_tail():
     assert all(units["MT2"] == units["MT1"] for units in cmp.TAIL_OPTIONS)
     assert [units["MT1"] for units in cmp.TAIL_OPTIONS] == sorted(units["MT1"] for units in cmp.TAIL_OPTIONS)
+
+
+# MISMATCH LINE
+ROW = {"name": "duty_mc", "min": 45, "max": 55, "samples": 20, "at": {"temp": [-40, 85], "cload": 1e-12}}
+SHIFT = {-40.0: -1.0, 85.0: 0.0}
+
+
+def test_duty_spread_hand_value():
+    mean, sigma = cmp.duty_spread([49.0, 51.0])
+    assert mean == pytest.approx(50.0)
+    assert sigma == pytest.approx(2 ** 0.5)
+
+
+@pytest.mark.parametrize("values", [[50.0], [], [50.0, float("nan")], [50.0, "51"]])
+def test_duty_spread_of_too_few_or_garbled_values_fails(values):
+    with pytest.raises(ValueError, match="no spread"):
+        cmp.duty_spread(values)
+
+
+def test_mismatch_duty_hand_value():
+    found = cmp.mismatch_duty({-40.0: [49.5, 50.5]}, {-40.0: [51.0, 53.0]}, SHIFT)[-40.0]
+    # 50 from the core, +2 from the cmp, -1 from the layout; sigmas 0.707 and 1.414 add as squares
+    assert found["mean"] == pytest.approx(51.0)
+    assert found["sigma"] == pytest.approx(1.5811, abs=1e-4)
+    assert found["low"] == pytest.approx(51.0 - 3 * 1.5811, abs=1e-3)
+    assert found["high"] == pytest.approx(51.0 + 3 * 1.5811, abs=1e-3)
+
+
+def test_mismatch_duty_without_a_shift_or_with_other_temperatures_fails():
+    with pytest.raises(ValueError, match="no layout shift of the duty at 27 C"):
+        cmp.mismatch_duty({27.0: [50, 51]}, {27.0: [50, 51]}, SHIFT)
+    with pytest.raises(ValueError, match="not at the same temperatures"):
+        cmp.mismatch_duty({-40.0: [50, 51]}, {85.0: [50, 51]}, SHIFT)
+
+
+def spread(mean, sigma):
+    return [mean - sigma, mean + sigma]  # sample sigma of these two is sigma * sqrt(2)
+
+
+@pytest.mark.parametrize("order", [(-40.0, 85.0), (85.0, -40.0)])
+def test_mismatch_lines_take_the_least_low_and_greatest_high_in_both_orders(order):
+    core = {t: spread(50.0, 0.1) for t in order}
+    cmp_runs = {-40.0: spread(52.0, 0.1), 85.0: spread(48.0, 0.1)}
+    found = cmp.mismatch_duty({t: core[t] for t in order}, {t: cmp_runs[t] for t in order}, SHIFT)
+    low, high = cmp.mismatch_lines(found, (45.0, 55.0))[:2]
+    assert low.value == pytest.approx(found[85.0]["low"]) and "85 C" in low.run
+    assert high.value == pytest.approx(found[-40.0]["high"]) and "-40 C" in high.run
+
+
+@pytest.mark.parametrize("mean, holds_low", [(45.0 + 3 * 0.2 + 0.01, True), (45.0 + 3 * 0.2 - 0.01, False)])
+def test_mismatch_low_line_edges(mean, holds_low):
+    sigma = 0.2 / 2 ** 0.5  # the two samples' sample sigma is 0.2
+    found = cmp.mismatch_duty({-40.0: [50.0, 50.0]}, {-40.0: spread(mean, sigma)}, {-40.0: 0.0})
+    low, high = cmp.mismatch_lines(found, (45.0, 55.0))[:2]
+    assert low.holds == holds_low and high.holds
+
+
+@pytest.mark.parametrize("mean, holds_high", [(55.0 - 3 * 0.2 - 0.01, True), (55.0 - 3 * 0.2 + 0.01, False)])
+def test_mismatch_high_line_edges(mean, holds_high):
+    sigma = 0.2 / 2 ** 0.5
+    found = cmp.mismatch_duty({85.0: [50.0, 50.0]}, {85.0: spread(mean, sigma)}, {85.0: 0.0})
+    low, high = cmp.mismatch_lines(found, (45.0, 55.0))[:2]
+    assert high.holds == holds_high and low.holds
+
+
+def test_mc_plan_reads_the_row_and_fails_without_it():
+    corners = locked_corners()
+    temps, seeds, limits = cmp.mc_plan(ROW, corners)
+    assert temps == [-40.0, 85.0] and seeds == list(range(1, 21)) and limits == (45.0, 55.0)
+    for key in ("samples", "at", "min"):
+        broken = {k: v for k, v in ROW.items() if k != key}
+        with pytest.raises(ValueError, match="no temperatures, samples or limits"):
+            cmp.mc_plan(broken, corners)
+    with pytest.raises(ValueError, match="at least two samples"):
+        cmp.mc_plan(dict(ROW, samples=1), corners)
+
+
+def test_mc_plan_follows_the_locked_row():
+    from sentick.sizing.facts import locked_row
+    temps, seeds, limits = cmp.mc_plan(locked_row(cmp.MC_ROW), locked_corners())
+    assert set(temps) == set(cmp.LAYOUT_DUTY_SHIFT_PCT)
+
+
+def test_seeded_decks_draw_the_kit_mismatch():
+    corner = locked_corners()["tt"]
+    plain = cmp.cmp_deck(sized(), corner, DRAINS_TT, 0.24e-6)
+    seeded = cmp.cmp_deck(sized(), corner, DRAINS_TT, 0.24e-6, seed=7)
+    assert "mos_tt\n" in plain and ".option seed" not in plain
+    assert "mos_tt_mismatch\n" in seeded and ".option seed=7\n" in seeded
+    assert seeded.replace("mos_tt_mismatch", "mos_tt").replace(".option seed=7\n", "") == plain
+
+
+def tried(holding):
+    from sentick.sizing.budget import Line
+    return lambda step, option: {"option": option, "lines": [Line("x", 1.0, 0.0 if holding[step] else 2.0)]}
+
+
+@pytest.mark.parametrize("holding, kept, count", [((True, True, True), 0, 1), ((False, True, True), 1, 2),
+                                                  ((False, False, True), 2, 3), ((False, False, False), 0, 3),
+                                                  ((False, False, False, True), 0, 3)])
+def test_the_ladder_keeps_the_first_that_holds_or_else_the_first(holding, kept, count):
+    ladder = [f"pair {k}" for k in range(len(holding))]
+    found, tries = cmp.climb(ladder, tried(holding))
+    assert found["option"] == ladder[kept]
+    assert len(tries) == count
+
+
+def test_an_empty_ladder_fails():
+    with pytest.raises(ValueError, match="ladder is empty"):
+        cmp.climb([], tried(()))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pair_ladder_order_in_both_orders(reverse):
+    found = options((1, 0.01, 0.95, 4.0), (2, 0.02, 0.95, 2.0), (3, -0.03, 0.95, 1.0), (4, -0.01, 0.99, 0.5),
+                    (5, 0.03, 0.85, 0.1))
+    ladder = cmp.pair_ladder(found[::-1] if reverse else found)
+    assert [o["pair"]["w_um"] for o in ladder] == [2, 1, 4, 3]
+
+
+# CLEAN EDGES
+def test_edge_deck_puts_the_coupling_inside_the_cell():
+    deck = cmp.edge_deck(sized(), locked_corners()["tt"], DRAINS_TT, 0.24e-6, couple_f=2e-15)
+    cell = deck[deck.lower().index(".subckt cmp"):]
+    cell = cell[:cell.lower().index(".ends")]
+    assert "Ccouple o2 out 2e-15" in cell
+    assert deck.rstrip().endswith(".endc\n.end") and "print pulse_min_pct" in deck
+
+
+def test_edge_deck_of_a_cell_without_ends_fails(monkeypatch):
+    monkeypatch.setattr(cmp, "cmp_netlist", lambda design: ".subckt cmp vdd vss nbias inp inn out\n")
+    with pytest.raises(ValueError, match="no .ends"):
+        cmp.edge_deck(sized(), locked_corners()["tt"], DRAINS_TT, 0.24e-6)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_edge_line_takes_the_shortest_pulse_in_both_orders(order):
+    pulses = {"a": 47.0, "b": 12.0}
+    line = cmp.edge_line({k: pulses[k] for k in order})
+    assert line.value == 12.0 and line.run.endswith("worst b") and not line.holds
+
+
+@pytest.mark.parametrize("pulse, holds", [(40.01, True), (39.99, False)])
+def test_edge_line_edges(pulse, holds):
+    assert cmp.edge_line({"tt -40 C 1.08 V": pulse, "tt 27 C 1.2 V": 49.0}).holds == holds
+
+
+def test_edge_line_without_pulses_fails():
+    with pytest.raises(ValueError, match="no pulse"):
+        cmp.edge_line({})
+
+
+def test_shortest_pulse_without_coupling_against_the_duty_of_the_same_cell(tmp_path):
+    # a second simulation: without coupling the shortest pulse is the shorter of the high and the low time
+    record = sized()
+    corner = locked_corners()["tt"]
+    iref = DRAINS_TT["i_tail_ua"] * 1e-6 / cmp.m9_units(record)
+    duty = cmp.cmp_at(record, corner, DRAINS_TT, iref, tmp_path / "duty")["duty_pct"]
+    deck = cmp.edge_deck(record, corner, DRAINS_TT, iref, couple_f=0.0)
+    pulse = cmp.kept_values(deck, tmp_path / "edge", ("pulse_min_pct",))["pulse_min_pct"]
+    assert pulse == pytest.approx(min(duty, 100 - duty), abs=0.3)

@@ -40,3 +40,30 @@ def test_core_line_gives_the_range_of_a_figure_printed_twice(tmp_path):
     write(tmp_path / "core", "tt", "f_mhz = 1.9\nm9_headroom_v = -0.0075\nm9_headroom_v = 0.02\ni_ua = 1.7\n")
     line, = collect.core_lines(tmp_path)
     assert line == "core tt: f_mhz=1.9, m9_headroom_v=-0.0075..0.02, i_ua=1.7"
+
+
+@pytest.mark.parametrize("duties", [("49", "51"), ("51", "49")])
+def test_mismatch_sigma_hand_value_in_both_orders(tmp_path, duties):
+    for k, duty in enumerate(duties):
+        write(tmp_path / "clock", f"tt_cload_1e-12_temp_-40_sample_{k + 1}", f"error_pct = 1\nidd_ua = 5\nduty_pct = {duty}\n")
+    write(tmp_path / "clock", "tt_cload_1e-12_temp_-40_vdd_1.2", "error_pct = 9\nidd_ua = 9\nduty_pct = 9\n")
+    line, = collect.mismatch_lines(tmp_path)
+    assert line == ("tt_cload_1e-12_temp_-40: 2 samples, error_pct mean +1.000 sigma 0.000, idd_ua mean +5.000 sigma 0.000, "
+                    "duty_pct mean +50.000 sigma 1.414")
+
+
+@pytest.mark.parametrize("text", ["error_pct = 1\nidd_ua = 5\n", "duty_pct = fifty\n"])
+def test_mismatch_sample_without_its_figure_fails(tmp_path, text):
+    write(tmp_path / "clock", "tt_cload_1e-12_temp_-40_sample_1", "error_pct = 1\nidd_ua = 5\nduty_pct = 50\n")
+    write(tmp_path / "clock", "tt_cload_1e-12_temp_-40_sample_2", text)
+    with pytest.raises(ValueError):
+        collect.mismatch_lines(tmp_path)
+
+
+def test_one_mismatch_sample_or_none_fails(tmp_path):
+    write(tmp_path / "clock", "tt_cload_1e-12_temp_-40_vdd_1.2", "error_pct = 1\nidd_ua = 5\nduty_pct = 50\n")
+    with pytest.raises(ValueError, match="no mismatch sample"):
+        collect.mismatch_lines(tmp_path)
+    write(tmp_path / "clock", "tt_cload_1e-12_temp_-40_sample_1", "error_pct = 1\nidd_ua = 5\nduty_pct = 50\n")
+    with pytest.raises(ValueError, match="one mismatch sample"):
+        collect.mismatch_lines(tmp_path)

@@ -49,6 +49,28 @@ def clock_lines(spec):
     return lines
 
 
+def mismatch_lines(spec):
+    """Mean and sample sigma of each figure over the mismatch samples of one point of the clock bench."""
+    groups = {}
+    for p in runs(spec, "clock"):
+        if "_sample_" in p.name:
+            groups.setdefault(p.name.rsplit("_sample_", 1)[0], []).append(printed(p / "run.log"))
+    if not groups:
+        raise ValueError(f"{spec / 'clock'}: no mismatch sample")
+    lines = []
+    for point, rows in sorted(groups.items()):
+        if len(rows) < 2:
+            raise ValueError(f"{point}: one mismatch sample")
+        parts = []
+        for name in ("error_pct", "idd_ua", "duty_pct"):
+            values = [last(r, name) for r in rows]
+            mean = sum(values) / len(values)
+            sigma = (sum((v - mean) ** 2 for v in values) / (len(values) - 1)) ** 0.5
+            parts.append(f"{name} mean {mean:+.3f} sigma {sigma:.3f}")
+        lines.append(f"{point}: {len(rows)} samples, " + ", ".join(parts))
+    return lines
+
+
 def figure_text(found):
     """name=value for a figure printed once and name=least..greatest for one printed more often, in print order."""
     values = {}
@@ -104,7 +126,8 @@ def main(argv=None):
     spec = Path(args.spec)
     head = f"# collected by doc/runs/collect.py from {spec}/*/run.log of signoff run signoff/fref2m.toml at {args.commit}"
     try:
-        files = {"clock_corners.txt": clock_lines(spec), "held_code.txt": held_lines(spec), "core_corners.txt": core_lines(spec),
+        files = {"clock_corners.txt": clock_lines(spec), "clock_mismatch.txt": mismatch_lines(spec),
+                 "held_code.txt": held_lines(spec), "core_corners.txt": core_lines(spec),
                  "bias_start.txt": bias_lines(spec), "release.txt": release_lines(spec)}
         table = (spec / "table.md").read_text()
     except (OSError, ValueError) as err:

@@ -14,13 +14,15 @@ from ..netlist.plain import cmp_netlist, mvb_netlist, ptat_netlist
 # direction, and the tail current.
 DRAIN_STEP_NS = 1.0
 DRAIN_SETTLE_PERIODS = 8
-DRAIN_FIGURES = ("d_high", "d_low", "cm_v", "slope_v_per_ns", "f_mhz", "i_tail_ua")
+DRAIN_FIGURES = ("d_high", "d_low", "cm_v", "slope_v_per_ns", "f_mhz", "i_tail_ua", "core_duty_pct")
 TAIL_IDS = "@n.xdut.xm9.n" + kit.NMOS + "[ids]"
 
 
-def _corner_header(title, corner):
-    return (f"{title}\n{spice.corner_libs(corner['process'], corner.get('res', 'typ'), corner.get('cap', 'typ'))}"
-            f".param vdd={corner['vdd']:g}\n.temp {corner['temp']:g}\n")
+def _corner_header(title, corner, seed=None):
+    """Models, supply and temperature of a corner. With a seed, the MOS devices draw the kit's mismatch."""
+    libs = spice.corner_libs(corner["process"], corner.get("res", "typ"), corner.get("cap", "typ"), seed is not None)
+    text = f"{title}\n{libs}.param vdd={corner['vdd']:g}\n.temp {corner['temp']:g}\n"
+    return text if seed is None else text + f".option seed={int(seed)}\n"
 
 
 def trimmed(design, name):
@@ -33,12 +35,12 @@ def trimmed(design, name):
     return dict(design, trim={**design["trim"], "held": held})
 
 
-def drain_deck(design, corner):
+def drain_deck(design, corner, seed=None):
     period_us = 1e6 / design["spec"]["f0_hz"]
     settle = DRAIN_SETTLE_PERIODS * period_us
     stop = settle + 2.5 * period_us
     coded = trimmed(design, corner["name"])
-    text = _corner_header(f"drains of the core at {corner['name']}", corner)
+    text = _corner_header(f"drains of the core at {corner['name']}", corner, seed)
     text += mvb_netlist(coded) + ptat_netlist(coded) + held_circuit(coded)
     text += (f".control\nsave v(d1) v(d2) {TAIL_IDS}\ntran {DRAIN_STEP_NS:g}n {stop:g}u\nlet vd = v(d1) - v(d2)\n"
              "let dvd = deriv(vd)\n")
@@ -49,7 +51,8 @@ def drain_deck(design, corner):
                  f"meas tran cf{k} find v(d1) when vd=0 fall={k} from={settle:g}u\n"
                  f"meas tran sr{k} find dvd when vd=0 rise={k} from={settle:g}u\n"
                  f"meas tran sf{k} find dvd when vd=0 fall={k} from={settle:g}u\n")
-    text += ("let f_mhz = 1 / (tr2 - tr1) / 1e6\n"
+    text += ("meas tran tq1 when vd=0 fall=1 from=tr1\nlet core_duty_pct = 100 * (tq1 - tr1) / (tr2 - tr1)\n"
+             "let f_mhz = 1 / (tr2 - tr1) / 1e6\n"
              "meas tran d_high max v(d1) from=tr1 to=tr2\nmeas tran d_low min v(d1) from=tr1 to=tr2\n"
              "let cm_v = (cr1 + cr2 + cf1 + cf2) / 4\n"
              "let slope_v_per_ns = (sr1 + sr2 - sf1 - sf2) / 4 / 1e9\n"
@@ -98,9 +101,9 @@ def _drain_source(name, node, first, second, cm, edge_ns, half_ns, cycles):
     return f"V{name} {node} 0 PWL(" + " ".join(f"{p[0]:.4f}n {p[1]:.5f}" for p in points) + ")\n"
 
 
-def cmp_deck(design, corner, drains, iref_a):
+def cmp_deck(design, corner, drains, iref_a, seed=None):
     """One transient of the cell at the corner's own point. Delays run from the crossing of inp and inn to out at
-    vdd/2, and the figures come from the last period."""
+    vdd/2, and the figures come from the last period. With a seed, the devices draw the kit's mismatch."""
     period_ns = 1e9 / design["spec"]["f0_hz"]
     half = period_ns / 2
     edge = 2 * drains["amplitude_v"] / drains["slope_v_per_ns"]
@@ -108,7 +111,7 @@ def cmp_deck(design, corner, drains, iref_a):
         raise ValueError(f"drain edge of {edge:.3g} ns at {corner['name']} does not fit the half period")
     unit = design["ptat"]["devices"]["M10"]
     vdd = corner["vdd"]
-    text = _corner_header(f"cmp alone at {corner['name']}", corner) + cmp_netlist(design)
+    text = _corner_header(f"cmp alone at {corner['name']}", corner, seed) + cmp_netlist(design)
     text += (f"Vdd vdd 0 {vdd:g}\nIref vdd nbias {iref_a:.6g}\n"
              f"XM10 nbias nbias 0 0 {kit.NMOS} w={unit['w_um']:g}u l={unit['l_um']:g}u ng={unit.get('ng', 1)}\n"
              + _drain_source("inp", "inp", drains["d_low"], drains["d_high"], drains["cm_v"], edge, half, CMP_PERIODS)
@@ -147,6 +150,55 @@ def cmp_deck(design, corner, drains, iref_a):
 
 def cmp_at(design, corner, drains, iref_a, folder):
     return kept_values(cmp_deck(design, corner, drains, iref_a), folder, CMP_FIGURES)
+
+
+# CLEAN EDGES
+# The cmp alone as above, with the layout's coupling from clk to o2 inside the cell. out is o2 inverted three
+# times, so an edge of out kicks a slow o2 back across the first inverter's threshold, which put double edges on
+# clk at fs_cold after extraction. The figure is the shortest high or low time of out over one and a half periods
+# before the last quarter, as a share of the period.
+COUPLE_F = 1.52e-15  # clk to o2 in the extracted fref2m of the signoff run at 6ce1502
+PULSE_MIN_PCT = 40.0
+
+
+def edge_deck(design, corner, drains, iref_a, couple_f=COUPLE_F):
+    netlist = cmp_netlist(design)
+    cut = netlist.lower().rfind("\n.ends")
+    if cut < 0:
+        raise ValueError("the cmp netlist has no .ends")
+    coupled = netlist[:cut] + f"\nCcouple o2 out {couple_f:.4g}" + netlist[cut:]
+    text = cmp_deck(design, corner, drains, iref_a)
+    if text.count(netlist) != 1 or not text.endswith("\n.endc\n.end\n"):
+        raise ValueError("the cmp deck does not hold the cell once or does not end in its control block")
+    period_ns = 1e9 / design["spec"]["f0_hz"]
+    level = f"v(out)={corner['vdd'] / 2:g}"
+    measures = (f"meas tran pr1 when {level} rise=1 from={(CMP_PERIODS - 2) * period_ns:.3f}n\n"
+                f"meas tran pf1 when {level} fall=1 from=pr1\nmeas tran pr2 when {level} rise=1 from=pf1\n"
+                f"meas tran pf2 when {level} fall=1 from=pr2\n"
+                f"let pulse_min_pct = 100 * min(min(pf1 - pr1, pr2 - pf1), pf2 - pr2) / {period_ns * 1e-9:g}\n"
+                "print pulse_min_pct\n")
+    return text.replace(netlist, coupled).removesuffix(".endc\n.end\n") + measures + ".endc\n.end\n"
+
+
+def edge_runs(design, points, drains, iref, folder, workers):
+    """The shortest pulse of out with the coupling, at every point by label."""
+    labels = list(points)
+    jobs = [(kept_values, edge_deck(design, points[p], drains[p], iref[p]), Path(folder) / p.replace(" ", "_"),
+             ("pulse_min_pct",)) for p in labels]
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        found = list(pool.map(lambda job: job[0](*job[1:]), jobs))
+    return {label: row["pulse_min_pct"] for label, row in zip(labels, found)}
+
+
+def edge_line(pulses, couple_f=COUPLE_F):
+    from .budget import Line
+    if not pulses:
+        raise ValueError("no pulse of out")
+    name = min(pulses, key=pulses.get)
+    return Line("shortest high or low time of out with the layout's clk to o2 coupling, share of the period, least",
+                pulses[name], PULSE_MIN_PCT, None, "%",
+                f"sentick size, cmp alone with {1e15 * couple_f:.2f} fF from out to o2 at -40, 27, 85 C by 1.08, 1.2, "
+                f"1.32 V at each corner's trimmed codes (schematic), worst {name}")
 
 
 # TABLE ESTIMATES
@@ -228,6 +280,7 @@ def pair_figures(t, pair, mirror, i1_a, corner, drains):
 # schematic, but after extraction o2's wiring made its falling edge so slow that the duty fell to 44.6 % at
 # ff_hot_low and 1.5 fF from clk put double edges on clk; a second sink unit gave 50.3 % on the same netlist.
 TAIL_OPTIONS = ({"MT1": 1, "MT2": 1}, {"MT1": 2, "MT2": 2})
+PAIR_TRIES = 3  # pairs of the ladder tried for the duty's mismatch line
 MISMATCH_DESIGN = 0.8  # share of the mismatch budget for the schematic, extraction adds wiring to o1 and o2
 PAIR_W_UM = (0.5, 1.0, 2.0)
 PAIR_L_UM = (0.5, 1.0, 2.0)
@@ -286,6 +339,11 @@ def check_drains(drains):
 def choose_pair(t, corners, drains, i1):
     """Pair and mirror of least gate area whose steering and headroom hold at every corner by the tables, or,
     where none holds, the one with the greatest worst headroom among those that steer."""
+    return choose_pairs(t, corners, drains, i1)[0]
+
+
+def choose_pairs(t, corners, drains, i1):
+    """Every pair and mirror of the grid that steers, in the order of pair_ladder."""
     options = []
     for pw in PAIR_W_UM:
         for pl in PAIR_L_UM:
@@ -302,10 +360,15 @@ def choose_pair(t, corners, drains, i1):
                                     "headroom": min(p["pair_headroom_v"] for p in per.values()),
                                     "steering": min(p["steering"] for p in per.values()),
                                     "area": 2 * (pw * pl + mw * ml)})
-    return pick_pair(options)
+    return pair_ladder(options)
 
 
 def pick_pair(options):
+    return pair_ladder(options)[0]
+
+
+def pair_ladder(options):
+    """Options that steer, those whose headroom holds first by least area, then the rest by greatest headroom."""
     if not options:
         raise ValueError("no pair of the grid carries its tail current within the tables at every corner")
     steering = [o for o in options if o["steering"] >= STEER_MIN]
@@ -313,10 +376,9 @@ def pick_pair(options):
         best = max(options, key=lambda o: o["steering"])
         raise ValueError(f"no pair of the grid steers {STEER_MIN:.0%} of the tail at the least drain amplitude "
                          f"(best {best['steering']:.1%})")
-    holding = [o for o in steering if o["headroom"] >= 0]
-    if holding:
-        return min(holding, key=lambda o: (o["area"], -o["headroom"]))
-    return max(steering, key=lambda o: (o["headroom"], -o["area"]))
+    holding = sorted((o for o in steering if o["headroom"] >= 0), key=lambda o: (o["area"], -o["headroom"]))
+    rest = sorted((o for o in steering if o["headroom"] < 0), key=lambda o: (-o["headroom"], o["area"]))
+    return holding + rest
 
 
 def mp3_start(t, pair, i1, i2, corner, drains):
@@ -393,6 +455,118 @@ def sweep_mp3(design, cmp_part, w_start, points, drains, iref, folder, workers, 
             log(f"MP3 {w:g}/{MP3_L_UM:g} um: delay mismatch {min(spread):+.1f} ns to {max(spread):+.1f} ns")
         w_start = min(runs, key=lambda w: worst_mismatch(runs[w]))
     return w_start, runs
+
+
+# MISMATCH LINE
+# A short Monte Carlo at the corner and temperatures of the duty_mc row, with the kit's mismatch and its fixed
+# seeds: the core and bias alone at the corner's trimmed codes (duty of d1 - d2) and the cmp alone between copies
+# of the nominal drains (duty on out). The two are independent devices, so their sigmas add as squares. The
+# layout's mean shift is the extracted block's duty less the schematic's, at tt, -40 C and 1.2 V.
+MC_ROW = "duty_mc"
+MC_CORNER = "tt"
+# Signoff's clock bench at tt and 1.2 V: extracted at 6ce1502 49.59 % (-40 C) and 49.10 % (85 C), schematic
+# 52.20 % and 50.41 %. The schematic runs had the trial length raised from 5.75 to 8 periods, because at 5.75 their
+# trials at C codes 1 and 2 measured no period and the search ended at C 3, R 63.
+LAYOUT_DUTY_SHIFT_PCT = {-40.0: -2.61, 85.0: -1.31}
+
+
+def mc_plan(row, corners):
+    """Temperatures, seeds and duty limits of the mismatch row, at its corner."""
+    try:
+        temps = [float(t) for t in row["at"]["temp"]]
+        seeds = list(range(1, int(row["samples"]) + 1))
+        limits = float(row["min"]), float(row["max"])
+    except (KeyError, TypeError, ValueError):
+        raise ValueError(f"the row {row.get('name', '?')} has no temperatures, samples or limits") from None
+    if MC_CORNER not in corners or len(seeds) < 2:
+        raise ValueError(f"the mismatch line needs the corner {MC_CORNER} and at least two samples")
+    return temps, seeds, limits
+
+
+def duty_spread(values):
+    """Mean and sample sigma of a list of duty figures."""
+    values = list(values)
+    if len(values) < 2 or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise ValueError(f"no spread from {values!r}")
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+
+
+def mismatch_duty(core, cmp, shift_pct=None):
+    """Per temperature, the block's duty from the core's duty, the cmp's own shift from 50 % and the layout's shift,
+    with the sigma of both. core and cmp map each temperature to the duty of every seed."""
+    if set(core) != set(cmp) or not core:
+        raise ValueError("the core and cmp runs are not at the same temperatures")
+    shift_pct = LAYOUT_DUTY_SHIFT_PCT if shift_pct is None else shift_pct
+    missing = [f"{temp:g} C" for temp in core if temp not in shift_pct]
+    if missing:
+        raise ValueError(f"no layout shift of the duty at {', '.join(missing)}")
+    found = {}
+    for temp in core:
+        core_mean, core_sigma = duty_spread(core[temp])
+        cmp_mean, cmp_sigma = duty_spread(cmp[temp])
+        mean = core_mean + cmp_mean - 50 + shift_pct[temp]
+        sigma = math.hypot(core_sigma, cmp_sigma)
+        found[temp] = {"mean": mean, "sigma": sigma, "shift": shift_pct[temp], "core_mean": core_mean, "core_sigma": core_sigma,
+                       "cmp_mean": cmp_mean, "cmp_sigma": cmp_sigma, "low": mean - 3 * sigma, "high": mean + 3 * sigma}
+    return found
+
+
+def mismatch_lines(found, limits):
+    from .budget import Line
+    run = (f"sentick size, {MC_CORNER} at the {MC_ROW} row's temperatures, core and bias alone and cmp alone with the "
+           f"kit's mismatch, fixed seeds (schematic), with the layout's shift")
+    low = min(found, key=lambda t: found[t]["low"])
+    high = max(found, key=lambda t: found[t]["high"])
+    wide = max(found, key=lambda t: found[t]["sigma"])
+    return [Line("duty less 3 sigma of mismatch, least", found[low]["low"], limits[0], None, "%", f"{run}, {low:g} C"),
+            Line("duty plus 3 sigma of mismatch, greatest", found[high]["high"], None, limits[1], "%",
+                 f"{run}, {high:g} C"),
+            Line("duty sigma of mismatch, cmp alone", found[wide]["cmp_sigma"], None, None, "%", f"{run}, {wide:g} C"),
+            Line("duty sigma of mismatch, core alone", found[wide]["core_sigma"], None, None, "%", f"{run}, {wide:g} C")]
+
+
+def mismatch_runs(design, corners, drains, iref, core_folder, cmp_folder, workers, row=None):
+    """Duty of the core alone and of the cmp alone for every seed at each temperature of the row."""
+    from .facts import locked_row
+    row = locked_row(MC_ROW) if row is None else row
+    temps, seeds, limits = mc_plan(row, corners)
+    corner = corners[MC_CORNER]
+    jobs, keys = [], []
+    for temp in temps:
+        label = point_label(MC_CORNER, temp, corner["vdd"])
+        if label not in drains:
+            raise ValueError(f"no drains at {label} for the mismatch line")
+        point = dict(corner, temp=temp)
+        for seed in seeds:
+            jobs.append((kept_values, drain_deck(design, point, seed), Path(core_folder) / f"{temp:g}C_{seed}",
+                         ("core_duty_pct",)))
+            jobs.append((kept_values, cmp_deck(design, point, drains[label], iref[label], seed),
+                         Path(cmp_folder) / f"{temp:g}C_{seed}", ("duty_pct",)))
+            keys += [("core", temp), ("cmp", temp)]
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        results = list(pool.map(lambda job: job[0](*job[1:]), jobs))
+    duties = {"core": {t: [] for t in temps}, "cmp": {t: [] for t in temps}}
+    for (part, temp), result in zip(keys, results):
+        duties[part][temp].append(result["core_duty_pct" if part == "core" else "duty_pct"])
+    return duties, limits
+
+
+def holds_all(lines):
+    return all(line.holds for line in lines)
+
+
+def climb(ladder, attempt, count=PAIR_TRIES):
+    """Tries the first count options of the ladder in order, each by attempt(step, option), which returns a record
+    with its lines. Returns the first whose lines hold, or else the first tried, and every try."""
+    if not ladder:
+        raise ValueError("the pair ladder is empty")
+    tries = []
+    for step, option in enumerate(ladder[:count]):
+        tries.append(attempt(step, option))
+        if holds_all(tries[-1]["lines"]):
+            return tries[-1], tries
+    return tries[0], tries
 
 
 # THE DUTY ROW'S POINTS
@@ -497,7 +671,8 @@ def size_cmp(design, folder, corners, workers=3, log=print):
         tails = {name: _mos(unit["w_um"] * count, unit["l_um"]) for name, count in units.items()}
         i1 = {n: units["MT1"] * iref[own[n]] for n in names}
         i2 = {n: units["MT2"] * iref[own[n]] for n in names}
-        pair = choose_pair(t, corners, {n: drains[own[n]] for n in names}, i1)
+        ladder = choose_pairs(t, corners, {n: drains[own[n]] for n in names}, i1)
+        pair = ladder[0]
         log(f"tails of {units['MT1']} and {units['MT2']} M10 units: pair {pair['pair']['w_um']:g}/"
             f"{pair['pair']['l_um']:g} um, mirror {pair['mirror']['w_um']:g}/{pair['mirror']['l_um']:g} um, least "
             f"steering {pair['steering']:.1%}, worst headroom {pair['headroom']:+.3f} V (tables)")
@@ -508,13 +683,42 @@ def size_cmp(design, folder, corners, workers=3, log=print):
         tag = f"t{units['MT1']}{units['MT2']}"
         w3, runs = sweep_mp3(design, part, w3, points, drains, iref, folder / tag, workers, log)
         nine = runs[w3]
-        if worst_mismatch(nine) <= limit_ns:
+        if worst_mismatch(nine) <= limit_ns and edge_line(
+                edge_runs(with_mp3(design, part, w3), points, drains, iref, folder / tag / "edges", workers)).holds:
             break
     else:
         # the last option stays, and its delay mismatch line stands unmet
         name = max(nine, key=lambda n: abs(nine[n]["mismatch_ns"]))
         log(f"no tail and MP3 of the options hold the delay mismatch within {limit_ns:.1f} ns: the last, MP3 "
             f"{w3:g} um, leaves {nine[name]['mismatch_ns']:+.1f} ns at {name}, and is kept")
+
+    # MISMATCH LADDER
+    # Where the duty's mismatch line fails, the pair and mirror grow along the ladder and MP3 is swept again.
+    def attempt(step, option):
+        part_here, w_here, runs_here = part, w3, runs
+        if step:
+            devices = dict(part["devices"], MN1=option["pair"], MN2=dict(option["pair"]), MP1=option["mirror"],
+                           MP2=dict(option["mirror"]))
+            part_here = {"devices": devices}
+            start = mp3_start(t, option["pair"], i1["tt"], i2["tt"], corners["tt"], drains[own["tt"]])
+            w_here, runs_here = sweep_mp3(design, part_here, start, points, drains, iref, folder / tag / f"pair{step}",
+                                          workers, log)
+        duties, limits = mismatch_runs(with_mp3(design, part_here, w_here), corners, drains, iref,
+                                       folder / "mc_core", folder / tag / f"mc{step}", workers)
+        found = mismatch_duty(duties["core"], duties["cmp"])
+        mc_lines = mismatch_lines(found, limits)
+        log(f"pair {option['pair']['w_um']:g}/{option['pair']['l_um']:g} um, mirror {option['mirror']['w_um']:g}/"
+            f"{option['mirror']['l_um']:g} um: duty with mismatch {mc_lines[0].value:.2f} % to {mc_lines[1].value:.2f} %"
+            + "".join(f", {temp:g} C mean {row['mean']:.2f} % sigma {row['sigma']:.2f} % (cmp {row['cmp_sigma']:.2f} %, "
+                      f"core {row['core_sigma']:.2f} %)" for temp, row in found.items()))
+        return {"option": option, "part": part_here, "w3": w_here, "runs": runs_here, "found": found, "lines": mc_lines}
+
+    kept, tries = climb(ladder, attempt)
+    if kept is tries[0] and not holds_all(kept["lines"]):
+        log(f"no pair of the first {len(tries)} on the ladder holds the duty's mismatch line: the first is kept")
+    pair, part, w3, runs = kept["option"], kept["part"], kept["w3"], kept["runs"]
+    nine = runs[w3]
+
     part["devices"]["MP3"] = _mos(w3, MP3_L_UM)
     part["devices"] = {name: part["devices"][name] for name, _, _ in cmp_topology()}
     sim = {name: nine[own[name]] for name in names}
@@ -529,7 +733,12 @@ def size_cmp(design, folder, corners, workers=3, log=print):
     for label, row in nine.items():
         log(f"{label:26} rise {row['d_rise_ns']:.1f} ns, fall {row['d_fall_ns']:.1f} ns, mismatch "
             f"{row['mismatch_ns']:+.1f} ns, duty {row['duty_pct']:.2f} %")
-    lines = cmp_lines(sim, pair["corners"], f0, design["spec"]["vdd"], nine=nine)
+    pulses = edge_runs(design | {"cmp": part}, points, drains, iref, folder / "edges_kept", workers)
+    name = min(pulses, key=pulses.get)
+    log(f"shortest pulse of out with {1e15 * COUPLE_F:.2f} fF from out to o2: {pulses[name]:.2f} % of the period "
+        f"at {name}")
+    lines = (cmp_lines(sim, pair["corners"], f0, design["spec"]["vdd"], nine=nine) + kept["lines"]
+             + [edge_line(pulses)])
     record = {"devices": part["devices"], "tail_units": dict(units), "mp3_l_um": MP3_L_UM,
               "iref_ua": {p: 1e6 * iref[p] for p in labels}, "drains": drains,
               "tables": pair["corners"], "figures": sim,
@@ -537,6 +746,11 @@ def size_cmp(design, folder, corners, workers=3, log=print):
                        for label, row in nine.items()},
               "mp3_sweep": {f"{w:g}": [min(r["mismatch_ns"] for r in run.values()),
                                        max(r["mismatch_ns"] for r in run.values())] for w, run in runs.items()},
+              "mismatch": {f"{temp:g}": row for temp, row in kept["found"].items()},
+              "pulse_min_pct": pulses,
+              "mismatch_ladder": [{"pair": f"{r['option']['pair']['w_um']:g}/{r['option']['pair']['l_um']:g}",
+                                   "mirror": f"{r['option']['mirror']['w_um']:g}/{r['option']['mirror']['l_um']:g}",
+                                   "low_pct": r["lines"][0].value, "high_pct": r["lines"][1].value} for r in tries],
               "gate_area_um2": gate_area_um2(part["devices"])}
     return json.loads(json.dumps(record)), lines
 
