@@ -268,7 +268,11 @@ and every high trim line at the supply, and loads clk with cload.
   at the row's temperature and supply, and five periods of clk at vdd/2 after
   two settling periods give error_pct, duty_pct (the mean high time over the
   mean period) and idd_ua (the supply current averaged over the same whole
-  periods, the load included).
+  periods, the load included). The same window gives pulse_min_pct, the
+  shortest of the five high and five low times of clk as a share of the
+  period. That period is taken from five rising zero crossings of d1 - d2,
+  because a double edge on clk adds a rise of its own and shortens a period
+  counted on clk.
 - **Startup bench** (benches/startup.sp). The supply ramps from 0 V over
   {ramp}, and en and the high trim lines follow it. The lowest (all zero) and
   the highest (all one) trim codes are timed, because a trim register may
@@ -277,10 +281,13 @@ and every high trim line at the supply, and loads clk with cload.
   gives the settled period from five periods. The ramp run then lasts to 60 us
   past 90 % of the supply, and the start-up time runs from that point to the
   first of five periods of clk that all lie within 1 % of the settled period,
-  clamped at zero. A code that never settles in the window prints 1000 us, so
-  the row fails on it. The deck uses Gear's integration, because with the
-  trapezoidal rule the fast ramp at ss_cold stopped with a time step too small
-  on nbias.
+  clamped at zero. The edge search then goes on to the end of the window, and
+  pulse_min_pct is the shortest high or low time of clk from the first of
+  those five periods to the last rise, as a share of the settled period, the
+  lower of the two codes. A code that never settles in the window prints
+  1000 us and a pulse_min_pct of 0, so both rows fail on it. The deck uses
+  Gear's integration, because with the trapezoidal rule the fast ramp at
+  ss_cold stopped with a time step too small on nbias.
 - **Supply bench** (benches/supply.sp). The same trim, then f at 1.08, 1.2
   and 1.32 V at the corner's temperature. The figure sens_pct is the whole
   change of f over the three supplies as a share of f at 1.2 V.
@@ -292,6 +299,10 @@ known law. The deck's search must find the codes of the Python search
 both orders, and saturate at both ends. The start-up search is held to a hand
 calculation of the stand-in's edges for both orders of the two codes, for a
 start that settles before 90 % of a slow ramp and for one that never settles.
+The shortest pulse is held to hand values for a clean clock, for duties just
+inside and just past 40 % and for a double edge in either phase, and after
+start-up for a settled clock and for a double edge that appears only once the
+clock has settled. A clock bench whose clk has no edges must fail.
 
 Results after extraction
 ------------------------

@@ -24,7 +24,8 @@ Br rr vss V = {bits}
 Bf fr vss V = {f0} * scale * (1 - step * v(cc)) * (low + slope * v(rr)) * {live}
 Bd1 d1 vss V = 0.6 + 0.05 * sin(2 * pi * v(fr) * time {lag})
 Bd2 d2 vss V = 0.6 - 0.05 * sin(2 * pi * v(fr) * time {lag})
-Bclk clk vss V = v(vdd) * u(sin(2 * pi * v(fr) * time {lag}))
+Bph ph vss V = v(fr) * time - floor(v(fr) * time)
+Bclk clk vss V = {clk}
 Rn nbias vss 1meg
 Rv vcas vss 1meg
 Rl lbias vss 1meg
@@ -41,9 +42,26 @@ def law(c, r, scale=1.0, slope=LAW["slope"], step=LAW["step"], low=LAW["low"]):
     return F0 * scale * (1 - step * c) * (low + slope * r)
 
 
-def ideal(live="1", lag="", **law_values):
+def ideal(live="1", lag="", clk=None, **law_values):
     values = dict(LAW, **law_values)
-    return IDEAL.format(cbits=CBITS, bits=BITS, f0=F0, live=live, lag=lag, **values)
+    clk = clk or f"v(vdd) * u(sin(2 * pi * v(fr) * time {lag}))"
+    return IDEAL.format(cbits=CBITS, bits=BITS, f0=F0, live=live, lag=lag, clk=clk, **values)
+
+
+# CLK OVER PARTS OF A CYCLE
+# Each edge is a ramp over EDGE of a cycle, at least two time steps of either bench, so that the crossing at
+# vdd/2 reads exactly where the window says.
+EDGE = 0.03
+
+
+def window(start, end):
+    return (f"min(1, max(0, (v(ph) - {start}) / {EDGE} + 0.5))"
+            f" * min(1, max(0, ({end} - v(ph)) / {EDGE} + 0.5))")
+
+
+def high_over(*windows):
+    """clk of a stand-in whose wrapped phase is v(ph), high over the given parts of each cycle."""
+    return "v(vdd) * (" + " + ".join(window(start, end) for start, end in windows) + ")"
 
 
 def run(bench, block, tmp_path, names, vdd=1.2, temp=27, params="", may_fail=TRIAL_MAY_FAIL):
@@ -102,6 +120,26 @@ def test_clock_point_without_a_clock_fails(tmp_path):
         run(clock_bench(DESIGN), ideal(live="0"), tmp_path, ["error_pct", "duty_pct"])
 
 
+# SHORTEST PULSE AT THE POINT
+@pytest.mark.parametrize("windows, expected", [
+    (((0.1, 0.6),), 50),
+    (((0.1, 0.505),), 40.5),
+    (((0.1, 0.495),), 39.5),
+    (((0.1, 0.3), (0.34, 0.6)), 4),  # double edge in the high phase, a short low time
+    (((0.1, 0.6), (0.8, 0.84)), 4),  # double edge in the low phase, a short high time
+], ids=["clean", "inside", "past", "high_phase", "low_phase"])
+def test_clock_shortest_pulse(windows, expected, tmp_path):
+    found = run(clock_bench(DESIGN), ideal(clk=high_over(*windows)), tmp_path, ["pulse_min_pct"])
+    assert found["pulse_min_pct"] == pytest.approx(expected, abs=0.02)
+    assert (found["pulse_min_pct"] >= 40) == (expected >= 40)
+
+
+@pytest.mark.parametrize("clk", ["0", "v(vdd)"], ids=["low", "high"])
+def test_clock_pulse_without_clk_edges_fails(clk, tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run(clock_bench(DESIGN), ideal(clk=clk), tmp_path, ["pulse_min_pct"])
+
+
 def test_supply_figure_of_an_ideal_block(tmp_path):
     # f grows as v(vdd) over 1.2 V in this stand-in, so the change over 1.08 V to 1.32 V is 20 % of f at 1.2 V
     found = run(supply_bench(DESIGN), ideal(live="v(vdd) / 1.2"), tmp_path, ["f_v108", "f_v120", "f_v132", "sens_pct"])
@@ -117,11 +155,14 @@ def test_supply_figure_takes_the_whole_range_in_both_orders(tmp_path):
 
 # START-UP SEARCH
 # A stand-in whose period starts a share a above the settled one and relaxes with time constant tau, except in
-# the bench's settled run. tau follows the C code, so that the lowest and the highest code differ.
+# the bench's settled run. tau follows the C code, so that the lowest and the highest code differ. v(cycles) is
+# its phase in cycles and v(ph) the part of the cycle.
 STARTING = """.subckt fref2m vdd vss en trim0 trim1 trim2 trim3 trim4 trim5 ctrim0 ctrim1 clk
 Bc cc vss V = {cbits}
 Bt tt vss V = v(cc) > 1.5 ? {tau_high} : {tau_low}
-Bclk clk vss V = v(vdd) * (0.5 + 0.5 * sin(2 * pi * {fs} * (time - (1 - settled) * {a} * v(tt) * (1 - exp(-time / v(tt))))))
+Bcycles cycles vss V = {fs} * (time - (1 - settled) * {a} * v(tt) * (1 - exp(-time / v(tt))))
+Bph ph vss V = v(cycles) - floor(v(cycles))
+Bclk clk vss V = {clk}
 Rn nbias vss 1meg
 Rv vcas vss 1meg
 Rl lbias vss 1meg
@@ -131,38 +172,64 @@ Rd2 d2 vss 1meg
 """
 FS = 2.1e6
 SHARE = 0.5
+SINE = "v(vdd) * (0.5 + 0.5 * sin(2 * pi * v(cycles)))"
 
 
-def phase_cycles(t, tau):
-    return FS * (t - SHARE * tau * (1 - math.exp(-t / tau)))
+def phase_cycles(t, tau, share=SHARE):
+    return FS * (t - share * tau * (1 - math.exp(-t / tau)))
 
 
-def hand_start(tau, t90, window=60e-6):
-    """Rising clk edges after t90 by bisection on the stand-in's phase, then the first of five periods within 1 %."""
-    edges, k = [], math.ceil(phase_cycles(t90, tau))
-    while True:
-        low, high = 0.0, 1e-3
-        for _ in range(200):
-            middle = (low + high) / 2
-            low, high = (middle, high) if phase_cycles(middle, tau) < k else (low, middle)
-        if high > t90 + window:
-            return STARTUP_NEVER_US
-        edges.append(high)
-        periods = [b - a for a, b in zip(edges, edges[1:])]
-        if len(periods) >= 5 and all(abs(p * FS - 1) <= 0.01 for p in periods[-5:]):
-            return max(0.0, (edges[-6] - t90) * 1e6)
+def cycle_time(cycles, tau, share=SHARE):
+    """Time at which the stand-in's phase reaches the given cycles, by bisection."""
+    low, high = 0.0, 1e-3
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if phase_cycles(middle, tau, share) < cycles else (low, middle)
+    return high
+
+
+def hand_rises(tau, t90, rise=0.0, share=SHARE, window=60e-6):
+    """Cycles of the rising clk edges, at the part rise of a cycle, from t90 to the end of the window."""
+    k, found = math.ceil(phase_cycles(t90, tau, share) - rise), []
+    while cycle_time(k + rise, tau, share) <= t90 + window:
+        found.append(k)
         k += 1
+    return found
 
 
-def starting(tau_low, tau_high):
-    return STARTING.format(cbits=CBITS, fs=FS, a=SHARE, tau_low=tau_low, tau_high=tau_high)
+def settled(times):
+    """Index of the first of five periods within 1 % of the settled one, or None."""
+    good = [abs((b - a) * FS - 1) <= 0.01 for a, b in zip(times, times[1:])]
+    return next((i for i in range(len(good) - 4) if all(good[i:i + 5])), None)
+
+
+def hand_start(tau, t90, rise=0.0):
+    times = [cycle_time(k + rise, tau) for k in hand_rises(tau, t90, rise)]
+    first = settled(times)
+    return STARTUP_NEVER_US if first is None else max(0.0, (times[first] - t90) * 1e6)
+
+
+def hand_pulse(tau, t90, high, share=SHARE):
+    """Shortest high or low time from the first settled period to the last rise, for clk high over the part high of
+    every cycle, as a share of the settled period."""
+    cycles = hand_rises(tau, t90, high[0], share)
+    first = settled([cycle_time(k + high[0], tau, share) for k in cycles])
+    if first is None:
+        return 0.0
+    edges = [cycle_time(k + part, tau, share) for k in cycles[first:-1] for part in high]
+    edges.append(cycle_time(cycles[-1] + high[0], tau, share))
+    return 100 * FS * min(b - a for a, b in zip(edges, edges[1:]))
+
+
+def starting(tau_low, tau_high, clk=SINE, share=SHARE):
+    return STARTING.format(cbits=CBITS, fs=FS, a=share, tau_low=tau_low, tau_high=tau_high, clk=clk)
 
 
 def startup_run(block, tmp_path, ramp):
     bench = startup_bench(DESIGN)
     assert ".param ramp=1e-6 " in bench
-    return run(bench.replace(".param ramp=1e-6 ", f".param ramp={ramp} "), block, tmp_path, ["t_code", "t_start_us"],
-               may_fail=STARTUP_MAY_FAIL)
+    return run(bench.replace(".param ramp=1e-6 ", f".param ramp={ramp} "), block, tmp_path,
+               ["t_code", "t_start_us", "pulse_min_pct"], may_fail=STARTUP_MAY_FAIL)
 
 
 @pytest.mark.parametrize("taus", [(10e-6, 4e-6), (4e-6, 10e-6)])
@@ -183,6 +250,26 @@ def test_startup_that_never_settles_in_the_window_fails_the_row(tmp_path):
     found = startup_run(starting(40e-6, 4e-6), tmp_path, 1e-6)
     assert hand_start(40e-6, 0.9e-6) == STARTUP_NEVER_US
     assert found["t_start_us"] == STARTUP_NEVER_US
+    assert found["pulse_min_pct"] == 0
+
+
+# SHORTEST PULSE ONCE SETTLED
+def test_startup_pulse_of_a_settled_clock(tmp_path):
+    # The stand-in starts fast here, so its pulses are shortest at the first settled period and shorter still before it
+    high = (0.1, 0.55)
+    found = startup_run(starting(10e-6, 4e-6, high_over(high), share=-0.5), tmp_path, 1e-6)
+    expected = min(hand_pulse(tau, 0.9e-6, high, share=-0.5) for tau in (10e-6, 4e-6))
+    assert 44.5 < expected < 45
+    assert found["pulse_min_pct"] == pytest.approx(expected, abs=0.02)
+
+
+def test_startup_pulse_finds_a_double_edge_after_settling(tmp_path):
+    # A short high time from cycle 100 (near 50 us), long after both codes settle near 15 us. The period is then
+    # within 1e-5 of the settled one, so the figure is the 0.04 cycle of the extra pulse.
+    late = f"v(vdd) * ({window(0.1, 0.55)} + u(v(cycles) - 100) * {window(0.75, 0.79)})"
+    found = startup_run(starting(4e-6, 4e-6, late), tmp_path, 1e-6)
+    assert found["t_start_us"] == pytest.approx(hand_start(4e-6, 0.9e-6, rise=0.1), abs=0.05)
+    assert found["pulse_min_pct"] == pytest.approx(4, abs=0.02)
 
 
 # CONFIGURATION
