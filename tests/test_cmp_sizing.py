@@ -437,3 +437,14 @@ def test_shortest_pulse_without_coupling_against_the_duty_of_the_same_cell(tmp_p
     deck = cmp.edge_deck(record, corner, DRAINS_TT, iref, couple_f=0.0)
     pulse = cmp.kept_values(deck, tmp_path / "edge", ("pulse_min_pct",))["pulse_min_pct"]
     assert pulse == pytest.approx(min(duty, 100 - duty), abs=0.3)
+
+
+def test_mismatch_sigma_against_the_signoff_monte_carlo_at_tt_and_minus_40_c():
+    # a second simulation: the line's sigma (schematic, core and cmp alone) against signoff's duty_mc samples of
+    # the extracted block at the same point, within 30 %
+    import re
+    record = json.loads((ROOT / "designs" / "fref2m.json").read_text())["cmp"]["mismatch"]["-40"]
+    text = (ROOT / "doc" / "runs" / "clock_mismatch.txt").read_text()
+    found = re.search(r"^tt_cload_1e-12_temp_-40: 20 samples, .*duty_pct mean \S+ sigma (\S+)$", text, re.M)
+    assert found, "no duty sigma at tt and -40 C in the collected signoff run"
+    assert record["sigma"] == pytest.approx(float(found.group(1)), rel=0.3)
