@@ -60,12 +60,13 @@ The command `sentick` (or `python -m sentick`) has these subcommands.
 | `faults DESIGN` | the half-width tail fault at a held code at every locked corner, with the loop gain |
 | `block DESIGN --corner C` | the whole block's clock, startup and supply rows on the schematics at one locked corner, each at its worst point beside its limit, and the area of the layout plan |
 
-Two modules run on their own:
+Three modules run on their own:
 
 | command | what it does |
 |---|---|
 | `python -m sentick.release benches/release.sp` | the release bench as signoff runs it: finds the start-up devices of ptat by their nets in `$SIGNOFF_NETLIST`, runs an operating point after start at both ends of the R code with `$SIGNOFF_HEADER`, and prints the largest start-up current as a share of M10 |
 | `python -m sentick.ramp DESIGN` | ptat alone on 1 ms and 10 ms supply ramps at ss_cold and ff_hot at both end codes, outside CI, with the start timed from vdd settled |
+| `python -m sentick.layout.wiring FLAT` | the capacitance on d1 and d2 in signoff's flat extraction of fref2m (`build/signoff/fref2m/cells/fref2m/flat.spice`), found by the comparator's pair and its diode load, with their difference and the part between them |
 
 ## Tools
 
