@@ -1,3 +1,4 @@
+import copy
 import json
 import os
 import subprocess
@@ -7,15 +8,18 @@ from pathlib import Path
 import pytest
 
 from sentick.cells import FREF2M_PORTS
-from sentick.layout.floorplan import TRACK_PITCH, Plan
-from sentick.layout.fref2m_plan import SPACE, Fref2mPlan, check_spacing, escape, fref2m_area_um2, fref2m_plan
+from sentick.layout.floorplan import TRACK_PITCH, WIRE, Plan
+from sentick.layout.fref2m_plan import (INPUT_APART, SPACE, Fref2mPlan, check_spacing, escape, fref2m_area_um2,
+                                        fref2m_plan)
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "sentick" / "layout" / "fref2m.py"
 FACTS = ROOT / "tests" / "layout_cell_facts.py"
 CASE = ROOT / "tests" / "cases" / "cmp_design.json"
+RECORD = ROOT / "designs" / "fref2m.json"
 LIMITS = ROOT / "signoff" / "fref2m.limits.toml"
 KIT_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+MATCH_TOLERANCE = 200  # nm of wire on each metal, d1 and d2; their Metal3 ways out of mvb differ by 135 nm
 
 
 def klayout(script, **values):
@@ -108,7 +112,7 @@ def test_ports_are_labelled_at_the_bottom_edge():
 def test_metal5_lines_keep_apart():
     plan = fref2m_plan(case())
     lines = [box for layer, box, _ in plan.wires if layer == "Metal5"]
-    assert len(lines) == len(plan.links)
+    assert len(lines) == len(plan.links) + len(plan.runs)
     for index, a in enumerate(lines):
         for b in lines[index + 1:]:
             if a[0] < b[2] and b[0] < a[2]:
@@ -174,3 +178,57 @@ def test_a_port_way_out_is_checked_against_the_cells_metal(apart, blocked):
             escape(cell, "cmp", "inn", "Metal3", label, "left")
     else:
         assert escape(cell, "cmp", "inn", "Metal3", label, "left") == ("Metal3", 1000)
+
+
+# THE COMPARATOR'S INPUTS
+def wire_lengths(plan, net):
+    """{metal: nm} of a net's wires of the level above, each wire by its long side."""
+    lengths = {}
+    for layer, box, owner in plan.wires:
+        if owner == net and layer.startswith("Metal"):
+            lengths[layer] = lengths.get(layer, 0) + max(box[2] - box[0], box[3] - box[1])
+    return lengths
+
+
+def unequal_metals(plan):
+    d1, d2 = wire_lengths(plan, "d1"), wire_lengths(plan, "d2")
+    return sorted(m for m in set(d1) | set(d2) if abs(d1.get(m, 0) - d2.get(m, 0)) > MATCH_TOLERANCE)
+
+
+@pytest.fixture(scope="module")
+def committed():
+    return fref2m_plan(json.loads(RECORD.read_text()))
+
+
+def test_d1_and_d2_carry_the_same_wiring(committed):
+    assert sorted(wire_lengths(committed, "d1")) == sorted(wire_lengths(committed, "d2")) == ["Metal3", "Metal4",
+                                                                                             "Metal5"]
+    assert unequal_metals(committed) == []
+
+
+@pytest.mark.parametrize("shift, equal", [(MATCH_TOLERANCE - 50, True), (MATCH_TOLERANCE + 50, False)])
+def test_a_shortened_line_of_d2_is_caught(committed, shift, equal):
+    plan = copy.deepcopy(committed)
+    index = next(k for k, (layer, _, net) in enumerate(plan.wires) if layer == "Metal5" and net == "d2")
+    layer, box, net = plan.wires[index]
+    plan.wires[index] = (layer, (box[0] + shift, *box[1:]), net)
+    assert unequal_metals(plan) == ([] if equal else ["Metal5"])
+
+
+def test_d2_line_and_d1_run_lie_apart_over_mvb(committed):
+    core = next(i for i in committed.instances if i.cell == "mvb")
+    low, high = sorted((committed.links["d2"], committed.runs["d1"]))
+    assert low - WIRE > core.bbox[3]
+    assert high - low >= INPUT_APART
+
+
+def test_d1_link_lies_one_track_above_the_vdd_line(committed):
+    # about 11 um beside vdd make up the 1.4 fF that mvb and cmp draw more on d2
+    lines = {net: box for layer, box, net in committed.wires if layer == "Metal5" and net in ("d1", "vdd")
+             and (box[1] + box[3]) // 2 == committed.links[net]}
+    assert committed.links["d1"] == committed.links["vdd"] + TRACK_PITCH
+    assert min(lines["d1"][2], lines["vdd"][2]) - max(lines["d1"][0], lines["vdd"][0]) > 10000
+
+
+def test_the_cells_set_the_height(committed):
+    assert committed.bbox[3] == max(instance.bbox[3] for instance in committed.instances)

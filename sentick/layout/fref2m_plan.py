@@ -15,6 +15,8 @@ CELL_SPACE = 1000  # a cell's bounding box to the nearest column of the level ab
 COLUMN_PITCH = 600
 PATCH = (145, 250)  # Metal2 and Metal3 around the vias that lift a Metal1 port, 0.145 um2
 LABEL_HEIGHT = 400
+INPUTS = ("inp", "inn")  # cmp ports on d1 and d2
+INPUT_APART = 5 * TRACK_PITCH  # d2's line to d1's run over mvb
 
 
 @dataclass
@@ -52,6 +54,7 @@ class Fref2mPlan(Plan):
     instances: list = field(default_factory=list)
     columns: list = field(default_factory=list)
     links: dict = field(default_factory=dict)  # net: Metal5 y
+    runs: dict = field(default_factory=dict)  # net: Metal5 y of a line that ends open
     wires: list = field(default_factory=list)  # (layer, box, net) of the level above
     keepout: list = field(default_factory=list)  # Metal5 of the cells under the level above's lines
 
@@ -219,35 +222,86 @@ def fref2m_plan(design):
 
     # LINKS
     # One Metal5 line a net joins its columns: over mvb's top for a net that leaves mvb on the right, else at the
-    # height where it leaves mvb, moved up or down where another line is in the way.
+    # height where it leaves mvb, moved up or down where another line is in the way. The comparator's inputs come
+    # last.
     height = max(ptat.bbox[3], core.bbox[3], comparator.bbox[3])
-    links = {}
+    inputs = [comparator.nets[port] for port in INPUTS]
+    lines, links = [], {}  # (net, y, span) of every Metal5 line; net: y of the line that joins its columns
+
+    def span_of(found):
+        xs = [c.x for c in found]
+        return min(xs) - VIA_LONG, max(xs) + VIA_LONG
+
+    def free(y, span):
+        return (all(abs(y - other) >= TRACK_PITCH or span[1] + SPACE["Metal5"] <= lo or hi + SPACE["Metal5"] <= span[0]
+                    for _, other, (lo, hi) in lines)
+                and clear_of((span[0], y - WIRE, span[1], y + WIRE), plan.keepout, SPACE["Metal5"]))
+
+    def nearest(net, wanted, span, anywhere=False):
+        for step in range(0, 200):
+            y = wanted + (step + 1) // 2 * TRACK_PITCH * (1 if step % 2 else -1)
+            if (anywhere or WIRE <= y <= height - WIRE) and free(y, span):
+                return y
+        raise ValueError(f"no room for the Metal5 line of {net}")
+
+    def line(net, y, span, found):
+        lines.append((net, y, span))
+        plan.wire("Metal5", net, span[0], y - WIRE, span[1], y + WIRE)
+        for c in found:
+            c.ys.append(y)
+            plan.cut("Via4", net, c.x, y)
+
     for net in sorted(columns, key=lambda n: (n not in tops, n)):
         found = columns[net]
-        if len(found) < 2:
+        if len(found) < 2 or net in inputs:
             continue
-        xs = [c.x for c in found]
-        span = (min(xs) - VIA_LONG, max(xs) + VIA_LONG)
         if net in tops:
             wanted = tops[net]
         else:
             ys = [y for c in found if c.own for y in c.ys] or [sum(found[0].ys) // 2]
             wanted = ys[-1]
-        for step in range(0, 200):
-            y = wanted + (step + 1) // 2 * TRACK_PITCH * (1 if step % 2 else -1)
-            if not WIRE <= y <= height - WIRE and net not in tops:
-                continue
-            if all(abs(y - other) >= TRACK_PITCH or span[1] + SPACE["Metal5"] <= lo or hi + SPACE["Metal5"] <= span[0]
-                   for other, (lo, hi) in links.values()) and clear_of((span[0], y - WIRE, span[1], y + WIRE),
-                                                                        plan.keepout, SPACE["Metal5"]):
-                break
-        else:
-            raise ValueError(f"no room for the Metal5 line of {net}")
-        links[net] = (y, span)
-        plan.wire("Metal5", net, span[0], y - WIRE, span[1], y + WIRE)
-        for c in found:
-            c.ys.append(y)
-            plan.cut("Via4", net, c.x, y)
+        span = span_of(found)
+        links[net] = nearest(net, wanted, span, net in tops)
+        line(net, links[net], span, found)
+
+    # THE COMPARATOR'S INPUTS
+    # d2 crosses mvb's top to reach cmp, and d1 gets a run over mvb's top that ends open, so that both nets carry
+    # the same Metal5. The own column of the net with less Metal4 runs on below its port until both carry the same.
+    # d1's run sits INPUT_APART above d2's line, because on neighbouring tracks the two would couple by 15 fF more.
+    own, sides = {}, {}
+    for net in inputs:
+        found = [c for c in columns[net] if c.own]
+        if len(found) != 1 or len(columns[net]) != 2:
+            raise ValueError(f"the comparator input {net} has not one column in cmp and one of its own")
+        own[net] = found[0]
+        sides["gap" if found[0].x < core.bbox[0] else "right"] = net
+    if sorted(sides) != ["gap", "right"]:
+        raise ValueError("the comparator's inputs must leave mvb one into the gap and one on its right")
+    near, far = sides["gap"], sides["right"]
+
+    # d1's line from cmp to the gap runs one track above the vdd line, which adds about 1.4 fF to d1. That makes up
+    # for what mvb and cmp themselves draw more on d2.
+    span = span_of(columns[near])
+    links[near] = nearest(near, links["vdd"] + TRACK_PITCH, span)
+    line(near, links[near], span, columns[near])
+
+    # d2 takes the highest track over mvb that leaves d1's run a pitch inside the block, or else the lowest.
+    far_span = span_of(columns[far])
+    start = own[near].x - VIA_LONG
+    run_span = (start, start + (far_span[1] - far_span[0]) - (span[1] - span[0]))
+    lowest = core.bbox[3] + CELL_SPACE // 2
+    tracks = [y for y in range(lowest, height, TRACK_PITCH) if y + INPUT_APART + VIA_LONG + TRACK_PITCH <= height
+              and free(y, far_span) and free(y + INPUT_APART, run_span)]
+    links[far] = tracks[-1] if tracks else lowest
+    plan.runs[near] = links[far] + INPUT_APART
+    line(far, links[far], far_span, columns[far])
+    line(near, plan.runs[near], run_span, [own[near]])
+
+    def metal4(net):
+        return sum(max(c.ys) - min(c.ys) for c in columns[net])
+
+    short = min(inputs, key=metal4)
+    own[short].ys.append(min(own[short].ys) - abs(metal4(near) - metal4(far)))
 
     # PORTS AT THE BOTTOM EDGE
     for net in FREF2M_PORTS:
@@ -265,7 +319,7 @@ def fref2m_plan(design):
 
     plan.instances = [ptat, comparator, core]
     plan.columns = [c for found in columns.values() for c in found]
-    plan.links = {net: y for net, (y, _) in links.items()}
+    plan.links = links
     plan.extents += [instance.bbox for instance in plan.instances]
     check_spacing(plan)
     plan.move(-plan.bbox[0], -plan.bbox[1])
