@@ -215,10 +215,10 @@ their own plans in the same KLayout run and places them as subcells. ptat is
 turned over so that its buses face the middle, a channel beside it takes the
 ptat ports that have no bus (the trim lines), cmp follows, top-aligned with
 mvb, then a gap for mvb's left-side ports, then mvb. Vertical Metal4 columns
-are joined by horizontal Metal5 lines (ptat and cmp have no Metal5, which the
-plan checks). d2 leaves mvb on the right and runs over mvb's top to cmp. All
-twelve ports of fref2m are labelled on Metal4 at the bottom edge, and the inner
-nets carry no label of the top cell.
+are joined by horizontal Metal5 lines, which keep clear of ptat's own Metal5
+(its start-up cap, checked by the plan). All twelve ports of fref2m are
+labelled on Metal4 at the bottom edge, and the inner nets carry no label of the
+top cell.
 
 .. list-table:: Layouts (``sentick layout designs/fref2m.json``)
    :header-rows: 1
@@ -239,13 +239,71 @@ nets carry no label of the top cell.
      - 190.3 x 61.5
      - 11,708
 
-The top-level wiring loads the drains unevenly. In the extracted fref2m of the
-first signoff run of this design d1 carries 18.9 fF of wiring and d2 28.8 fF,
-mostly from the d2 route over mvb's top. In that run's netlist at ff_hot_low,
--40 C and 1.32 V, 10 fF more on d1 moved the duty by less than 0.1 %, so the
-drains' imbalance is not what sets the duty there. The same netlist has
-1.5 fF between clk and o2 (0.4 fF inside cmp, the rest from the clk column,
-which runs down through cmp beside o2's bus to the bottom edge).
+The comparator's inputs d1 and d2 are routed to carry the same wiring,
+because a difference in their load skews the duty. d2 leaves mvb on the right,
+so its Metal5 line crosses mvb's top to reach cmp. d1 leaves mvb on the left
+into the gap, and the plan matches it to d2 as follows.
+
+- d1's line from cmp to its column in the gap is followed by a run over mvb's
+  top that ends open. Together they are as long as d2's line (83.1 um of
+  Metal5 each).
+- d2's line lies at 58.1 um and d1's run at 60.5 um, five tracks apart. On
+  neighbouring tracks the two nets would couple by about 20 fF instead of
+  7 fF.
+- The own column of the net with less Metal4 (here d1's column in the gap)
+  runs on below its port until both carry 28.0 um. Their Metal3 ways out of
+  mvb differ by 0.14 um.
+- d1's line from cmp to the gap lies one track above the vdd line over
+  11.3 um. This adds about 1.4 fF to d1, which is what mvb and cmp draw more
+  on d2 by themselves.
+
+The block keeps its size, because ptat sets the height and both lines fit
+between mvb's top (56.2 um) and the block's top (61.5 um).
+
+.. list-table:: Capacitance on d1 and d2 in fF (``signoff run
+   signoff/fref2m.toml --only drc,lvs,pex`` at 06eebb9 and at d065ce4, the
+   fref2m rows read by ``python -m sentick.layout.wiring`` from its flat
+   extraction, the cells' rows summed on their ports in their own extractions)
+   :header-rows: 1
+
+   * - extraction
+     - d1
+     - d2
+     - d2 less d1
+     - between d1 and d2
+   * - mvb alone
+     - 13.67
+     - 14.54
+     - +0.87
+     - 2.27
+   * - cmp alone (inp, inn)
+     - 0.60
+     - 1.14
+     - +0.54
+     - 0.01
+   * - fref2m at 06eebb9
+     - 19.43
+     - 26.05
+     - +6.63
+     - 4.70
+   * - fref2m at d065ce4
+     - 26.17
+     - 26.54
+     - +0.37
+     - 7.35
+
+At d065ce4 d2 carries 0.37 fF more than d1. The cells alone give d2 1.41 fF
+more (mvb 0.87 fF, cmp 0.54 fF), and the top-level wiring gives d1 about
+1.0 fF more, most of it from the stretch beside vdd. d2's largest neighbour at
+the top level is clk (1.6 fF), whose column runs beside d2's down through cmp.
+
+Before the routes were matched, in the extracted fref2m of the first signoff
+run of this design, d1 carried 18.9 fF of wiring and d2 28.8 fF. In that run's
+netlist at ff_hot_low, -40 C and 1.32 V, 10 fF more on d1 moved the duty by
+less than 0.1 %, so the drains' imbalance was not what set the duty there. The
+same netlist has 1.5 fF between clk and o2 (0.4 fF inside cmp, the rest from
+the clk column, which runs down through cmp beside o2's bus to the bottom
+edge).
 
 Benches of the block
 --------------------
