@@ -90,6 +90,8 @@ def drain_nets(devices, pair, load):
         raise WiringError(f"{len(first)} pair NMOS {pair[0]:g}/{pair[1]:g} um on the diode of a PMOS "
                           f"{load[0]:g}/{load[1]:g} um, not one ({found})")
     mn1 = first[0]
+    if len(mn1.ends - diodes) != 1:
+        raise WiringError(f"{mn1.name} has both ends on a diode, so its source is unknown")
     (source,) = mn1.ends - diodes
     second = [device for device in pairs if device is not mn1 and source in device.ends and device.g != mn1.g]
     if len(second) != 1:
