@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design of fref2m was read against its requirements in eight reviews. The
+The design of fref2m was read against its requirements in nine reviews. The
 first gave findings R1 to R9, the second the cases S1 to S3, the third, of the
 plan's move to the follower regime, R10 to R13. The fourth read the change that
 added the cascodes and the searched core (design notes of the multivibrator
@@ -23,7 +23,13 @@ finding M7 (the narrower replica cost swing, C area and trim reach) led to the
 present stage, which grows the feed MF at its W/L instead and holds the cold
 swing in every step. An eighth review read that feed ladder against the same
 requirements and the plan, by reading, hand calculation and schematic runs not
-kept in the repository, and gave F1 to F11. Each finding is kept
+kept in the repository, and gave F1 to F11. A ninth review read the
+comparator's mismatch and edge lines, the clean-edge rows of the clock and
+startup benches and the matched drain routes against their requirements and
+the plan alone, by reading, hand calculation and runs of the comparator alone
+kept in its own folder and not in the repository, and gave C1 to C12. It did
+not look at an extraction of the new routes or at a run of the whole block.
+Each finding is kept
 below with its failing case, its severity, the fix or the reason for none, and
 the test or run that covers it. Where that test is not built yet, the table
 says so. Figures are from the runs named in the design notes.
@@ -685,4 +691,96 @@ says so. Figures are from the runs named in the design notes.
      - low
      - Not built.
      - Not built.
-
+   * - C1
+     - The clock bench steps at most period/250 (2 ns) and the startup bench
+       period/100 (5 ns), so a double edge shorter than that is stepped
+       over. The cmp alone at fs_cold, -40 C, 1.08 V with 5 fF from clk to
+       o2 reads a shortest pulse of 0.15 % at a 0.2 ns step and 49.7 % at
+       2 ns.
+     - high
+     - Not changed in the benches, because a 0.2 ns step doubled the clock
+       bench's CPU time in a run of the block. The block at 988ebaa with the
+       point's step held to 0.2 ns gives 48.37 %, 48.75 % and 49.07 % at the
+       three worst points, against 48.23 %, 48.77 % and 48.93 % at the
+       bench's step. The sizing's edge line steps at 0.2 ns. Listed as
+       sentick:miss:pulse_time_step.
+     - tests/test_block_benches.py (a 0.3 ns pulse, strict expected failure).
+   * - C2
+     - The edge line ran at the extracted 1.52 fF. At 3 fF the cmp alone
+       still gives 48.27 % at fs_cold, at 4 fF 0.05 %.
+     - low
+     - The line runs at twice the extracted coupling (3.04 fF).
+     - sentick size (edge line of the record).
+   * - C3
+     - The pair ladder judged a step only by the mismatch lines, so a larger
+       pair that broke the edge line or worsened the delay mismatch could be
+       kept.
+     - medium
+     - Each step must also hold the edge line and may not make the worst
+       delay mismatch worse than the least pair's.
+     - tests/test_cmp_sizing.py (the ladder keeps the first step whose
+       lines all hold).
+   * - C4
+     - The comparison of the line's sigma with signoff's duty_mc sigma read
+       a collected file that was not yet in the tree. Two sigmas of 20
+       samples each differ by about 23 % (one standard deviation of their
+       log ratio), so a correct line falls outside 30 % about one time in
+       five.
+     - high (the test), low (the band)
+     - The file is collected from the signoff run (doc/runs). The sampling
+       spread is stated beside the comparison in the design notes.
+     - tests/test_cmp_sizing.py (sigma against the collected samples).
+   * - C5
+     - The layout's duty shift was taken from another layout, at other trim
+       codes on the schematic than after extraction, and one shift serves
+       every step of the ladder.
+     - medium
+     - Derived again from the run at 988ebaa (the new routes). The codes
+       differ because each side is trimmed as a part is, which is part of
+       what the layout does. The shift names the cell that it belongs to,
+       and a test holds that cell to the record.
+     - tests/test_cmp_sizing.py (the shift's cell against the record).
+   * - C6
+     - Nothing held the 1 fF limit on the real extraction. The layout test
+       holds metal lengths only.
+     - medium
+     - The wiring reader fails past 1 fF, and .ci/run runs it on the
+       sign-off's own extraction of fref2m.
+     - tests/test_wiring.py (cases just inside and past the limit), .ci/run.
+   * - C7
+     - The startup figure is 0 where no settled run is found, and a duty
+       still drifting after the period settles could fail a sound clock.
+     - low
+     - Not changed. A start that never settles fails the startup row too,
+       and the figure after extraction is 49 % or more at every corner.
+     - The signoff run (design_start_pulse).
+   * - C8
+     - The startup figure's least over the two codes was tested in one
+       order only.
+     - low
+     - Both orders are tested.
+     - tests/test_block_benches.py.
+   * - C9
+     - The line's arithmetic and the cmp sigma against 2 Vos / (slope T)
+       (0.62 % and 0.29 % by hand against 0.69 % and 0.32 %).
+     - none
+     - None needed.
+     - The review's hand calculation.
+   * - C10
+     - Fixed seeds repeat: the same seed gives the same duty twice.
+     - none
+     - None needed.
+     - The review's runs.
+   * - C11
+     - Only MOS mismatch is drawn. rppd sits in ptat and is common to both
+       halves, and the core's duty stays within 0.005 % of 50 % over the
+       points, so the trim of each sample does not matter.
+     - none
+     - None needed.
+     - The review's reading.
+   * - C12
+     - The clock figure reads v(xdut.d1) and v(xdut.d2), which an
+       extraction might not name.
+     - low
+     - The extracted runs at 988ebaa print the figure at all 63 points.
+     - The signoff run (design_clk_pulse).

@@ -147,6 +147,14 @@ def test_clock_shortest_pulse(windows, expected, tmp_path):
     assert (found["pulse_min_pct"] >= 40) == (expected >= 40)
 
 
+@listed_miss("sentick:miss:pulse_time_step")
+def test_clock_shortest_pulse_sees_a_double_edge_of_a_third_of_a_nanosecond(tmp_path):
+    # a hard pulse of 0.0006 of a cycle (0.3 ns) in the low phase, shorter than the bench's time step
+    clk = f"v(vdd) * ({window(0.1, 0.6)} + u(v(ph) - 0.8) * u(0.8006 - v(ph)))"
+    found = run(clock_bench(DESIGN), ideal(clk=clk), tmp_path, ["pulse_min_pct"])
+    assert found["pulse_min_pct"] < 40
+
+
 @pytest.mark.parametrize("clk", ["0", "v(vdd)"], ids=["low", "high"])
 def test_clock_pulse_without_clk_edges_fails(clk, tmp_path):
     with pytest.raises(spice.SpiceError):
@@ -267,11 +275,14 @@ def test_startup_that_never_settles_in_the_window_fails_the_row(tmp_path):
 
 
 # SHORTEST PULSE ONCE SETTLED
-def test_startup_pulse_of_a_settled_clock(tmp_path):
+@pytest.mark.parametrize("taus", [(10e-6, 4e-6), (4e-6, 10e-6)])
+def test_startup_pulse_of_a_settled_clock_in_both_orders(taus, tmp_path):
     # The stand-in starts fast here, so its pulses are shortest at the first settled period and shorter still before it
     high = (0.1, 0.55)
-    found = startup_run(starting(10e-6, 4e-6, high_over(high), share=-0.5), tmp_path, 1e-6)
-    expected = min(hand_pulse(tau, 0.9e-6, high, share=-0.5) for tau in (10e-6, 4e-6))
+    found = startup_run(starting(*taus, high_over(high), share=-0.5), tmp_path, 1e-6)
+    pulses = [hand_pulse(tau, 0.9e-6, high, share=-0.5) for tau in taus]
+    expected = min(pulses)
+    assert pulses[0] != pulses[1]
     assert 44.5 < expected < 45
     assert found["pulse_min_pct"] == pytest.approx(expected, abs=0.02)
 

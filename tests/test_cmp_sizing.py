@@ -448,3 +448,20 @@ def test_mismatch_sigma_against_the_signoff_monte_carlo_at_tt_and_minus_40_c():
     found = re.search(r"^tt_cload_1e-12_temp_-40: 20 samples, .*duty_pct mean \S+ sigma (\S+)$", text, re.M)
     assert found, "no duty sigma at tt and -40 C in the collected signoff run"
     assert record["sigma"] == pytest.approx(float(found.group(1)), rel=0.3)
+
+
+def test_the_layout_shift_belongs_to_the_committed_cell():
+    devices = json.loads((ROOT / "designs" / "fref2m.json").read_text())["cmp"]["devices"]
+    assert {name: f"{devices[name]['w_um']:g}/{devices[name]['l_um']:g}" for name in cmp.LAYOUT_SHIFT_CELL} \
+        == cmp.LAYOUT_SHIFT_CELL
+
+
+def test_a_step_that_holds_the_mismatch_line_but_breaks_another_is_passed_over():
+    from sentick.sizing.budget import Line
+    verdicts = [(True, False), (True, True)]  # mismatch line, edge or delay line
+
+    def attempt(step, option):
+        return {"option": option, "lines": [Line("mismatch", 1.0, 0.0 if ok else 2.0) for ok in verdicts[step]]}
+
+    found, tries = cmp.climb(["least", "next"], attempt)
+    assert found["option"] == "next" and len(tries) == 2

@@ -84,3 +84,16 @@ def test_a_record_without_the_pair_fails(tmp_path, capsys):
     design.write_text('{"cmp": {"devices": {"MP1": {"w_um": 8.0, "l_um": 0.5}}}}')
     assert wiring.main([str(CASES / "wiring_flat.spice"), "--design", str(design)]) == 1
     assert "no cmp size for MN1" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("limit, code", [(0.94, 0), (0.92, 1)])
+def test_the_command_fails_past_its_limit(tmp_path, capsys, limit, code):
+    # the case's drains differ by 0.930 fF
+    path = tmp_path / "flat.spice"
+    path.write_text(flat())
+    assert wiring.main([str(path), "--design", str(ROOT / "designs" / "fref2m.json"), "--limit-ff", str(limit)]) == code
+    assert ("more than" in capsys.readouterr().err) == bool(code)
+
+
+def test_the_limit_is_one_femtofarad():
+    assert wiring.LIMIT_FF == 1.0

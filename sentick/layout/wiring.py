@@ -100,6 +100,9 @@ def drain_nets(devices, pair, load):
     return mn1.g, second[0].g
 
 
+LIMIT_FF = 1.0  # the drains' wiring must match within this
+
+
 def totals(capacitors, d1, d2):
     """Total capacitance on d1 and on d2, and between them, in farads."""
     found = {"d1": 0.0, "d2": 0.0, "between": 0.0}
@@ -142,12 +145,18 @@ def main(argv=None):
                                      description="capacitance on d1 and d2 in a flat extraction of fref2m")
     parser.add_argument("netlist", help="e.g. build/signoff/fref2m/cells/fref2m/flat.spice")
     parser.add_argument("--design", default="designs/fref2m.json", help="the record that sizes the pair and its load")
+    parser.add_argument("--limit-ff", type=float, default=LIMIT_FF, help="largest difference of d1 and d2 that passes")
     args = parser.parse_args(argv)
     try:
         pair, load = pair_sizes(json.loads(Path(args.design).read_text()))
-        print(report(measure(Path(args.netlist).read_text(), pair, load)))
+        found = measure(Path(args.netlist).read_text(), pair, load)
     except (OSError, ValueError) as err:
         print(f"wiring: {err}", file=sys.stderr)
+        return 1
+    print(report(found))
+    difference = abs(found["d2"] - found["d1"]) * 1e15
+    if not difference <= args.limit_ff:
+        print(f"wiring: d1 and d2 differ by {difference:.3f} fF, more than {args.limit_ff:g} fF", file=sys.stderr)
         return 1
     return 0
 

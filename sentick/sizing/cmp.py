@@ -157,11 +157,12 @@ def cmp_at(design, corner, drains, iref_a, folder):
 # times, so an edge of out kicks a slow o2 back across the first inverter's threshold, which put double edges on
 # clk at fs_cold after extraction. The figure is the shortest high or low time of out over one and a half periods
 # before the last quarter, as a share of the period.
-COUPLE_F = 1.52e-15  # clk to o2 in the extracted fref2m of the signoff run at 6ce1502
+COUPLE_F = 1.52e-15  # clk to o2 in the extracted fref2m of the signoff runs at 6ce1502 and 988ebaa
+COUPLE_MARGIN = 2.0  # the line runs at twice the extracted coupling
 PULSE_MIN_PCT = 40.0
 
 
-def edge_deck(design, corner, drains, iref_a, couple_f=COUPLE_F):
+def edge_deck(design, corner, drains, iref_a, couple_f=COUPLE_MARGIN * COUPLE_F):
     netlist = cmp_netlist(design)
     cut = netlist.lower().rfind("\n.ends")
     if cut < 0:
@@ -190,12 +191,12 @@ def edge_runs(design, points, drains, iref, folder, workers):
     return {label: row["pulse_min_pct"] for label, row in zip(labels, found)}
 
 
-def edge_line(pulses, couple_f=COUPLE_F):
+def edge_line(pulses, couple_f=COUPLE_MARGIN * COUPLE_F):
     from .budget import Line
     if not pulses:
         raise ValueError("no pulse of out")
     name = min(pulses, key=pulses.get)
-    return Line("shortest high or low time of out with the layout's clk to o2 coupling, share of the period, least",
+    return Line("shortest high or low time of out with twice the layout's clk to o2 coupling, share of the period, least",
                 pulses[name], PULSE_MIN_PCT, None, "%",
                 f"sentick size, cmp alone with {1e15 * couple_f:.2f} fF from out to o2 at -40, 27, 85 C by 1.08, 1.2, "
                 f"1.32 V at each corner's trimmed codes (schematic), worst {name}")
@@ -464,10 +465,13 @@ def sweep_mp3(design, cmp_part, w_start, points, drains, iref, folder, workers, 
 # layout's mean shift is the extracted block's duty less the schematic's, at tt, -40 C and 1.2 V.
 MC_ROW = "duty_mc"
 MC_CORNER = "tt"
-# Signoff's clock bench at tt and 1.2 V: extracted at 6ce1502 49.59 % (-40 C) and 49.10 % (85 C), schematic
-# 52.20 % and 50.41 %. The schematic runs had the trial length raised from 5.75 to 8 periods, because at 5.75 their
-# trials at C codes 1 and 2 measured no period and the search ended at C 3, R 63.
-LAYOUT_DUTY_SHIFT_PCT = {-40.0: -2.61, 85.0: -1.31}
+# The layout's shift is the extracted block's duty less the schematic's, each trimmed by signoff's clock bench, at
+# tt and 1.2 V: extracted at 988ebaa 49.59 % (-40 C) and 49.19 % (85 C) at C 1 R 40, schematic 52.20 % and 50.41 %
+# at C 1 R 12. The schematic runs had the trial length raised from 5.75 to 8 periods, because at 5.75 their trials
+# at C codes 1 and 2 measured no period and the search ended at C 3, R 63. The shift belongs to the cell of
+# LAYOUT_SHIFT_CELL, and a ladder step of other sizes takes it as an estimate.
+LAYOUT_DUTY_SHIFT_PCT = {-40.0: -2.60, 85.0: -1.21}
+LAYOUT_SHIFT_CELL = {"MN1": "0.5/0.5", "MP1": "8/0.5", "MT1": "1/10", "MT2": "1/10", "MP3": "5.59/0.5"}
 
 
 def mc_plan(row, corners):
@@ -695,6 +699,7 @@ def size_cmp(design, folder, corners, workers=3, log=print):
     # MISMATCH LADDER
     # Where the duty's mismatch line fails, the pair and mirror grow along the ladder and MP3 is swept again.
     def attempt(step, option):
+        from .budget import Line
         part_here, w_here, runs_here = part, w3, runs
         if step:
             devices = dict(part["devices"], MN1=option["pair"], MN2=dict(option["pair"]), MP1=option["mirror"],
@@ -703,20 +708,28 @@ def size_cmp(design, folder, corners, workers=3, log=print):
             start = mp3_start(t, option["pair"], i1["tt"], i2["tt"], corners["tt"], drains[own["tt"]])
             w_here, runs_here = sweep_mp3(design, part_here, start, points, drains, iref, folder / tag / f"pair{step}",
                                           workers, log)
-        duties, limits = mismatch_runs(with_mp3(design, part_here, w_here), corners, drains, iref,
-                                       folder / "mc_core", folder / tag / f"mc{step}", workers)
+        coded = with_mp3(design, part_here, w_here)
+        duties, limits = mismatch_runs(coded, corners, drains, iref, folder / "mc_core", folder / tag / f"mc{step}",
+                                       workers)
         found = mismatch_duty(duties["core"], duties["cmp"])
         mc_lines = mismatch_lines(found, limits)
+        pulses = edge_runs(coded, points, drains, iref, folder / tag / f"edges{step}", workers)
+        # a larger pair may not hold the delay line either, but it must not make the delay mismatch worse
+        delay = Line("delay mismatch against the least pair's", worst_mismatch(runs_here[w_here]), None,
+                     max(limit_ns, worst_mismatch(runs[w3])), "ns")
         log(f"pair {option['pair']['w_um']:g}/{option['pair']['l_um']:g} um, mirror {option['mirror']['w_um']:g}/"
             f"{option['mirror']['l_um']:g} um: duty with mismatch {mc_lines[0].value:.2f} % to {mc_lines[1].value:.2f} %"
             + "".join(f", {temp:g} C mean {row['mean']:.2f} % sigma {row['sigma']:.2f} % (cmp {row['cmp_sigma']:.2f} %, "
-                      f"core {row['core_sigma']:.2f} %)" for temp, row in found.items()))
-        return {"option": option, "part": part_here, "w3": w_here, "runs": runs_here, "found": found, "lines": mc_lines}
+                      f"core {row['core_sigma']:.2f} %)" for temp, row in found.items())
+            + f", shortest pulse {min(pulses.values()):.2f} %, worst delay mismatch {delay.value:.1f} ns")
+        return {"option": option, "part": part_here, "w3": w_here, "runs": runs_here, "found": found,
+                "mc_lines": mc_lines, "pulses": pulses, "lines": mc_lines[:2] + [edge_line(pulses), delay]}
 
     kept, tries = climb(ladder, attempt)
     if kept is tries[0] and not holds_all(kept["lines"]):
-        log(f"no pair of the first {len(tries)} on the ladder holds the duty's mismatch line: the first is kept")
-    pair, part, w3, runs = kept["option"], kept["part"], kept["w3"], kept["runs"]
+        log(f"no pair of the first {len(tries)} on the ladder holds the duty's mismatch, edge and delay lines: the "
+            "first is kept")
+    pair, part, w3, runs, pulses = kept["option"], kept["part"], kept["w3"], kept["runs"], kept["pulses"]
     nine = runs[w3]
 
     part["devices"]["MP3"] = _mos(w3, MP3_L_UM)
@@ -733,11 +746,10 @@ def size_cmp(design, folder, corners, workers=3, log=print):
     for label, row in nine.items():
         log(f"{label:26} rise {row['d_rise_ns']:.1f} ns, fall {row['d_fall_ns']:.1f} ns, mismatch "
             f"{row['mismatch_ns']:+.1f} ns, duty {row['duty_pct']:.2f} %")
-    pulses = edge_runs(design | {"cmp": part}, points, drains, iref, folder / "edges_kept", workers)
     name = min(pulses, key=pulses.get)
-    log(f"shortest pulse of out with {1e15 * COUPLE_F:.2f} fF from out to o2: {pulses[name]:.2f} % of the period "
-        f"at {name}")
-    lines = (cmp_lines(sim, pair["corners"], f0, design["spec"]["vdd"], nine=nine) + kept["lines"]
+    log(f"shortest pulse of out with {1e15 * COUPLE_MARGIN * COUPLE_F:.2f} fF from out to o2: {pulses[name]:.2f} % of "
+        f"the period at {name}")
+    lines = (cmp_lines(sim, pair["corners"], f0, design["spec"]["vdd"], nine=nine) + kept["mc_lines"]
              + [edge_line(pulses)])
     record = {"devices": part["devices"], "tail_units": dict(units), "mp3_l_um": MP3_L_UM,
               "iref_ua": {p: 1e6 * iref[p] for p in labels}, "drains": drains,
@@ -750,7 +762,9 @@ def size_cmp(design, folder, corners, workers=3, log=print):
               "pulse_min_pct": pulses,
               "mismatch_ladder": [{"pair": f"{r['option']['pair']['w_um']:g}/{r['option']['pair']['l_um']:g}",
                                    "mirror": f"{r['option']['mirror']['w_um']:g}/{r['option']['mirror']['l_um']:g}",
-                                   "low_pct": r["lines"][0].value, "high_pct": r["lines"][1].value} for r in tries],
+                                   "low_pct": r["mc_lines"][0].value, "high_pct": r["mc_lines"][1].value,
+                                   "pulse_min_pct": r["lines"][2].value, "delay_ns": r["lines"][3].value}
+                                  for r in tries],
               "gate_area_um2": gate_area_um2(part["devices"])}
     return json.loads(json.dumps(record)), lines
 
