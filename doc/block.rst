@@ -65,17 +65,23 @@ The tool sizes the cell (sentick/sizing/cmp.py) after the trim stage of
   around a start width from the tables. Every width runs the cell alone at
   all 63 points, and the width of the least worst mismatch is kept, which
   should stay within 80 % of its budget line. With one unit in each tail the
-  best width left -13.6 ns to +17.4 ns. With two units in each tail and MP3 at
-  5.79 um it leaves -20.9 ns to +5.2 ns (fs_cold, -40 C, 1.08 V), past the
+  best width left -12.4 ns to +14.0 ns. With two units in each tail and MP3 at
+  5.59 um it leaves -18.6 ns to +3.9 ns (fs_cold, -40 C, 1.08 V), past the
   line, and the tool keeps this last option with the line unmet (listed miss
   cmp_delay_mismatch). A sink MT2 of one unit under an MT1 of two held the
-  line on the schematic, but after extraction o2's wiring made its falling
-  edge so slow that the duty fell to 44.6 % at ff_hot_low, and at -40 C a
-  coupling of 1.5 fF from clk to o2 put double edges on clk (+130 % frequency
-  error at 1.32 V, and one sample of 20 at tt, -40 C in the mismatch run).
-  Both came from the first signoff run of this design. In that run's extracted
-  netlist at ff_hot_low, -40 C, 1.32 V, a second sink unit raised the duty from
-  43.6 % to 50.3 %, and removing the coupling alone to 45.1 %.
+  line on the schematic of an earlier design, but after extraction o2's wiring
+  made its falling edge so slow that the duty fell to 44.6 % at ff_hot_low,
+  and at -40 C a coupling of 1.5 fF from clk to o2 put double edges on clk
+  (+130 % frequency error at 1.32 V, and one sample of 20 at tt, -40 C in the
+  mismatch run). In that run's extracted netlist at ff_hot_low, -40 C,
+  1.32 V, a second sink unit raised the duty from 43.6 % to 50.3 %, and
+  removing the coupling alone to 45.1 %.
+- The duty's mismatch line (below) is run on the kept option. Where it fails,
+  the pair and mirror move up the same grid in order of gate area, MP3 is
+  swept again, and the first that holds is kept. The least pair holds it.
+- The edge line (below) runs the kept cell with the layout's coupling from
+  out to o2. A tail option must hold it as well as the delay line to end the
+  search early.
 - MB3 is sized from the tables for an edge of 1 % of the period into 1 pF,
   and MB2 is a quarter of it. MB1 is 0.15/0.5 um. At 1 um, MB1's gates on o2
   left 33 ns between the extreme mismatches.
@@ -84,6 +90,83 @@ In the sizing bench the cell sits alone between two PWL sources that copy
 each drain's levels, crossing and slope. nbias comes from a copy of M10 fed
 with IREF, and clk drives 1 pF. Delays run from the crossing of inp and inn to
 out at vdd/2, in the fourth period.
+
+Mismatch line
+~~~~~~~~~~~~~
+
+The duty row leaves the comparator half of its window for the systematic delay
+mismatch, and the kit's mismatch takes a share of the rest. The sizing
+therefore runs a short Monte Carlo at the corner and temperatures of the
+duty_mc row (tt and 1.2 V at -40 C and 85 C, seeds 1 to 20):
+
+- the core and bias alone at tt's trimmed codes, whose duty is that of d1 - d2
+  between its rising and falling zero crossings, and
+- the cmp alone between copies of the nominal drains at the same point, whose
+  duty is that of out.
+
+Both draw the kit's MOS mismatch (``mos_tt_mismatch`` with ``.option seed``).
+They are different devices, so their sigmas add as squares. The line takes
+the core's mean duty, the cmp's own shift of the duty from 50 % and the
+layout's mean shift, and asks mean less 3 sigma and mean plus 3 sigma to lie
+within the row's 45 % to 55 %. The layout's shift is the extracted block's
+duty less the schematic's, each trimmed by signoff's clock bench at tt and
+1.2 V (49.59 % against 52.20 % at -40 C, 49.19 % against 50.41 % at 85 C, run
+at 988ebaa). The two sides trim to different R codes (40 and 12), because the
+extracted wiring slows f, and that is part of what the layout does. For the
+schematic side the trial length was raised from 5.75 to 8 periods, because
+with 5.75 its trials at C codes 1 and 2 measured no period and the search
+ended at C 3, R 63 (listed miss sentick:miss:trim_trial_length).
+
+Where the line fails, the pair and mirror move up their grid in order of gate
+area, MP3 is swept again, and each step must also hold the edge line and may
+not make the worst delay mismatch worse. The least pair holds.
+
+.. list-table:: Duty with mismatch at tt and 1.2 V (``sentick size specs/fref2m.toml``, schematic, 20 seeds)
+   :header-rows: 1
+
+   * - temperature
+     - core mean, sigma (%)
+     - cmp mean, sigma (%)
+     - layout shift (%)
+     - block mean, sigma (%)
+     - less and plus 3 sigma (%)
+   * - -40 C
+     - 49.98, 0.34
+     - 51.87, 0.69
+     - -2.60
+     - 49.25, 0.77
+     - 46.92, 51.57
+   * - 85 C
+     - 49.99, 0.14
+     - 50.07, 0.32
+     - -1.21
+     - 48.85, 0.35
+     - 47.81, 49.89
+
+The line's sigma is compared once with signoff's duty_mc samples of the
+extracted, trimmed block at the same point. At -40 C the line gives 0.77 %
+and signoff 0.97 % (run at 988ebaa, doc/runs/clock_mismatch.txt), 20 % less.
+At 85 C it gives 0.35 % against 0.49 %. Two sigmas of 20 samples each differ
+by about 23 % (one standard deviation of their log ratio), so the comparison
+within 30 % can fail for a sound line about one time in five. The cmp gives
+most of the sigma. By hand, 2 Vos / (slope T) with the pair's offset from
+A_VT over sqrt(W L) gives 0.62 % at -40 C and 0.29 % at 85 C.
+
+Clean edges
+~~~~~~~~~~~
+
+out is o2 inverted three times, so an edge of out that couples back into o2
+while o2 still slews near MB1's threshold pushes o2 back across it and puts a
+double edge on clk. The sizing runs the cmp alone as above, with a capacitor
+from out to o2 inside the cell of twice the coupling between clk and o2 in
+the extracted block, at the nine points of every corner, and holds the
+shortest high or low time of out to at least 40 % of the period. With
+1.52 fF, the coupling before the clk route was moved, the cmp alone gave
+46.9 % at every point, at 1.8 fF 47.1 %, and at 2.1 fF double edges at four
+points (0.06 % at ff_hot_low, -40 C, 1.32 V). A tail option must hold this
+line as well as the delay line to end the tail search.
+
+EDGE_PLACEHOLDER
 
 .. list-table:: Sizes of cmp (``sentick size specs/fref2m.toml``, designs/fref2m.json)
    :header-rows: 1
@@ -99,7 +182,7 @@ out at vdd/2, in the fourth period.
    * - MT2
      - 1.0/10 (two units)
    * - MP3
-     - 5.79/0.5
+     - 5.59/0.5
    * - MB1N, MB1P
      - 0.15/0.5, 0.61/0.5
    * - MB2N, MB2P
@@ -116,40 +199,40 @@ out at vdd/2, in the fourth period.
      - duty (%)
      - supply with the load (uA)
    * - tt
-     - 32.5, 34.8
-     - -2.3
-     - 50.46
-     - 3.37
+     - 35.4, 39.2
+     - -3.8
+     - 50.77
+     - 3.26
    * - ss_cold
-     - 39.6, 54.6
-     - -15.1
-     - 53.01
-     - 2.76
+     - 29.2, 40.2
+     - -11.0
+     - 52.19
+     - 3.00
    * - ff_hot
-     - 29.2, 25.1
-     - +4.2
-     - 49.17
-     - 4.04
+     - 28.4, 24.6
+     - +3.8
+     - 49.23
+     - 4.05
    * - ff_hot_low
-     - 34.2, 33.3
-     - +0.8
-     - 49.83
-     - 3.12
+     - 25.1, 24.5
+     - +0.6
+     - 49.88
+     - 3.48
    * - ss_cold_high
-     - 34.6, 39.8
-     - -5.1
-     - 51.03
-     - 3.52
+     - 40.7, 49.8
+     - -9.1
+     - 51.82
+     - 3.37
    * - sf_hot
-     - 28.2, 26.4
-     - +1.9
-     - 49.63
-     - 3.45
+     - 26.3, 25.3
+     - +1.0
+     - 49.81
+     - 3.51
    * - fs_cold
-     - 43.9, 56.6
-     - -12.7
-     - 52.54
-     - 3.41
+     - 38.8, 50.3
+     - -11.5
+     - 52.31
+     - 3.45
 
 .. list-table:: Budget lines of cmp (``sentick size specs/fref2m.toml``, schematic)
    :header-rows: 1
