@@ -232,3 +232,42 @@ def test_d1_link_lies_one_track_above_the_vdd_line(committed):
 
 def test_the_cells_set_the_height(committed):
     assert committed.bbox[3] == max(instance.bbox[3] for instance in committed.instances)
+
+
+# CLK AND O2
+CLK_APART = 2000  # nm, clk wiring of the level above to o2's bus
+
+
+def o2_bus(plan):
+    comparator = next(i for i in plan.instances if i.cell == "cmp")
+    x = comparator.point(comparator.plan.buses["o2"], 0)[0]
+    low, high = comparator.plan.spans["o2"]
+    return x - WIRE, comparator.y + low, x + WIRE, comparator.y + high
+
+
+def clk_beside_o2(plan):
+    """clk wires of the level above that share o2's bus's y span and come within CLK_APART of it."""
+    bus = o2_bus(plan)
+    return [box for _, box, net in plan.wires if net == "clk" and box[1] < bus[3] and bus[1] < box[3]
+            and box[0] < bus[2] + CLK_APART and bus[0] < box[2] + CLK_APART]
+
+
+def test_clk_runs_clear_of_o2(committed):
+    assert clk_beside_o2(committed) == []
+
+
+def test_clk_comes_down_outside_the_comparator(committed):
+    comparator = next(i for i in committed.instances if i.cell == "cmp")
+    boxes = [box for net, _, box in committed.labels if net == "clk"]
+    assert len(boxes) == 1
+    assert boxes[0][0] >= comparator.bbox[2] or boxes[0][2] <= comparator.bbox[0]
+
+
+@pytest.mark.parametrize("apart, beside", [(CLK_APART, False), (CLK_APART - 5, True)])
+def test_a_clk_column_moved_next_to_o2_is_caught(committed, apart, beside):
+    plan = copy.deepcopy(committed)
+    bus = o2_bus(plan)
+    index = next(k for k, (layer, box, net) in enumerate(plan.wires) if layer == "Metal4" and net == "clk" and box[1] == 0)
+    layer, box, net = plan.wires[index]
+    plan.wires[index] = (layer, (bus[2] + apart, box[1], bus[2] + apart + box[2] - box[0], box[3]), net)
+    assert bool(clk_beside_o2(plan)) == beside

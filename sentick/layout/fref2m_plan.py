@@ -177,10 +177,11 @@ def fref2m_plan(design):
     # cmp stands as high as mvb's top allows, beside mvb's ports.
     comparator = Instance("cmp", cells["cmp"], nets["cmp"], channel_right + CELL_SPACE,
                           max(0, size["mvb"][1] - size["cmp"][1]))
+    # The level above runs out's bus on only from its top, see CLK.
     for port in CELL_PORTS["cmp"]:
         bus = cells["cmp"].buses[port]
-        column(comparator.nets[port], comparator.point(bus, 0)[0], [comparator.y + y for y in cells["cmp"].spans[port]],
-               False)
+        ys = cells["cmp"].spans[port][1:] if port == "out" else cells["cmp"].spans[port]
+        column(comparator.nets[port], comparator.point(bus, 0)[0], [comparator.y + y for y in ys], False)
 
     # THE GAP AND MVB
     # mvb's ports on its left come out into the gap. Those on Metal1 rise to Metal2 in their labels and take the
@@ -302,6 +303,26 @@ def fref2m_plan(design):
 
     short = min(inputs, key=metal4)
     own[short].ys.append(min(own[short].ys) - abs(metal4(near) - metal4(far)))
+
+    # CLK
+    # An edge of clk that couples into o2, a weak node, can pull o2 back across MB1's threshold and double the edge.
+    # So clk leaves out's bus at its top on a Metal5 line and comes down to the bottom edge on the first place in the
+    # gap that is free below that line, instead of running on down through cmp beside o2's bus.
+    clk = comparator.nets["out"]
+    (out,) = columns[clk]
+
+    def descent():
+        for x in (gap_x + k * COLUMN_PITCH for k in range(count)):
+            floor = min((min(c.ys) for found in columns.values() for c in found if c.x == x), default=height)
+            span = (out.x - VIA_LONG, x + VIA_LONG)
+            for y in range(max(out.ys), floor - 2 * VIA_LONG - SPACE["Metal4"] + 1, TRACK_PITCH):
+                if free(y, span):
+                    return x, y, span
+        raise ValueError("clk finds no place in the gap to come down from cmp")
+
+    x, links[clk], span = descent()
+    columns[clk].insert(0, Column(clk, x, [], True))  # the first column takes the port
+    line(clk, links[clk], span, columns[clk])
 
     # PORTS AT THE BOTTOM EDGE
     for net in FREF2M_PORTS:
