@@ -79,9 +79,9 @@ def sized(device, model, w_um, l_um):
             and abs(device.l / (l_um * 1e-6) - 1) < SIZE_TOLERANCE)
 
 
-def drain_nets(devices, pair, load):
-    """Nets (d1, d2) of the comparator's gates. d1 is the gate of the pair NMOS whose drain is the diode of a load
-    PMOS, d2 the gate of the other pair NMOS on the same source. pair and load are (w_um, l_um)."""
+def pair_devices(devices, pair, load):
+    """The pair NMOS (MN1, MN2) and their common source. MN1 is the pair NMOS whose drain is the diode of a load
+    PMOS, MN2 the other pair NMOS on the same source. pair and load are (w_um, l_um)."""
     diodes = {device.g for device in devices if sized(device, PMOS, *load) and device.g in device.ends}
     pairs = [device for device in devices if sized(device, NMOS, *pair) and len({device.d, device.g, device.s}) == 3]
     first = [device for device in pairs if device.ends & diodes]
@@ -97,39 +97,81 @@ def drain_nets(devices, pair, load):
     if len(second) != 1:
         found = ", ".join(device.name for device in second) or "none"
         raise WiringError(f"{len(second)} pair NMOS on the source {source} of {mn1.name}, not one ({found})")
-    return mn1.g, second[0].g
+    return mn1, second[0], source
+
+
+def drain_nets(devices, pair, load):
+    """Nets (d1, d2) of the comparator's gates, those of MN1 and MN2."""
+    mn1, mn2, _ = pair_devices(devices, pair, load)
+    return mn1.g, mn2.g
+
+
+def pmos_drain(devices, size, vdd, gate=None):
+    """The drain of the one PMOS of size (w_um, l_um) with its source on vdd, and its gate on gate if given."""
+    found = [device for device in devices if sized(device, PMOS, *size) and vdd in device.ends
+             and len(device.ends) == 2 and gate in (None, device.g)]
+    if len(found) != 1:
+        names = ", ".join(device.name for device in found) or "none"
+        gated = f" with its gate on {gate}" if gate else ""
+        raise WiringError(f"{len(found)} PMOS {size[0]:g}/{size[1]:g} um on {vdd}{gated}, not one ({names})")
+    (drain,) = found[0].ends - {vdd}
+    return drain
+
+
+def output_nets(devices, pair, load, stage, driver):
+    """Nets (o2, clk). o2 is the drain of the PMOS of size stage (MP3) whose gate is the mirror output o1, which is
+    MN2's drain. clk is the drain of the PMOS of size driver (MB3P). The supply is the source of the diode load."""
+    mn1, mn2, source = pair_devices(devices, pair, load)
+    diode = next(device for device in devices if sized(device, PMOS, *load) and device.g in device.ends
+                 and device.g in mn1.ends)
+    if len(diode.ends) != 2:
+        raise WiringError(f"{diode.name} has both ends on its gate, so the supply is unknown")
+    (vdd,) = diode.ends - {diode.g}
+    (o1,) = mn2.ends - {source}
+    return pmos_drain(devices, stage, vdd, o1), pmos_drain(devices, driver, vdd)
 
 
 LIMIT_FF = 1.0  # the drains' wiring must match within this
+COUPLE_LIMIT_FF = 0.5  # clk to o2, well below the 1.8 fF or so that double the edges of clk
+
+
+def between(capacitors, a, b):
+    return sum(value for x, y, value in capacitors if {x, y} == {a, b})
+
+
+def on(capacitors, net):
+    return sum(value for x, y, value in capacitors if net in (x, y))
 
 
 def totals(capacitors, d1, d2):
     """Total capacitance on d1 and on d2, and between them, in farads."""
-    found = {"d1": 0.0, "d2": 0.0, "between": 0.0}
-    for a, b, value in capacitors:
-        ends = {a, b}
-        if d1 in ends:
-            found["d1"] += value
-        if d2 in ends:
-            found["d2"] += value
-        if ends == {d1, d2}:
-            found["between"] += value
-    return found
+    return {"d1": on(capacitors, d1), "d2": on(capacitors, d2), "between": between(capacitors, d1, d2)}
 
 
-def pair_sizes(design):
-    """(w_um, l_um) of the pair device MN1 and of its load MP1 in the design record."""
+SIZED = ("MN1", "MP1", "MP3", "MB3P")  # pair, load, stage, driver
+
+
+def record_sizes(design):
+    """(w_um, l_um) of MN1, MP1, MP3 and MB3P in the design record."""
     devices = design.get("cmp", {}).get("devices", {})
-    missing = [name for name in ("MN1", "MP1") if name not in devices]
+    missing = [name for name in SIZED if name not in devices]
     if missing:
         raise WiringError(f"the design record has no cmp size for {', '.join(missing)}")
-    return tuple((devices[name]["w_um"], devices[name]["l_um"]) for name in ("MN1", "MP1"))
+    return tuple((devices[name]["w_um"], devices[name]["l_um"]) for name in SIZED)
 
 
 def measure(text, pair, load):
     devices, capacitors = read(text)
     d1, d2 = drain_nets(devices, pair, load)
     return {"nets": (d1, d2), **totals(capacitors, d1, d2)}
+
+
+def measure_outputs(text, pair, load, stage, driver):
+    """Capacitance on o2, on clk and between them, in farads."""
+    devices, capacitors = read(text)
+    o2, clk = output_nets(devices, pair, load, stage, driver)
+    return {"nets": (o2, clk), "o2": on(capacitors, o2), "clk": on(capacitors, clk),
+            "between": between(capacitors, o2, clk)}
 
 
 def report(found):
@@ -140,25 +182,43 @@ def report(found):
                       f"between = {found['between'] * 1e15:.3f} fF"])
 
 
+def report_outputs(found):
+    o2, clk = found["nets"]
+    return "\n".join([f"o2 = {found['o2'] * 1e15:.3f} fF ({o2})",
+                      f"clk = {found['clk'] * 1e15:.3f} fF ({clk})",
+                      f"clk to o2 = {found['between'] * 1e15:.3f} fF"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sentick.layout.wiring",
-                                     description="capacitance on d1 and d2 in a flat extraction of fref2m")
+                                     description="capacitance on d1 and d2, and from clk to o2, in a flat extraction "
+                                                 "of fref2m")
     parser.add_argument("netlist", help="e.g. build/signoff/fref2m/cells/fref2m/flat.spice")
-    parser.add_argument("--design", default="designs/fref2m.json", help="the record that sizes the pair and its load")
+    parser.add_argument("--design", default="designs/fref2m.json", help="the record that sizes the comparator")
     parser.add_argument("--limit-ff", type=float, default=LIMIT_FF, help="largest difference of d1 and d2 that passes")
+    parser.add_argument("--couple-limit-ff", type=float, default=COUPLE_LIMIT_FF,
+                        help="largest capacitance from clk to o2 that passes")
     args = parser.parse_args(argv)
     try:
-        pair, load = pair_sizes(json.loads(Path(args.design).read_text()))
-        found = measure(Path(args.netlist).read_text(), pair, load)
+        pair, load, stage, driver = record_sizes(json.loads(Path(args.design).read_text()))
+        text = Path(args.netlist).read_text()
+        drains = measure(text, pair, load)
+        outputs = measure_outputs(text, pair, load, stage, driver)
     except (OSError, ValueError) as err:
         print(f"wiring: {err}", file=sys.stderr)
         return 1
-    print(report(found))
-    difference = abs(found["d2"] - found["d1"]) * 1e15
+    print(report(drains))
+    print(report_outputs(outputs))
+    code = 0
+    difference = abs(drains["d2"] - drains["d1"]) * 1e15
     if not difference <= args.limit_ff:
         print(f"wiring: d1 and d2 differ by {difference:.3f} fF, more than {args.limit_ff:g} fF", file=sys.stderr)
-        return 1
-    return 0
+        code = 1
+    coupling = outputs["between"] * 1e15
+    if not coupling <= args.couple_limit_ff:
+        print(f"wiring: clk couples {coupling:.3f} fF into o2, more than {args.couple_limit_ff:g} fF", file=sys.stderr)
+        code = 1
+    return code
 
 
 if __name__ == "__main__":
