@@ -220,6 +220,18 @@ are joined by horizontal Metal5 lines, which keep clear of ptat's own Metal5
 labelled on Metal4 at the bottom edge, and the inner nets carry no label of the
 top cell.
 
+clk leaves cmp's out bus at its top on a Metal5 line and comes down to the
+bottom edge in the gap, on the column place under vdd's short column, so no clk
+metal of the top level runs beside o2's bus. Before, the clk column ran on down
+through cmp 0.5 um from o2's bus, and an edge of clk coupled back into o2. In
+the flat extraction of ``signoff run signoff/fref2m.toml --only drc,lvs,pex``
+at b1fd13e (DRC and LVS clean), read by ``python -m sentick.layout.wiring``,
+clk and o2 share 0.42 fF against 1.52 fF at f0a98c6, and 0.39 fF of that lies
+inside cmp (its own extraction in the same run). o2 carries 7.39 fF (8.07 fF
+before) and clk 6.16 fF (7.16 fF). d2 no longer has clk beside its column, so
+d1 and d2 read 26.17 fF and 25.99 fF (d2 less d1 is -0.18 fF, against
++0.37 fF). The block keeps its size.
+
 .. list-table:: Layouts (``sentick layout designs/fref2m.json``)
    :header-rows: 1
 

@@ -66,7 +66,7 @@ Three modules run on their own:
 |---|---|
 | `python -m sentick.release benches/release.sp` | the release bench as signoff runs it: finds the start-up devices of ptat by their nets in `$SIGNOFF_NETLIST`, runs an operating point after start at both ends of the R code with `$SIGNOFF_HEADER`, and prints the largest start-up current as a share of M10 |
 | `python -m sentick.ramp DESIGN` | ptat alone on 1 ms and 10 ms supply ramps at ss_cold and ff_hot at both end codes, outside CI, with the start timed from vdd settled |
-| `python -m sentick.layout.wiring FLAT` | the capacitance on d1 and d2 in signoff's flat extraction of fref2m (`build/signoff/fref2m/cells/fref2m/flat.spice`), found by the comparator's pair and its diode load, with their difference and the part between them |
+| `python -m sentick.layout.wiring FLAT` | the capacitance on d1 and d2 in signoff's flat extraction of fref2m (`build/signoff/fref2m/cells/fref2m/flat.spice`), found by the comparator's pair and its diode load, with their difference and the part between them, then the capacitance on o2 (MP3's drain) and clk (MB3P's drain) and between them; fails past 1 fF between the drains or 0.5 fF from clk to o2 |
 
 ## Tools
 
