@@ -160,13 +160,17 @@ while o2 still slews near MB1's threshold pushes o2 back across it and puts a
 double edge on clk. The sizing runs the cmp alone as above, with a capacitor
 from out to o2 inside the cell of twice the coupling between clk and o2 in
 the extracted block, at the nine points of every corner, and holds the
-shortest high or low time of out to at least 40 % of the period. With
-1.52 fF, the coupling before the clk route was moved, the cmp alone gave
-46.9 % at every point, at 1.8 fF 47.1 %, and at 2.1 fF double edges at four
-points (0.06 % at ff_hot_low, -40 C, 1.32 V). A tail option must hold this
-line as well as the delay line to end the tail search.
+shortest high or low time of out to at least 40 % of the period. A tail
+option must hold this line as well as the delay line to end the tail search.
 
-EDGE_PLACEHOLDER
+The margin was thin before the clk route was moved. With the 1.52 fF that the
+block then had, the cmp alone gave 46.9 % at every point, at 1.8 fF 47.1 %,
+and at 2.1 fF double edges at four points (0.06 % at ff_hot_low, -40 C,
+1.32 V), so the block stood about 1.3 times below the coupling that breaks
+it. clk now leaves cmp at the top, away from o2's bus (section Top level and
+layout), and the extracted coupling is 0.42 fF, of which 0.39 fF lies inside
+cmp. The line runs at 0.84 fF and gives 46.61 % at fs_cold, -40 C, 1.08 V, the
+least of the 63 points.
 
 .. list-table:: Sizes of cmp (``sentick size specs/fref2m.toml``, designs/fref2m.json)
    :header-rows: 1
@@ -240,42 +244,57 @@ EDGE_PLACEHOLDER
    * - line
      - figure
      - limit
+   * - delay mismatch over the period, each corner's own point (fs_cold)
+     - -2.31 %
+     - +/-2.5 %
    * - delay mismatch over the period, nine points of every corner (fs_cold, -40 C, 1.08 V)
-     - -4.17 % (unmet)
+     - -3.73 % (unmet)
      - +/-2.5 %
    * - output edge 10 % to 90 % over the period (ss_cold)
      - 1.37 %
      - at most 2 %
    * - cmp and buffer less the load's C V f, tt
-     - 0.97 uA
+     - 0.86 uA
      - at most 1 uA
    * - the same, highest (ff_hot)
-     - 1.40 uA
+     - 1.41 uA
      - reported
    * - tails MT1 and MT2, tt
-     - 0.670 uA
+     - 0.579 uA
      - reported
    * - buffer crowbar and internal, tt and highest (ff_hot)
-     - 0.30 uA, 0.51 uA
+     - 0.28 uA, 0.51 uA
      - reported
    * - load C V f at 1.2 V and 2 MHz
      - 2.4 uA
      - reported
    * - MN1 VDS less vdsat at the crossing (fs_cold)
-     - -0.028 V (unmet)
+     - -0.027 V (unmet)
      - at least 0 V
    * - MT1 VDS less vdsat at the crossing (sf_hot)
-     - 0.356 V
+     - 0.355 V
      - at least 0 V
    * - MT2 VDS less vdsat with o2 at vdd/2 (sf_hot)
-     - 0.293 V
+     - 0.288 V
      - at least 0 V
    * - pair VDS less vdsat at the crossing, tables (ss_cold)
-     - 0.016 V
+     - 0.015 V
      - at least 0 V
-   * - share of the tail that the pair steers, tables (ff_hot_low)
-     - 0.986
+   * - share of the tail that the pair steers, tables (ss_cold_high)
+     - 0.964
      - at least 0.9
+   * - duty less 3 sigma of mismatch (tt, -40 C)
+     - 46.92 %
+     - at least 45 %
+   * - duty plus 3 sigma of mismatch (tt, -40 C)
+     - 51.57 %
+     - at most 55 %
+   * - duty sigma of mismatch, cmp alone and core alone (tt, -40 C)
+     - 0.69 %, 0.34 %
+     - reported
+   * - shortest pulse of out with 0.84 fF from out to o2 (fs_cold, -40 C, 1.08 V)
+     - 46.61 %
+     - at least 40 %
 
 The duty row gives half of its +/-5 % window to the comparator's systematic
 delay mismatch. The rest is left to the core's mismatch and the comparator's
@@ -389,8 +408,9 @@ between mvb's top (56.2 um) and the block's top (61.5 um).
 
 At d065ce4 d2 carries 0.37 fF more than d1. The cells alone give d2 1.41 fF
 more (mvb 0.87 fF, cmp 0.54 fF), and the top-level wiring gives d1 about
-1.0 fF more, most of it from the stretch beside vdd. d2's largest neighbour at
-the top level is clk (1.6 fF), whose column runs beside d2's down through cmp.
+1.0 fF more, most of it from the stretch beside vdd. At d065ce4 d2's largest
+neighbour at the top level was clk (1.6 fF), whose column then ran beside d2's
+down through cmp. Since clk leaves cmp at the top (b1fd13e) it is 0.65 fF.
 
 Before the routes were matched, in the extracted fref2m of the first signoff
 run of this design, d1 carried 18.9 fF of wiring and d2 28.8 fF. In that run's
@@ -441,6 +461,18 @@ and every high trim line at the supply, and loads clk with cload.
   1000 us and a pulse_min_pct of 0, so both rows fail on it. The deck uses
   Gear's integration, because with the trapezoidal rule the fast ramp at
   ss_cold stopped with a time step too small on nbias.
+
+  In the clean-clone CI run of 6ea523f one ramp run at sf_hot (1 us ramp,
+  highest code) stopped at 48.46 us with a time step too small on a node
+  between two rppd segments of the R chain, and signoff voided it. The same
+  run, made again on that commit's extraction with ``signoff sim``, stops at
+  the same time on the same node. Run alone from the ramp with the same step
+  and the node and its four neighbours in the chain saved, the circuit passes
+  that time without trouble. The node stays between 0.322 V and 0.325 V, as it
+  does from 20 us on, while a clk edge passes. The node has about 0.3 fF
+  between two 2.5 kOhm segments, so the stop is numerical and not a real
+  event. The runs of the later designs (6ce1502, 988ebaa) end without error at
+  every corner, so the deck was not changed.
 - **Supply bench** (benches/supply.sp). The same trim, then f at 1.08, 1.2
   and 1.32 V at the corner's temperature. The figure sens_pct is the whole
   change of f over the three supplies as a share of f at 1.2 V.

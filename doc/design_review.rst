@@ -709,8 +709,14 @@ says so. Figures are from the runs named in the design notes.
      - The edge line ran at the extracted 1.52 fF. At 3 fF the cmp alone
        still gives 48.27 % at fs_cold, at 4 fF 0.05 %.
      - low
-     - The line runs at twice the extracted coupling (3.04 fF).
-     - sentick size (edge line of the record).
+     - The line runs at twice the extracted coupling. At twice 1.52 fF the
+       cmp alone put double edges on out at many points (0.04 % at
+       ff_hot_low, -40 C, 1.32 V), and at 2.1 fF already at four, so clk was
+       moved away from o2's bus in the top level. The extracted coupling is
+       now 0.42 fF, and the line gives 46.61 % at 0.84 fF. CI fails where the
+       sign-off's extraction has more than 0.5 fF between clk and o2.
+     - sentick size (edge line of the record), tests/test_wiring.py,
+       tests/test_layout_fref2m.py, .ci/run.
    * - C3
      - The pair ladder judged a step only by the mismatch lines, so a larger
        pair that broke the edge line or worsened the delay mismatch could be

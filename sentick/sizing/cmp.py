@@ -157,7 +157,7 @@ def cmp_at(design, corner, drains, iref_a, folder):
 # times, so an edge of out kicks a slow o2 back across the first inverter's threshold, which put double edges on
 # clk at fs_cold after extraction. The figure is the shortest high or low time of out over one and a half periods
 # before the last quarter, as a share of the period.
-COUPLE_F = 1.52e-15  # clk to o2 in the extracted fref2m of the signoff runs at 6ce1502 and 988ebaa
+COUPLE_F = 0.42e-15  # clk to o2 in the extracted fref2m at b1fd13e (1.52 fF at 988ebaa, before clk left o2's side)
 COUPLE_MARGIN = 2.0  # the line runs at twice the extracted coupling
 PULSE_MIN_PCT = 40.0
 
