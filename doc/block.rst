@@ -145,8 +145,8 @@ not make the worst delay mismatch worse. The least pair holds.
 
 The line's sigma is compared once with signoff's duty_mc samples of the
 extracted, trimmed block at the same point. At -40 C the line gives 0.77 %
-and signoff 0.97 % (run at 988ebaa, doc/runs/clock_mismatch.txt), 20 % less.
-At 85 C it gives 0.35 % against 0.49 %. Two sigmas of 20 samples each differ
+and signoff 0.95 % (clean-clone CI run at 69ec4f6, doc/runs/clock_mismatch.txt),
+19 % less. At 85 C it gives 0.35 % against 0.48 %. Two sigmas of 20 samples each differ
 by about 23 % (one standard deviation of their log ratio), so the comparison
 within 30 % can fail for a sound line about one time in five. The cmp gives
 most of the sigma. By hand, 2 Vos / (slope T) with the pair's offset from
@@ -374,10 +374,12 @@ into the gap, and the plan matches it to d2 as follows.
 The block keeps its size, because ptat sets the height and both lines fit
 between mvb's top (56.2 um) and the block's top (61.5 um).
 
-.. list-table:: Capacitance on d1 and d2 in fF (``signoff run
-   signoff/fref2m.toml --only drc,lvs,pex`` at 06eebb9 and at d065ce4, the
-   fref2m rows read by ``python -m sentick.layout.wiring`` from its flat
-   extraction, the cells' rows summed on their ports in their own extractions)
+.. list-table:: Capacitance on d1 and d2 in fF (the flat extraction of
+   fref2m read by ``python -m sentick.layout.wiring``, from the whole signoff
+   run of 6ce1502, whose layout 06eebb9 kept, from ``signoff run
+   signoff/fref2m.toml --only drc,lvs,pex`` at d065ce4, and from the
+   clean-clone CI run at 69ec4f6; the cells' rows summed on their ports in
+   their own extractions)
    :header-rows: 1
 
    * - extraction
@@ -404,6 +406,11 @@ between mvb's top (56.2 um) and the block's top (61.5 um).
      - 26.17
      - 26.54
      - +0.37
+     - 7.35
+   * - fref2m at 69ec4f6 (clean-clone CI run)
+     - 26.17
+     - 25.99
+     - -0.18
      - 7.35
 
 At d065ce4 d2 carries 0.37 fF more than d1. The cells alone give d2 1.41 fF
@@ -492,16 +499,14 @@ clock has settled. A clock bench whose clk has no edges must fail.
 Results after extraction
 ------------------------
 
-The figures below come from ``signoff run signoff/fref2m.toml`` at commit
-6ce1502, on the extracted cells (doc/runs/signoff_block.md holds its table,
-doc/runs/clock_corners.txt the clock bench per corner, both written by
+The figures below come from the signoff run of the clean-clone ``.ci/run`` at
+commit 69ec4f6, on the extracted cells (doc/runs/signoff_block.md holds its
+table, doc/runs/clock_corners.txt the clock bench per corner and
+doc/runs/clock_mismatch.txt the mismatch samples, all written by
 doc/runs/collect.py from that run's logs). Every row that is built holds. The
-run ended SIGNOFF FAIL only because the pending list still held the row
-design_held_code_temp, under which nothing failed any more, and the row has
-been removed since. The pnoise row is open, and the stretch row
-supply_sensitivity misses (below).
+run ended SIGNOFF OPEN with only the pnoise row open.
 
-.. list-table:: Clock bench per corner over its nine points (signoff run at 6ce1502)
+.. list-table:: Clock bench per corner over its nine points (clean-clone CI run at 69ec4f6)
    :header-rows: 1
 
    * - corner
@@ -510,42 +515,42 @@ supply_sensitivity misses (below).
      - idd_ua
      - duty_pct
    * - tt
-     - 1, 35
-     - -0.70 to +1.77
-     - 4.05 to 6.15
-     - 48.71 to 50.35
+     - 1, 40
+     - -0.64 to +2.02
+     - 4.09 to 6.34
+     - 48.84 to 50.54
    * - ss_cold
-     - 1, 35
-     - -2.48 to +5.24
-     - 3.83 to 5.64
-     - 49.15 to 51.31
+     - 1, 41
+     - -3.09 to +4.83
+     - 3.98 to 5.86
+     - 49.24 to 51.38
    * - ff_hot
-     - 1, 33
-     - -6.34 to +8.47
-     - 4.24 to 6.78
-     - 48.17 to 49.52
+     - 1, 36
+     - -6.45 to +8.81
+     - 4.20 to 6.87
+     - 48.37 to 49.70
    * - ff_hot_low
-     - 0, 62
-     - -5.91 to +9.45
-     - 4.26 to 7.23
-     - 48.31 to 49.60
+     - 0, 63
+     - -6.79 to +8.93
+     - 4.26 to 7.14
+     - 48.42 to 49.83
    * - ss_cold_high
-     - 3, 32
-     - -7.46 to +5.22
-     - 4.40 to 6.51
-     - 49.42 to 50.97
+     - 3, 38
+     - -10.26 to +5.13
+     - 4.63 to 6.84
+     - 49.57 to 51.08
    * - sf_hot
-     - 3, 45
-     - -2.90 to +1.32
-     - 4.65 to 7.35
-     - 48.63 to 49.62
+     - 2, 13
+     - -0.22 to +1.58
+     - 3.88 to 5.94
+     - 48.10 to 49.56
    * - fs_cold
-     - 0, 50
-     - -3.21 to +3.63
-     - 4.00 to 6.33
-     - 49.18 to 51.31
+     - 0, 54
+     - -2.94 to +4.12
+     - 4.09 to 6.44
+     - 49.33 to 51.45
 
-.. list-table:: Rows of the specification (signoff run at 6ce1502)
+.. list-table:: Rows of the specification and the own edge rows (clean-clone CI run at 69ec4f6)
    :header-rows: 1
 
    * - row
@@ -553,19 +558,19 @@ supply_sensitivity misses (below).
      - limit
      - status
    * - freq_error
-     - +9.45 % (ff_hot_low, 85 C, 1.08 V)
+     - -10.26 % (ss_cold_high, 85 C, 1.08 V); +8.93 % at ff_hot_low
      - +/-15 %
      - met
    * - idd
-     - 7.35 uA (sf_hot, 85 C, 1.32 V)
+     - 7.14 uA (ff_hot_low, 85 C, 1.32 V)
      - at most 8 uA
      - met
    * - duty
-     - 48.17 % (ff_hot, -40 C, 1.32 V)
+     - 48.10 % (sf_hot, -40 C, 1.32 V); 51.45 % at fs_cold
      - 45 % to 55 %
      - met
    * - startup
-     - 14.0 us (ff_hot_low, 1 us ramp)
+     - 14.1 us (fs_cold, 1 us ramp)
      - at most 50 us
      - met
    * - area
@@ -573,60 +578,69 @@ supply_sensitivity misses (below).
      - at most 12,000 um2
      - met
    * - freq_error_mc
-     - +5.25 % (tt, 85 C, mean plus 3 sigma); -4.53 % at -40 C
+     - +4.93 % (tt, 85 C, mean plus 3 sigma); -4.63 % at -40 C
      - +/-15 %
      - met
    * - idd_mc
-     - 7.83 uA (tt, 85 C, mean plus 3 sigma)
+     - 7.66 uA (tt, 85 C, mean plus 3 sigma)
      - at most 8 uA
      - met
    * - duty_mc
-     - 46.66 % (tt, -40 C, mean less 3 sigma)
+     - 46.92 % (tt, -40 C, mean less 3 sigma); 52.62 % plus 3 sigma
      - 45 % to 55 %
      - met
    * - supply_sensitivity (stretch)
-     - 3.07 % (sf_hot)
+     - 1.79 % (ff_hot_low)
      - at most 2.5 %
-     - missed
+     - met
+   * - design_clk_pulse
+     - 48.01 % (sf_hot, -40 C, 1.32 V)
+     - at least 40 %
+     - met
+   * - design_start_pulse
+     - 46.71 % (ss_cold, 100 us ramp)
+     - at least 40 %
+     - met
 
 Notes:
 
-- freq_error_mc now holds. At tt and -40 C the 20 trimmed samples have a
-  mean error of -0.70 % and a sigma of 1.28 % (-3.83 % to +1.26 %), and at
-  85 C +1.92 % and 1.11 %. In the signoff run at 2c93785 the same row read
-  -16.67 % (mean -8.15 %, sigma 2.84 %). The feed MF, grown from 0.5/10 um to
-  0.75/15 um by the sizing's mismatch line, both halved the drift's
-  sensitivity to its offset and took most of the drift over temperature out
-  (design notes of the core, section Mismatch line).
-- freq_error lies within -7.5 % and +9.5 % at all 63 points. The largest
-  errors are now at 85 C and 1.08 V (+9.45 % at ff_hot_low, -7.46 % at
-  ss_cold_high), where the first feed gave its worst at -40 C. idd reaches 7.35 uA (sf_hot) and idd_mc 7.83 uA, against 8 uA,
-  because the trim sets more current at the slow-C corners now that f rises
-  with the feed.
-- The stretch row supply_sensitivity misses, 3.07 % at sf_hot against 2.5 %
-  (it read 1.50 % at 2c93785). It gates nothing and is not on the pending
-  list.
-- The row design_held_code_temp holds (-7.09 % and +7.44 % at ff_hot_low), so
-  its pending row has been removed. The run itself still read the row from
-  the pending list and failed on the rule that a row with nothing failing
-  under it must go.
-- The comparator's tails grow together. With MT1 at two units and the sink
-  MT2 at one, the first signoff run of the earlier feed (fe9f5f3) read duty
-  down to 43.5 % and double edges on clk. With two units in each tail the
-  duty lies within 48.2 % and 51.3 % at all points and 46.7 % to 52.4 % with
-  mismatch (mean less and plus 3 sigma).
-- The startup row holds at every corner and code on both ramps (at most
-  14.0 us).
+- duty holds within 48.10 % and 51.45 % at all 63 points, and the shortest
+  high or low time of clk is at least 48.01 % of the period, so no point shows
+  a double edge at the bench's time step. After start-up the shortest pulse
+  from the first settled period to the end of the window is at least 46.71 %.
+  Runs of the block at 988ebaa with the point's step held to 0.2 ns gave the
+  same picture at the three worst points (listed miss
+  sentick:miss:pulse_time_step).
+- duty_mc: at tt and -40 C the 20 trimmed samples have a mean duty of 49.77 %
+  and a sigma of 0.95 %, at 85 C 49.19 % and 0.48 %. The sizing's mismatch
+  line gives 49.25 % and 0.77 % at -40 C (section Mismatch line). With the clk
+  route of this run, the extracted duty at tt, 1.2 V is 49.79 % at -40 C and
+  49.21 % at 85 C, so the layout's shift is -2.41 % and -1.20 % against the
+  -2.60 % and -1.21 % that the line takes from the run at 988ebaa.
+- The drains' wiring in this run's extraction, read by ``python -m
+  sentick.layout.wiring`` as .ci/run does: d1 26.17 fF, d2 25.99 fF (d2 less
+  d1 -0.18 fF), 7.35 fF between them, and 0.42 fF between clk and o2.
+- After extraction the ff_hot_low part trims to C 0, R 63, the highest code,
+  and reads -0.98 % at 27 C and 1.2 V in this run (-0.99 % at 988ebaa). The matched routes added about 6.7 fF to d1, and f fell by
+  about 1 % at a given code (tt trims to R 40 where it took R 35 before). The
+  freq_error row holds at every point. The sizing's trim lines see the
+  schematic only.
+- freq_error reaches -10.26 % at ss_cold_high, 85 C and 1.08 V (-7.46 % before
+  the routes were matched), and +8.93 % at ff_hot_low.
+- The stretch row supply_sensitivity is met, 1.79 % at ff_hot_low (3.07 % at
+  sf_hot before the routes were matched).
+- Every startup run ends without an ngspice error, sf_hot included (10.9 us at
+  the 1 us ramp).
 - The startup fault (the enable of the start-up switch MU inverted) stops the
   start at ss_cold on the schematic, which tests/test_startup_fault.py holds.
-- The half-width tail fault is credited by the sign-off. With M9 at half
-  width (tests/faults/half_width_tail.patch) 34 of the 63 clock runs give no
-  clk edge, so freq_error fails, while it holds without the fault.
+- The half-width tail fault is credited by the sign-off (faults PASS).
 
 Simulation cost
 ---------------
 
-The whole ``signoff run`` of the earlier feed at 2c93785 took 1,991 s of wall time and 14,986 s of user and 69 s of system CPU on eight
+The signoff run of the clean-clone ``.ci/run`` at 69ec4f6 took 1,869 s of wall
+time and 14,528 s of user and 68 s of system CPU on eight cores, as the CI log
+prints it. The whole ``signoff run`` of the earlier feed at 2c93785 took 1,991 s of wall time and 14,986 s of user and 69 s of system CPU on eight
 cores (the CI log prints the same line). At 6ce1502 the spec check alone took
 1,557 s of wall time and the fault check 256 s (signoff's own printout). The first run of this design, at
 fe9f5f3, took 2,052 s and 14,960 s of user CPU. The clean-clone run at c4e9ad4
