@@ -149,8 +149,11 @@ and signoff 0.95 % (clean-clone CI run at 69ec4f6, doc/runs/clock_mismatch.txt),
 19 % less. At 85 C it gives 0.35 % against 0.48 %. Two sigmas of 20 samples each differ
 by about 23 % (one standard deviation of their log ratio), so the comparison
 within 30 % can fail for a sound line about one time in five. The cmp gives
-most of the sigma. By hand, 2 Vos / (slope T) with the pair's offset from
-A_VT over sqrt(W L) gives 0.62 % at -40 C and 0.29 % at 85 C.
+most of the sigma. The pair's threshold offset alone, Vos = sqrt(2) A_VT /
+sqrt(W L) = 11.0 mV with the kit's 3.9 mV um, gives 2 Vos / (slope T) =
+0.49 % at -40 C and 0.24 % at 85 C with the drains' slopes of the record
+(9.1 mV/ns and 19.0 mV/ns). The cmp alone gives 0.69 % and 0.32 %, so the
+pair's threshold offset accounts for about 70 % of its sigma.
 
 Clean edges
 ~~~~~~~~~~~

@@ -91,13 +91,15 @@ def test_a_record_without_the_pair_fails(tmp_path, capsys):
     assert "no cmp size for MN1" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("limit, code", [(0.94, 0), (0.92, 1)])
-def test_the_command_fails_past_its_limit(tmp_path, capsys, limit, code):
-    # the case's drains differ by 0.930 fF
+@pytest.mark.parametrize("option, limit, code, said", [
+    ("--limit-ff", 0.94, 0, "differ by"), ("--limit-ff", 0.92, 1, "differ by"),  # the drains differ by 0.930 fF
+    ("--couple-limit-ff", 0.41, 0, "into o2"), ("--couple-limit-ff", 0.39, 1, "into o2"),  # 0.4 fF from clk to o2
+])
+def test_the_command_fails_past_a_given_limit(tmp_path, capsys, option, limit, code, said):
     path = tmp_path / "flat.spice"
     path.write_text(flat())
-    assert wiring.main([str(path), "--design", str(RECORD), "--limit-ff", str(limit)]) == code
-    assert ("more than" in capsys.readouterr().err) == bool(code)
+    assert wiring.main([str(path), "--design", str(RECORD), option, str(limit)]) == code
+    assert (said in capsys.readouterr().err) == bool(code)
 
 
 def test_the_limit_is_one_femtofarad():
@@ -159,14 +161,6 @@ def test_the_command_fails_past_the_coupling_limit(tmp_path, capsys, coupling, c
     path.write_text(flat().replace("C9 label2x a_2300_900# 0.35f", f"C9 label2x a_2300_900# {coupling}"))
     assert wiring.main([str(path), "--design", str(RECORD)]) == code
     assert ("into o2, more than 0.5 fF" in capsys.readouterr().err) == bool(code)
-
-
-@pytest.mark.parametrize("limit, code", [(0.41, 0), (0.39, 1)])
-def test_the_coupling_limit_can_be_given(tmp_path, capsys, limit, code):
-    path = tmp_path / "flat.spice"
-    path.write_text(flat())
-    assert wiring.main([str(path), "--design", str(RECORD), "--couple-limit-ff", str(limit)]) == code
-    assert ("into o2, more than" in capsys.readouterr().err) == bool(code)
 
 
 def test_the_coupling_limit_is_half_a_femtofarad():

@@ -1,6 +1,7 @@
 """Collects the printed figures of a finished `signoff run signoff/fref2m.toml` into the text files of doc/runs."""
 import argparse
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -64,9 +65,7 @@ def mismatch_lines(spec):
         parts = []
         for name in ("error_pct", "idd_ua", "duty_pct"):
             values = [last(r, name) for r in rows]
-            mean = sum(values) / len(values)
-            sigma = (sum((v - mean) ** 2 for v in values) / (len(values) - 1)) ** 0.5
-            parts.append(f"{name} mean {mean:+.3f} sigma {sigma:.3f}")
+            parts.append(f"{name} mean {statistics.mean(values):+.3f} sigma {statistics.stdev(values):.3f}")
         lines.append(f"{point}: {len(rows)} samples, " + ", ".join(parts))
     return lines
 

@@ -132,7 +132,7 @@ def output_nets(devices, pair, load, stage, driver):
 
 
 LIMIT_FF = 1.0  # the drains' wiring must match within this
-COUPLE_LIMIT_FF = 0.5  # clk to o2, well below the 1.8 fF or so that double the edges of clk
+COUPLE_LIMIT_FF = 0.5  # clk to o2, well below the 1.8 fF to 2.1 fF at which the cmp alone puts double edges on out
 
 
 def between(capacitors, a, b):

@@ -1,5 +1,6 @@
 import json
 import math
+import statistics
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -101,9 +102,10 @@ def _drain_source(name, node, first, second, cm, edge_ns, half_ns, cycles):
     return f"V{name} {node} 0 PWL(" + " ".join(f"{p[0]:.4f}n {p[1]:.5f}" for p in points) + ")\n"
 
 
-def cmp_deck(design, corner, drains, iref_a, seed=None):
+def cmp_deck(design, corner, drains, iref_a, seed=None, netlist=None, more=""):
     """One transient of the cell at the corner's own point. Delays run from the crossing of inp and inn to out at
-    vdd/2, and the figures come from the last period. With a seed, the devices draw the kit's mismatch."""
+    vdd/2, and the figures come from the last period. With a seed, the devices draw the kit's mismatch. netlist
+    stands in for the cell's own, and more is control text after the figures."""
     period_ns = 1e9 / design["spec"]["f0_hz"]
     half = period_ns / 2
     edge = 2 * drains["amplitude_v"] / drains["slope_v_per_ns"]
@@ -111,7 +113,8 @@ def cmp_deck(design, corner, drains, iref_a, seed=None):
         raise ValueError(f"drain edge of {edge:.3g} ns at {corner['name']} does not fit the half period")
     unit = design["ptat"]["devices"]["M10"]
     vdd = corner["vdd"]
-    text = _corner_header(f"cmp alone at {corner['name']}", corner, seed) + cmp_netlist(design)
+    text = _corner_header(f"cmp alone at {corner['name']}", corner, seed)
+    text += cmp_netlist(design) if netlist is None else netlist
     text += (f"Vdd vdd 0 {vdd:g}\nIref vdd nbias {iref_a:.6g}\n"
              f"XM10 nbias nbias 0 0 {kit.NMOS} w={unit['w_um']:g}u l={unit['l_um']:g}u ng={unit.get('ng', 1)}\n"
              + _drain_source("inp", "inp", drains["d_low"], drains["d_high"], drains["cm_v"], edge, half, CMP_PERIODS)
@@ -144,7 +147,7 @@ def cmp_deck(design, corner, drains, iref_a, seed=None):
              "let t_out_rise_ns = t_out_r * 1e9\nlet t_out_fall_ns = t_out_f * 1e9\n"
              "let pair_v = min(hr_mn1, hf_mn1)\n"
              "let tail1_v = min(hr_mt1, hf_mt1)\nlet tail2_v = min(hr_mt2, hf_mt2)\n"
-             "print " + " ".join(CMP_FIGURES) + "\n.endc\n.end\n")
+             "print " + " ".join(CMP_FIGURES) + "\n" + more + ".endc\n.end\n")
     return text
 
 
@@ -168,9 +171,6 @@ def edge_deck(design, corner, drains, iref_a, couple_f=COUPLE_MARGIN * COUPLE_F)
     if cut < 0:
         raise ValueError("the cmp netlist has no .ends")
     coupled = netlist[:cut] + f"\nCcouple o2 out {couple_f:.4g}" + netlist[cut:]
-    text = cmp_deck(design, corner, drains, iref_a)
-    if text.count(netlist) != 1 or not text.endswith("\n.endc\n.end\n"):
-        raise ValueError("the cmp deck does not hold the cell once or does not end in its control block")
     period_ns = 1e9 / design["spec"]["f0_hz"]
     level = f"v(out)={corner['vdd'] / 2:g}"
     measures = (f"meas tran pr1 when {level} rise=1 from={(CMP_PERIODS - 2) * period_ns:.3f}n\n"
@@ -178,7 +178,7 @@ def edge_deck(design, corner, drains, iref_a, couple_f=COUPLE_MARGIN * COUPLE_F)
                 f"meas tran pf2 when {level} fall=1 from=pr2\n"
                 f"let pulse_min_pct = 100 * min(min(pf1 - pr1, pr2 - pf1), pf2 - pr2) / {period_ns * 1e-9:g}\n"
                 "print pulse_min_pct\n")
-    return text.replace(netlist, coupled).removesuffix(".endc\n.end\n") + measures + ".endc\n.end\n"
+    return cmp_deck(design, corner, drains, iref_a, netlist=coupled, more=measures)
 
 
 def edge_runs(design, points, drains, iref, folder, workers):
@@ -186,9 +186,7 @@ def edge_runs(design, points, drains, iref, folder, workers):
     labels = list(points)
     jobs = [(kept_values, edge_deck(design, points[p], drains[p], iref[p]), Path(folder) / p.replace(" ", "_"),
              ("pulse_min_pct",)) for p in labels]
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        found = list(pool.map(lambda job: job[0](*job[1:]), jobs))
-    return {label: row["pulse_min_pct"] for label, row in zip(labels, found)}
+    return {label: row["pulse_min_pct"] for label, row in zip(labels, _run_all(jobs, workers, most=None))}
 
 
 def edge_line(pulses, couple_f=COUPLE_MARGIN * COUPLE_F):
@@ -196,8 +194,8 @@ def edge_line(pulses, couple_f=COUPLE_MARGIN * COUPLE_F):
     if not pulses:
         raise ValueError("no pulse of out")
     name = min(pulses, key=pulses.get)
-    return Line("shortest high or low time of out with twice the layout's clk to o2 coupling, share of the period, least",
-                pulses[name], PULSE_MIN_PCT, None, "%",
+    return Line("shortest high or low time of out with twice the layout's clk to o2 coupling, share of the period, "
+                "least", pulses[name], PULSE_MIN_PCT, None, "%",
                 f"sentick size, cmp alone with {1e15 * couple_f:.2f} fF from out to o2 at -40, 27, 85 C by 1.08, 1.2, "
                 f"1.32 V at each corner's trimmed codes (schematic), worst {name}")
 
@@ -411,8 +409,9 @@ def gate_area_um2(devices):
 
 
 # CHECKS BY SIMULATION
-def _run_all(jobs, workers):
-    with ThreadPoolExecutor(max_workers=min(workers, 3)) as pool:
+def _run_all(jobs, workers, most=3):
+    """Each job (function, arguments...) on its own thread, at most most of them at a time (None: workers)."""
+    with ThreadPoolExecutor(max_workers=max(1, workers if most is None else min(workers, most))) as pool:
         return list(pool.map(lambda job: job[0](*job[1:]), jobs))
 
 
@@ -461,8 +460,7 @@ def sweep_mp3(design, cmp_part, w_start, points, drains, iref, folder, workers, 
 # MISMATCH LINE
 # A short Monte Carlo at the corner and temperatures of the duty_mc row, with the kit's mismatch and its fixed
 # seeds: the core and bias alone at the corner's trimmed codes (duty of d1 - d2) and the cmp alone between copies
-# of the nominal drains (duty on out). The two are independent devices, so their sigmas add as squares. The
-# layout's mean shift is the extracted block's duty less the schematic's, at tt, -40 C and 1.2 V.
+# of the nominal drains (duty on out). The two are independent devices, so their sigmas add as squares.
 MC_ROW = "duty_mc"
 MC_CORNER = "tt"
 # The layout's shift is the extracted block's duty less the schematic's, each trimmed by signoff's clock bench, at
@@ -492,8 +490,7 @@ def duty_spread(values):
     values = list(values)
     if len(values) < 2 or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
         raise ValueError(f"no spread from {values!r}")
-    mean = sum(values) / len(values)
-    return mean, math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+    return statistics.mean(values), statistics.stdev(values)
 
 
 def mismatch_duty(core, cmp, shift_pct=None):
@@ -511,8 +508,9 @@ def mismatch_duty(core, cmp, shift_pct=None):
         cmp_mean, cmp_sigma = duty_spread(cmp[temp])
         mean = core_mean + cmp_mean - 50 + shift_pct[temp]
         sigma = math.hypot(core_sigma, cmp_sigma)
-        found[temp] = {"mean": mean, "sigma": sigma, "shift": shift_pct[temp], "core_mean": core_mean, "core_sigma": core_sigma,
-                       "cmp_mean": cmp_mean, "cmp_sigma": cmp_sigma, "low": mean - 3 * sigma, "high": mean + 3 * sigma}
+        found[temp] = {"mean": mean, "sigma": sigma, "shift": shift_pct[temp], "core_mean": core_mean,
+                       "core_sigma": core_sigma, "cmp_mean": cmp_mean, "cmp_sigma": cmp_sigma,
+                       "low": mean - 3 * sigma, "high": mean + 3 * sigma}
     return found
 
 
@@ -527,7 +525,8 @@ def mismatch_lines(found, limits):
             Line("duty plus 3 sigma of mismatch, greatest", found[high]["high"], None, limits[1], "%",
                  f"{run}, {high:g} C"),
             Line("duty sigma of mismatch, cmp alone", found[wide]["cmp_sigma"], None, None, "%", f"{run}, {wide:g} C"),
-            Line("duty sigma of mismatch, core alone", found[wide]["core_sigma"], None, None, "%", f"{run}, {wide:g} C")]
+            Line("duty sigma of mismatch, core alone", found[wide]["core_sigma"], None, None, "%",
+                 f"{run}, {wide:g} C")]
 
 
 def mismatch_runs(design, corners, drains, iref, core_folder, cmp_folder, workers, row=None):
@@ -548,10 +547,8 @@ def mismatch_runs(design, corners, drains, iref, core_folder, cmp_folder, worker
             jobs.append((kept_values, cmp_deck(design, point, drains[label], iref[label], seed),
                          Path(cmp_folder) / f"{temp:g}C_{seed}", ("duty_pct",)))
             keys += [("core", temp), ("cmp", temp)]
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        results = list(pool.map(lambda job: job[0](*job[1:]), jobs))
     duties = {"core": {t: [] for t in temps}, "cmp": {t: [] for t in temps}}
-    for (part, temp), result in zip(keys, results):
+    for (part, temp), result in zip(keys, _run_all(jobs, workers, most=None)):
         duties[part][temp].append(result["core_duty_pct" if part == "core" else "duty_pct"])
     return duties, limits
 
@@ -713,14 +710,16 @@ def size_cmp(design, folder, corners, workers=3, log=print):
                                        workers)
         found = mismatch_duty(duties["core"], duties["cmp"])
         mc_lines = mismatch_lines(found, limits)
-        pulses = edge_runs(coded, points, drains, iref, folder / tag / f"edges{step}", workers)
+        # step 0 is the cell of the tail search, whose edge runs may already stand in its folder
+        pulses = edge_runs(coded, points, drains, iref, folder / tag / (f"edges{step}" if step else "edges"), workers)
         # a larger pair may not hold the delay line either, but it must not make the delay mismatch worse
         delay = Line("delay mismatch against the least pair's", worst_mismatch(runs_here[w_here]), None,
                      max(limit_ns, worst_mismatch(runs[w3])), "ns")
         log(f"pair {option['pair']['w_um']:g}/{option['pair']['l_um']:g} um, mirror {option['mirror']['w_um']:g}/"
-            f"{option['mirror']['l_um']:g} um: duty with mismatch {mc_lines[0].value:.2f} % to {mc_lines[1].value:.2f} %"
-            + "".join(f", {temp:g} C mean {row['mean']:.2f} % sigma {row['sigma']:.2f} % (cmp {row['cmp_sigma']:.2f} %, "
-                      f"core {row['core_sigma']:.2f} %)" for temp, row in found.items())
+            f"{option['mirror']['l_um']:g} um: duty with mismatch {mc_lines[0].value:.2f} % to "
+            f"{mc_lines[1].value:.2f} %"
+            + "".join(f", {temp:g} C mean {row['mean']:.2f} % sigma {row['sigma']:.2f} % "
+                      f"(cmp {row['cmp_sigma']:.2f} %, core {row['core_sigma']:.2f} %)" for temp, row in found.items())
             + f", shortest pulse {min(pulses.values()):.2f} %, worst delay mismatch {delay.value:.1f} ns")
         return {"option": option, "part": part_here, "w3": w_here, "runs": runs_here, "found": found,
                 "mc_lines": mc_lines, "pulses": pulses, "lines": mc_lines[:2] + [edge_line(pulses), delay]}
