@@ -601,19 +601,30 @@ stays near its nominal value.
      - 0.620
      - 1.116
 
-The reach is judged with 3 % left at each end for mismatch and the models,
-and with 6 % more room at the low end for extraction, which took 4.7 % off f
-with the first mvb layout. Both margins hold (1.015 at the high end, 1.019 at
-the low end) after C was scaled once by 0.9512 to centre the reach, and the R
-range at one C code reaches 2.6 % past the next C code at the worst of the
-three corners. With the feed of 0.75/15 um f follows the current less
-steeply (s 0.23 at tt where it was 0.31), so the reach is narrower than with
-the first feed, and ss_cold_high saturates at its lowest code, 0.5 % above f0
-(listed as sentick:miss:trim_saturation). A spread beyond the reach, or an R
-range that does not span a C step, passes the trim on to the next candidate of
-the search, and after four candidates stops ``sentick size`` with a message
-that names it. The first candidate of this search (1021) was passed over so,
-with an R range 0.4 % short of the 2 % overlap past the next C step.
+The reach is judged at the three corners of this table only, with 3 % left at
+each end for mismatch and the models, and with 6 % more room at the low end
+for extraction, which took 4.7 % off f with the first mvb layout. At those
+corners both margins hold (1.015 at the high end, at sf_hot, and 1.019 at the
+low end, at fs_cold) after C was scaled once by 0.9512 to centre the reach,
+and the R range at one C code reaches 2.6 % past the next C code at the worst
+of the three corners. ff_hot_low, the slowest locked corner at 27 C and 1.2 V
+(C 0, R 52 on the schematic against fs_cold's C 0, R 35 in the table of codes
+below), is not among them. After extraction it trims to its highest code, C 0,
+R 63, and stays 0.98 % below f0 (notes of the whole block, section Results
+after extraction), so it keeps no room for mismatch or the models: a part that
+mismatch makes slower there trims short, and as the corner's points reach
+5.81 % below its trimmed f in the same run (-6.79 %, at the cold end by the
+held-code drift above), a shortfall of more than about 9 % misses the
+frequency window at -40 C (a sum of the two shares, not a run). With the feed
+of 0.75/15 um f follows the current less steeply (s 0.23 at tt where it was
+0.31), so the reach is narrower than with the first feed, and ss_cold_high
+saturates at its lowest code, 0.5 % above f0 on the schematic; both
+saturations are listed as sentick:miss:trim_saturation. A spread beyond the
+reach, or an R range that does not span a C step, passes the trim on to the
+next candidate of the search, and after four candidates stops ``sentick size``
+with a message that names it. The first candidate of this search (1021) was
+passed over so, with an R range 0.4 % short of the 2 % overlap past the next C
+step.
 
 The search (sentick/sizing/codes.py) runs each trial as a transient at 27 C
 and 1.2 V. It picks the C code whose f at R code 32 lies nearest the target in

@@ -230,7 +230,8 @@ def first_stop(design):
 
 
 # SPREAD AND REACH
-# At 27 C and 1.2 V, where the part is trimmed, at tt and at the corners of the highest and lowest untrimmed f.
+# At 27 C and 1.2 V, where the part is trimmed, at tt, sf_hot and fs_cold. ss_cold_high runs faster than sf_hot
+# there and ff_hot_low slower than fs_cold, and neither is judged here (design notes of the core, section Trim).
 SPREAD_CORNERS = ("tt", "sf_hot", "fs_cold")
 EXTRACTION_SHARE = 0.06  # f falls by up to this after extraction (4.7 % with the first mvb layout at tt)
 TRIM_MARGIN = 0.03  # left at each end of the reach, for mismatch and the models
@@ -260,7 +261,7 @@ def sweep(design, folder, corners, codes, workers=7):
 def spread_and_reach(found, f0_hz):
     """Untrimmed f at the held code as a share of f0, and the lowest and highest f that the codes reach, per corner,
     with the margins of the reach: high_margin and low_margin are at least one where the codes can bring the
-    highest and the lowest untrimmed part to f0 with TRIM_MARGIN left and extraction allowed for."""
+    untrimmed parts at sf_hot and fs_cold to f0 with TRIM_MARGIN left and extraction allowed for."""
     held = (HELD_CODES["c"], HELD_CODES["r"])
     top = 2 ** R_BITS - 1
     lowest = (2 ** C_BITS - 1, 0)
