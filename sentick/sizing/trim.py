@@ -230,8 +230,8 @@ def first_stop(design):
 
 
 # SPREAD AND REACH
-# At 27 C and 1.2 V, where the part is trimmed, at tt, sf_hot and fs_cold. ss_cold_high runs faster than sf_hot
-# there and ff_hot_low slower than fs_cold, and neither is judged here (design notes of the core, section Trim).
+# At 27 C and 1.2 V, where the part is trimmed, at tt, sf_hot and fs_cold only; the design notes of the core,
+# section Trim, say what that leaves out.
 SPREAD_CORNERS = ("tt", "sf_hot", "fs_cold")
 EXTRACTION_SHARE = 0.06  # f falls by up to this after extraction (4.7 % with the first mvb layout at tt)
 TRIM_MARGIN = 0.03  # left at each end of the reach, for mismatch and the models

@@ -14,11 +14,11 @@ runs as a source-coupled pair of followers whose loads are biased from a
 replica in the bias cell (ptat, a cascoded beta multiplier). The frequency is
 trimmed by a 2-bit capacitor code (ctrim0, ctrim1) in mvb and a 6-bit resistor
 code (trim0 to trim5) in ptat, and the tool picks the codes, checks their reach
-against the untrimmed spread at tt, sf_hot and fs_cold, and checks the block at
-the trimmed codes of every corner. The trim saturates at ss_cold_high on the
-schematic and at ff_hot_low after extraction (design notes of the core, section
-Trim). A two-stage comparator with three inverters (cell cmp) squares the two
-drains of the core into clk, and the top level fref2m joins ptat, mvb and cmp.
+against the untrimmed spread at tt, sf_hot and fs_cold (the design notes of the
+core, section Trim, say what that leaves out) and checks the block at the
+trimmed codes of every corner. A two-stage comparator with three inverters
+(cell cmp) squares the two drains of the core into clk, and the top level
+fref2m joins ptat, mvb and cmp.
 The design notes (doc/core.rst for mvb and ptat, doc/block.rst for cmp, fref2m
 and the block's benches) and the design review table are in doc/. Sign-off is
 the installed `signoff` command.
