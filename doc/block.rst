@@ -344,8 +344,8 @@ d1 and d2 read 26.17 fF and 25.99 fF (d2 less d1 is -0.18 fF, against
      - size (um)
      - area (um2)
    * - mvb
-     - 66.7 x 56.2
-     - 3,743
+     - 66.7 x 56.4
+     - 3,756
    * - ptat
      - 99.7 x 61.5
      - 6,131
@@ -364,7 +364,7 @@ into the gap, and the plan matches it to d2 as follows.
 - d1's line from cmp to its column in the gap is followed by a run over mvb's
   top that ends open. Together they are as long as d2's line (83.1 um of
   Metal5 each).
-- d2's line lies at 58.1 um and d1's run at 60.5 um, five tracks apart. On
+- d2's line lies at 58.3 um and d1's run at 60.7 um, five tracks apart. On
   neighbouring tracks the two nets would couple by about 20 fF instead of
   7 fF.
 - The own column of the net with less Metal4 (here d1's column in the gap)
@@ -375,7 +375,7 @@ into the gap, and the plan matches it to d2 as follows.
   on d2 by themselves.
 
 The block keeps its size, because ptat sets the height and both lines fit
-between mvb's top (56.2 um) and the block's top (61.5 um).
+between mvb's top (56.4 um) and the block's top (61.5 um).
 
 .. list-table:: Capacitance on d1 and d2 in fF (the flat extraction of
    fref2m read by ``python -m sentick.layout.wiring``, from the whole signoff

@@ -1031,8 +1031,14 @@ plans.
   ntap1. A ptap1 guard runs on three sides of the NMOS rows, and the capacitor
   sits below them. CT1 and CT0 stand in a column left of C, and their PMOS
   switches and inverters in a narrow column between them and C, with the
-  switches' sources on C's plates (TopMetal1 and Metal5). The cell is
-  66.655 um by 54.63 um (3,641 um2).
+  switches' sources on C's plates (TopMetal1 and Metal5). The Metal5 plates
+  of CT1 and CT0 are both wider than 10 um and lie side by side over more
+  than 10 um, so they keep 0.6 um apart, the space that the kit's rule M5.f
+  asks there. The kit's KLayout deck as installed (run_drc.py
+  --table=metaln, deep and flat) passes this cell drawn with the plates
+  0.4 um apart, so a test of the plan holds every Metal5 box of the cell to
+  that rule (tests/test_layout_mvb.py). The cell is 66.655 um by 56.355 um
+  (3,756 um2).
 - ptat. From the bottom: the fixed R segments along x, a ptap strip, the 63
   RT units as upright stripes with the MB switch row above them, a second
   ptap strip, the small NMOS row, the mirror row (dummy, M11, M11, M10, M11,

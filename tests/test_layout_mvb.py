@@ -9,6 +9,7 @@ import pytest
 from sentick.cells import C_BITS, MVB_PORTS, Device, mvb_devices
 from sentick.layout.floorplan import (CAP_MARGIN, TAP_PSD, finger_shape, finger_size, mvb_area_um2, mvb_plan, nm,
                                       pair_order)
+from sentick.layout.fref2m_plan import metal5_boxes
 from sentick.sizing.block import SPACE
 from sentick.sizing.mvb import core_part
 
@@ -302,6 +303,85 @@ def test_the_c_matrix_lies_left_of_c(side_um):
     assert all(box[2] < cap.x - CAP_MARGIN for box in switched)
     assert all(box[2] < p.x for box in switched for p in matrix)
     assert all(p.x < cap.x - CAP_MARGIN for p in matrix)
+
+
+# WIDE-METAL SPACE
+# The kit's M5.f: 0.6 um beside a Metal5 line wider than 10 um, where the two run side by side over more than
+# 10 um. The kit's KLayout deck as installed (run_drc.py --table=metaln) passes this cell drawn with the switched
+# caps' plates 0.4 um apart, so the plan's boxes are held to the rule here.
+WIDE, RUN, WIDE_SPACE = 10000, 10000, 600  # nm
+
+
+def wide_space_misses(boxes):
+    """Pairs of boxes closer than M5.f allows, with their space and run in nm. Boxes that touch or overlap are one
+    shape and are passed over."""
+    for box in boxes:
+        if box[2] <= box[0] or box[3] <= box[1]:
+            raise ValueError(f"box {box} is empty or turned over")
+    misses = []
+    for i, a in enumerate(boxes):
+        for b in boxes[i + 1:]:
+            if min(a[2] - a[0], a[3] - a[1]) <= WIDE and min(b[2] - b[0], b[3] - b[1]) <= WIDE:
+                continue
+            gap_x, gap_y = max(b[0] - a[2], a[0] - b[2]), max(b[1] - a[3], a[1] - b[3])
+            if gap_x > 0 and gap_y < 0:
+                space, run = gap_x, -gap_y
+            elif gap_y > 0 and gap_x < 0:
+                space, run = gap_y, -gap_x
+            else:
+                continue
+            if space < WIDE_SPACE and run > RUN:
+                misses.append((a, b, space, run))
+    return misses
+
+
+def beside(space, run, a_w=15000, b_w=15000):
+    """Two boxes a_w and b_w tall, space apart along y, side by side over run."""
+    return [(0, 0, 20000, a_w), (20000 - run, a_w + space, 40000 - run, a_w + space + b_w)]
+
+
+@pytest.mark.parametrize("space, found", [(595, 1), (600, 0)])
+def test_a_space_just_under_the_wide_metal_rule_is_found(space, found):
+    assert len(wide_space_misses(beside(space, 15000))) == found
+
+
+@pytest.mark.parametrize("run, found", [(10005, 1), (10000, 0)])
+def test_a_run_just_past_10_um_is_found(run, found):
+    assert len(wide_space_misses(beside(400, run))) == found
+
+
+@pytest.mark.parametrize("a_w, b_w, found", [(10005, 300, 1), (300, 10005, 1), (10000, 10000, 0)])
+def test_one_line_just_wider_than_10_um_is_enough(a_w, b_w, found):
+    assert len(wide_space_misses(beside(400, 15000, a_w, b_w))) == found
+
+
+def test_the_wide_metal_misses_do_not_depend_on_the_order():
+    boxes = beside(400, 15000) + [(50000, 0, 70000, 20000), (70300, 0, 90000, 20000)]
+    first = wide_space_misses(boxes)
+    last = wide_space_misses(list(reversed(boxes)))
+    assert sorted((space, run) for _, _, space, run in first) == sorted((space, run) for _, _, space, run in last)
+    assert sorted((space, run) for _, _, space, run in first) == [(300, 20000), (400, 15000)]
+
+
+def test_touching_boxes_are_one_shape():
+    assert wide_space_misses([(0, 0, 20000, 20000), (20000, 0, 20300, 20000), (0, 20000, 20000, 20100)]) == []
+
+
+@pytest.mark.parametrize("box", [(0, 0, 0, 20000), (20000, 0, 0, 20000), (0, 20000, 20000, 0)])
+def test_an_empty_or_turned_box_is_refused(box):
+    with pytest.raises(ValueError, match="empty or turned"):
+        wide_space_misses([(0, 0, 20000, 20000), box])
+
+
+@pytest.mark.parametrize("side_um", [25.0, 40.0, 70.0])
+def test_the_cells_metal5_keeps_the_wide_metal_space(side_um):
+    assert wide_space_misses(metal5_boxes(mvb_plan(corner(4, 1, 1, side_um)))) == []
+
+
+def test_the_records_metal5_keeps_the_wide_metal_space():
+    plan = mvb_plan(record())
+    assert len([box for box in plates(plan) if min(box[2] - box[0], box[3] - box[1]) > WIDE]) == 1 + C_BITS
+    assert wide_space_misses(metal5_boxes(plan)) == []
 
 
 def test_the_cell_reaches_from_the_widest_switched_cap_or_the_labels():

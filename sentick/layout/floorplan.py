@@ -58,7 +58,7 @@ NWELL_TOP = 600  # inverter NMOS Activ to the column's NWell
 SWITCH_GAP = 1200  # Activ to Activ along the column
 LINE_OFFSET = 300  # ctb lines either side of the column's middle
 LINE_SIDE = 240  # ctrim line past its inverter
-CT_SPACE = 400  # Metal5 to Metal5 between the switched caps
+CT_SPACE = 600  # Metal5 to Metal5 between the switched caps' plates, M5.f (plates over 10 um wide, run over 10 um)
 VDD_HALF = 150  # Metal5 vdd line
 CTRIM_TRACKS = (180, 600)  # Metal3 over the ring's bottom bar, ctrim0 and ctrim1
 
