@@ -115,7 +115,9 @@ at 988ebaa). The two sides trim to different R codes (40 and 12), because the
 extracted wiring slows f, and that is part of what the layout does. For the
 schematic side the trial length was raised from 5.75 to 8 periods, because
 with 5.75 its trials at C codes 1 and 2 measured no period and the search
-ended at C 3, R 63 (listed miss sentick:miss:trim_trial_length).
+ended at C 3, R 63. The decks of that run had no second run of a trial that
+measures nothing; the clock and supply decks now have (section Benches of the
+block).
 
 Where the line fails, the pair and mirror move up their grid in order of gate
 area, MP3 is swept again, and each step must also hold the edge line and may
@@ -446,8 +448,12 @@ and every high trim line at the supply, and loads clk with cload.
   nearer is kept. Every trial measures three periods of d1 - d2 after one
   settling period and is sized from the trial before (the first from 0.4 f0),
   with 15 % spare, so nine or ten trials take about 30 us of simulated time.
-  The trial measures are listed in the bench's may_fail, so a trial that does
-  not oscillate reads as slow and the search goes on. One transient then runs
+  The trial measures are listed in the bench's may_fail. A trial whose
+  measures fail (a C step that lengthens the period by more than 15 %, with
+  its first edge late) runs again with its window twice as long and the same
+  time step, at most three runs in all. A trial that measures no period in
+  any of them is never the nearest C code and reads as slow for an R bit, and
+  the search goes on. One transient then runs
   at the row's temperature and supply, and five periods of clk at vdd/2 after
   two settling periods give error_pct, duty_pct (the mean high time over the
   mean period) and idd_ua (the supply current averaged over the same whole

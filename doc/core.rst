@@ -633,8 +633,10 @@ and keeps the nearer of the two codes that bracket the target. Both bracketing
 codes are always simulated, and a target past either end of the R range is
 reported as saturation with the end code. Each trial lasts two periods of the
 trial before plus three measured periods, with 15 % to spare, and the first is
-sized for 0.4 f0. The tool then runs each corner at its own temperature and
-supply with the codes found.
+sized for 0.4 f0. A trial that measures no period stops the search with an
+error here, where the clock and supply decks run it again with a longer
+window (The whole block, section Benches of the block). The tool then runs
+each corner at its own temperature and supply with the codes found.
 
 .. list-table:: Codes of the search and the block at each corner's own point (``sentick size``, schematic)
    :header-rows: 1

@@ -381,9 +381,11 @@ def release_bench(design, source="designs/fref2m.json"):
 # CLOCK BENCH
 # The whole block, trimmed in the deck as a production part is: at 27 C and 1.2 V, the C code whose f at the
 # middle R code lies nearest the target, then a successive approximation over the R bits that keeps the nearer of
-# the two codes around the target. Each trial is sized from the period of the trial before, and its measures
-# may fail (a trial far from the target still gives a number). Then one transient at the point's temperature and
-# supply gives f, the supply current, the duty cycle and the shortest high or low time on clk.
+# the two codes around the target. Each trial is sized from the period of the trial before. A trial whose measures
+# fail (its period grew by more than the margin, or its first edge came late) runs again with its window
+# stretched and the same time step, a fixed number of times; one that never measures a period counts as f = 0,
+# which no C code takes as nearest and every R bit keeps as slow. Then one transient at the point's temperature and supply gives f, the supply current,
+# the duty cycle and the shortest high or low time on clk.
 
 BLOCK_CIRCUIT = """.param trimming=1 vset=0 ccode={c_held} rcode={r_held} cload=1e-12
 .param vrun={{trimming == 1 ? 1.2 : (vset == 0 ? vdd : vset)}}
@@ -396,24 +398,34 @@ Cload clk 0 {{cload}}
 
 TRIM_TRIAL = """  alterparam ccode = $&c_try
   alterparam rcode = $&r_try
-  reset
-  option temp=27
-  let settle = {slow} * period
-  let stop = {trial_length} * period
-  let tstep = period / {steps}
-  tran $&tstep $&stop
-  let vd = v(xdut.d1) - v(xdut.d2)
-  let ta = -1
-  let tb = -1
-  meas tran ta when vd=0 rise=1 from=$&settle
-  meas tran tb when vd=0 rise={last_rise} from=$&settle
   let f = 0
-  if ta > 0
-    if tb > ta
-      let f = {measured} / (tb - ta)
+  let tries = 0
+  let window = period
+  while tries < {tries}
+    reset
+    option temp=27
+    let settle = {slow} * window
+    let stop = {trial_length} * window
+    let tstep = period / {steps}
+    tran $&tstep $&stop
+    let vd = v(xdut.d1) - v(xdut.d2)
+    let ta = -1
+    let tb = -1
+    meas tran ta when vd=0 rise=1 from=$&settle
+    meas tran tb when vd=0 rise={last_rise} from=$&settle
+    if ta > 0
+      if tb > ta
+        let f = {measured} / (tb - ta)
+      end
+    end
+    let trials = trials + 1
+    let tries = tries + 1
+    if f > 0
+      let tries = {tries}
+    else
+      let window = {stretch} * window
     end
   end
-  let trials = trials + 1
   if f > 0
     let period = 1 / f
   else
@@ -426,6 +438,8 @@ TRIM_SEARCH = """* TRIM AT 27 C AND 1.2 V
 let target = {target:g}
 let period = 1 / ({first_share} * target)
 let trials = 0
+let tries = 0
+let window = 0
 let f = 0
 let error = 0
 let c_try = 0
@@ -537,15 +551,18 @@ def block_circuit(design):
 
 
 def _trim_numbers(design):
-    from .sizing.codes import FIRST_TRIAL_SHARE, MEASURED_PERIODS, SETTLE_PERIODS, SLOW_MARGIN
+    from .sizing.codes import (FIRST_TRIAL_SHARE, MEASURED_PERIODS, RETRY_STRETCH, SETTLE_PERIODS, SLOW_MARGIN,
+                               TRIAL_TRIES)
     return {"slow": SLOW_MARGIN, "trial_length": round((SETTLE_PERIODS + MEASURED_PERIODS) * SLOW_MARGIN, 6),
+            "tries": TRIAL_TRIES, "stretch": RETRY_STRETCH,
             "measured": MEASURED_PERIODS, "last_rise": MEASURED_PERIODS + 1, "first_share": FIRST_TRIAL_SHARE,
             "target": design["spec"]["f0_hz"]}
 
 
 def trim_search(design, steps=TRIAL_STEPS):
     numbers = _trim_numbers(design)
-    trial = TRIM_TRIAL.format(steps=steps, **{k: numbers[k] for k in ("slow", "trial_length", "measured", "last_rise")})
+    trial = TRIM_TRIAL.format(steps=steps, **{k: numbers[k] for k in ("slow", "trial_length", "measured", "last_rise",
+                                                                      "tries", "stretch")})
     return TRIM_SEARCH.format(trial=trial, target=numbers["target"], first_share=numbers["first_share"],
                               r_middle=2 ** (R_BITS - 1), r_top_bit=2 ** (R_BITS - 1), r_top=2 ** R_BITS - 1,
                               c_count=2 ** C_BITS)

@@ -82,10 +82,9 @@ def test_deck_search_finds_the_codes_of_the_python_search(scale, tmp_path):
     assert (found["c_code_found"], found["r_code_found"]) == python_codes(scale=scale)
 
 
-@listed_miss("sentick:miss:trim_trial_length")
 def test_deck_search_with_a_large_c_step_and_a_late_phase(tmp_path):
     # each trial is sized from the trial before with 15 % spare, so a C step that lengthens the period by more
-    # loses the trial whose phase puts its first edge late
+    # loses the first run of the trial whose phase puts its first edge late, and the run again finds its period
     step = 0.15
     scale = 1 / ((1 - 2 * step) * (LAW["low"] + 30 * LAW["slope"]))
     expected = python_codes(scale=scale, step=step)
@@ -93,6 +92,18 @@ def test_deck_search_with_a_large_c_step_and_a_late_phase(tmp_path):
     found = run(clock_bench(DESIGN), ideal(scale=scale, step=step, lag="- 4.71"), tmp_path,
                 ["c_code_found", "r_code_found"])
     assert (found["c_code_found"], found["r_code_found"]) == expected
+
+
+def test_a_trial_that_never_measures_runs_a_fixed_number_of_times_and_is_never_nearest(tmp_path):
+    # C codes 2 and 3 are dead. Alive, C 2 would be nearest (C 2, R 30); of the live ones C 1 is, and its R code
+    # is the one whose f lies nearest the target (C 1, R 17, from the law by hand)
+    scale = 1 / ((1 - 2 * LAW["step"]) * (LAW["low"] + 30 * LAW["slope"]))
+    assert python_codes(scale=scale) == (2, 30)
+    found = run(clock_bench(DESIGN), ideal(scale=scale, live="u(1.5 - v(cc))"), tmp_path,
+                ["c_code_found", "r_code_found", "trials"])
+    assert (found["c_code_found"], found["r_code_found"]) == (1, 17)
+    # four C trials, the two dead ones run twice more each, then five R trials (R 32 is the C trial's)
+    assert found["trials"] == 2 ** C_BITS + 2 * (codes.TRIAL_TRIES - 1) + R_BITS - 1
 
 
 def nearest_scale(upper_nearer):

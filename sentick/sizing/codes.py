@@ -15,6 +15,10 @@ SETTLE_PERIODS = 2  # one to settle and one to reach the first measured crossing
 MEASURED_PERIODS = 3
 SLOW_MARGIN = 1.15  # a trial one C step slower than the one before
 FIRST_TRIAL_SHARE = 0.4  # of the target frequency
+# A deck runs a trial whose measures fail again with a longer window, at most TRIAL_TRIES times in all. The Python
+# search below stops with an error where a trial measures nothing.
+TRIAL_TRIES = 3
+RETRY_STRETCH = 2.0  # the window of a trial's next run against the one that measured nothing
 
 
 class Trial(NamedTuple):
