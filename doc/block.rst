@@ -115,9 +115,8 @@ at 988ebaa). The two sides trim to different R codes (40 and 12), because the
 extracted wiring slows f, and that is part of what the layout does. For the
 schematic side the trial length was raised from 5.75 to 8 periods, because
 with 5.75 its trials at C codes 1 and 2 measured no period and the search
-ended at C 3, R 63. The decks of that run had no second run of a trial that
-measures nothing; the clock and supply decks now have (section Benches of the
-block).
+ended at C 3, R 63. The clock and supply decks run such a trial again with a
+longer window (section Benches of the block).
 
 Where the line fails, the pair and mirror move up their grid in order of gate
 area, MP3 is swept again, and each step must also hold the edge line and may

@@ -384,8 +384,8 @@ def release_bench(design, source="designs/fref2m.json"):
 # the two codes around the target. Each trial is sized from the period of the trial before. A trial whose measures
 # fail (its period grew by more than the margin, or its first edge came late) runs again with its window
 # stretched and the same time step, a fixed number of times; one that never measures a period counts as f = 0,
-# which no C code takes as nearest and every R bit keeps as slow. Then one transient at the point's temperature and supply gives f, the supply current,
-# the duty cycle and the shortest high or low time on clk.
+# which no C code takes as nearest and every R bit keeps as slow. Then one transient at the point's temperature
+# and supply gives f, the supply current, the duty cycle and the shortest high or low time on clk.
 
 BLOCK_CIRCUIT = """.param trimming=1 vset=0 ccode={c_held} rcode={r_held} cload=1e-12
 .param vrun={{trimming == 1 ? 1.2 : (vset == 0 ? vdd : vset)}}
