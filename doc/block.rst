@@ -450,8 +450,8 @@ and every high trim line at the supply, and loads clk with cload.
   The trial measures are listed in the bench's may_fail. A trial whose
   measures fail (a C step that lengthens the period by more than 15 %, with
   its first edge late) runs again with its window twice as long and the same
-  time step, at most three runs in all. A trial that measures no period in
-  any of them is never the nearest C code and reads as slow for an R bit, and
+  time step, at most two runs in all. A trial that measures no period in
+  either is never the nearest C code and reads as slow for an R bit, and
   the search goes on. One transient then runs
   at the row's temperature and supply, and five periods of clk at vdd/2 after
   two settling periods give error_pct, duty_pct (the mean high time over the
@@ -513,6 +513,20 @@ table, doc/runs/clock_corners.txt the clock bench per corner and
 doc/runs/clock_mismatch.txt the mismatch samples, all written by
 doc/runs/collect.py from that run's logs). Every row that is built holds. The
 run ended SIGNOFF OPEN with only the pnoise row open.
+
+The layout now keeps the switched caps' Metal5 plates 0.6 um apart (mvb is
+0.2 um taller, the block keeps its size), and the clock and supply decks run
+a trim trial that measures no period again with a longer window. The
+clean-clone CI run at c5f41fa, which has both, gives the worst, least and
+greatest figure of every built row within 0.1 in the row's own unit of the
+table of rows below, except the three mismatch rows: the extracted netlist
+orders its devices differently, so the same seeds draw other mismatch. The
+per-corner and per-sample tables below were not compared. There freq_error_mc reads -4.92 % to +5.04 %, idd_mc 6.75 uA
+(85 C: mean 5.88 uA, sigma 0.29 uA) and duty_mc 47.54 % to 52.59 %. Five of
+the twenty samples at each temperature measured no period in one C trial on
+its first run and measured it on the second. That run ended SIGNOFF OPEN with
+only the pnoise row open, and the wiring reader gave the drains' figures
+below.
 
 .. list-table:: Clock bench per corner over its nine points (clean-clone CI run at 69ec4f6)
    :header-rows: 1

@@ -102,7 +102,7 @@ def test_a_trial_that_never_measures_runs_a_fixed_number_of_times_and_is_never_n
     found = run(clock_bench(DESIGN), ideal(scale=scale, live="u(1.5 - v(cc))"), tmp_path,
                 ["c_code_found", "r_code_found", "trials"])
     assert (found["c_code_found"], found["r_code_found"]) == (1, 17)
-    # four C trials, the two dead ones run twice more each, then five R trials (R 32 is the C trial's)
+    # four C trials, the two dead ones run TRIAL_TRIES times each, then five R trials (R 32 is the C trial's)
     assert found["trials"] == 2 ** C_BITS + 2 * (codes.TRIAL_TRIES - 1) + R_BITS - 1
 
 

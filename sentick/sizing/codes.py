@@ -15,9 +15,11 @@ SETTLE_PERIODS = 2  # one to settle and one to reach the first measured crossing
 MEASURED_PERIODS = 3
 SLOW_MARGIN = 1.15  # a trial one C step slower than the one before
 FIRST_TRIAL_SHARE = 0.4  # of the target frequency
-# A deck runs a trial whose measures fail again with a longer window, at most TRIAL_TRIES times in all. The Python
-# search below stops with an error where a trial measures nothing.
-TRIAL_TRIES = 3
+# A deck runs a trial whose measures fail again with a longer window, at most TRIAL_TRIES times in all. Twice the
+# window holds a period up to 2.3 times the one before, more than the whole C range moves f (1.46 times from C 0
+# to C 3 at R 32, a mismatch sample at tt after extraction), so a trial that still measures nothing is taken as
+# dead at its code. The Python search below stops with an error where a trial measures nothing.
+TRIAL_TRIES = 2
 RETRY_STRETCH = 2.0  # the window of a trial's next run against the one that measured nothing
 
 
