@@ -662,7 +662,14 @@ Simulation cost
 
 The signoff run of the clean-clone ``.ci/run`` at 69ec4f6 took 1,869 s of wall
 time and 14,528 s of user and 68 s of system CPU on eight cores, as the CI log
-prints it. The whole ``signoff run`` of the earlier feed at 2c93785 took 1,991 s of wall time and 14,986 s of user and 69 s of system CPU on eight
+prints it. The run at ce57e27, with the switched caps' plates 0.6 um
+apart and a second run of a trim trial that measures no period, took 2,497 s
+of wall time and 18,352 s of user CPU: the spec check 1,907 s and the fault
+check 590 s (signoff's own printout). The block with the half-width tail
+fault starts late against its short period, so most of its trials measure
+only on their second run. The run at 90e4995, with the plates moved and no
+second runs, took 2,198 s and 16,293 s of user CPU, with the fault check at
+307 s; what it added over 69ec4f6 was not traced. The whole ``signoff run`` of the earlier feed at 2c93785 took 1,991 s of wall time and 14,986 s of user and 69 s of system CPU on eight
 cores (the CI log prints the same line). At 6ce1502 the spec check alone took
 1,557 s of wall time and the fault check 256 s (signoff's own printout). The first run of this design, at
 fe9f5f3, took 2,052 s and 14,960 s of user CPU. The clean-clone run at c4e9ad4
